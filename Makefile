@@ -1,0 +1,37 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+
+.PHONY: all netlists symbols test signoff main clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 now and then where HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $*.spice $<
+	@test -s $@
+
+# symbols come from xschem's own make_symbol
+symbols:
+	@mkdir -p $(HOME)/.xschem
+	for cell in $(CELLS); do \
+	  (cd xschem && xschem -x -q --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --command 'xschem make_symbol' $$cell.sch) || exit 1; \
+	done
+
+# THE TWO SET-UP COMMANDS
+main: netlists
+	signoff sim signoff/empstat.toml dcsweep cv --corner tt
+	python3 scripts/plot_main.py build/signoff/empstat.sim.dcsweep+cv/spec doc/plots
+
+test: netlists
+	python3 -m pytest -q tests
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

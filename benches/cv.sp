@@ -1,0 +1,26 @@
+empstat one triangular voltammetry cycle
+
+.include macro.inc
+.param rw=200e3
+
+* VSET 0.5 -> 0.7 -> 0.3 -> 0.5 V at 1 V/s after 20 ms at rest
+vset vset_src 0 pwl(0 0.5 20m 0.5 220m 0.7 620m 0.3 820m 0.5)
+
+.control
+tran 100u 820m 0 200u
+linearize
+let icell = i(vsense)
+let readout = v(OUT) - v(VCM)
+let gain = mean(readout * icell) / mean(icell * icell)
+let err = abs(readout / gain - icell) / 5e-6 * 100
+let err_pct_fs = vecmax(err)
+let gain_kohm = gain / 1e3
+let imin_ua = vecmin(icell) * 1e6
+let imax_ua = vecmax(icell) * 1e6
+echo "gain_kohm = $&gain_kohm"
+echo "imin_ua = $&imin_ua"
+echo "imax_ua = $&imax_ua"
+echo "err_pct_fs = $&err_pct_fs"
+wrdata cv.txt v(vset_src) icell readout
+.endc
+.end

@@ -1,0 +1,39 @@
+* empstat with the bench's references, sensor cell and static trim code
+
+.include ../spice/empstat.spice
+.include ../spice/core.spice
+.include ../spice/tia.spice
+.param vset=0.5 vweb=1.0 tref=0.4 code=32 tm=0
+.param rw=1e6 cw=1u rc=1k cc=1n
+
+* SUPPLIES
+vvdd VDD 0 {vdd}
+vvss VSS 0 0
+
+* REFERENCES THROUGH 10 KOHM (each deck drives vset_src)
+rset vset_src VSET 10k
+vweb vweb_src 0 {vweb}
+rweb vweb_src VWEB 10k
+vtref tref_src 0 {tref}
+rtref tref_src TREF 10k
+
+* SENSOR CELL
+rwe WE re_cell {rw}
+cwe WE re_cell {cw}
+vre re_cell RE 0
+rce re_cell ce_cell {rc}
+cce re_cell ce_cell {cc}
+vsense ce_cell CE 0
+
+* STATIC CODE AND MODE
+vt5 trim5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+vtm tmode 0 {vdd*tm}
+vclk cmp_clk 0 0
+
+xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 tmode cmp_clk cmp_out empstat
+ccmp cmp_out VSS 5f

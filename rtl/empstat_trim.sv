@@ -1,0 +1,97 @@
+// Successive-approximation controller for the empstat gain trim.
+`timescale 1ns / 1ps
+
+module empstat_trim #(
+    parameter int SETTLE_CYCLES = 64,  // tmode rise to first trial: CE charging from 0 V
+    parameter int WAIT_CYCLES   = 32   // trial to strobe: TIA and comparator inputs
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       cmp,
+    input  logic [5:0] code_in,
+    input  logic       load,
+    output logic [5:0] trim,
+    output logic       tmode,
+    output logic       cmp_clk,
+    output logic       done
+);
+
+  localparam logic [5:0] MID_SCALE = 6'b100000;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SETTLE,
+    WAIT,
+    STROBE,
+    DECIDE
+  } state_t;
+
+  state_t state;
+  logic [7:0] count;
+  logic [5:0] bit_mask;
+  logic [5:0] kept;
+
+  assign kept = cmp ? trim & ~bit_mask : trim;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state    <= IDLE;
+      count    <= '0;
+      bit_mask <= '0;
+      trim     <= MID_SCALE;
+      tmode    <= 1'b0;
+      cmp_clk  <= 1'b0;
+      done     <= 1'b0;
+    end else begin
+      case (state)
+        IDLE: begin
+          if (start) begin
+            state    <= SETTLE;
+            count    <= 8'(SETTLE_CYCLES - 1);
+            bit_mask <= 6'b100000;
+            trim     <= 6'b100000;
+            tmode    <= 1'b1;
+            done     <= 1'b0;
+          end else if (load) begin
+            trim <= code_in;
+            done <= 1'b0;
+          end
+        end
+
+        // first trial code is already applied while CE charges
+        SETTLE, WAIT: begin
+          if (count == 0) begin
+            state   <= STROBE;
+            cmp_clk <= 1'b1;
+          end else begin
+            count <= count - 1'b1;
+          end
+        end
+
+        STROBE: begin
+          state   <= DECIDE;
+          cmp_clk <= 1'b0;
+        end
+
+        // cmp high: OUT/3 above TREF, so R_T is too high
+        DECIDE: begin
+          if (bit_mask == 6'b000001) begin
+            state <= IDLE;
+            trim  <= kept;
+            tmode <= 1'b0;
+            done  <= 1'b1;
+          end else begin
+            state    <= WAIT;
+            count    <= 8'(WAIT_CYCLES - 1);
+            bit_mask <= bit_mask >> 1;
+            trim     <= kept | (bit_mask >> 1);
+          end
+        end
+
+        default: state <= IDLE;
+      endcase
+    end
+  end
+
+endmodule
