@@ -53,10 +53,10 @@ xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0
 tran 20n 300u
 let half = v(VDD)[length(v(VDD)) - 1] / 2
 let last = length(v(VDD)) - 1
-let code = 32*(v(trim5)[last] > half) + 16*(v(trim4)[last] > half) + 8*(v(trim3)[last] > half)
-let code = code + 4*(v(trim2)[last] > half) + 2*(v(trim1)[last] > half) + (v(trim0)[last] > half)
-let done_end = v(done)[last] > half
-let tmode_end = v(tmode)[last] > half
+let code = 32*(v(trim5)[last] gt half) + 16*(v(trim4)[last] gt half) + 8*(v(trim3)[last] gt half)
+let code = code + 4*(v(trim2)[last] gt half) + 2*(v(trim1)[last] gt half) + (v(trim0)[last] gt half)
+let done_end = v(done)[last] gt half
+let tmode_end = v(tmode)[last] gt half
 let done_share = v(done) / v(VDD)
 meas tran tdone when done_share=0.5 rise=1
 let tdone_us = tdone * 1e6

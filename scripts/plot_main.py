@@ -40,7 +40,7 @@ def main(runs, out):
     axes.plot(vset, readout / 100e3 * 1e6, "--", label="readout / 100 kOhm")
     axes.set_xlabel("VSET (V)")
     axes.set_ylabel("current (uA)")
-    axes.set_title("Voltammetry, +-0.2 V at 1 V/s, Rw 200 kOhm, schematic, tt")
+    axes.set_title("Voltammetry at Rw 200 kOhm, schematic, tt")
     axes.legend()
     axes.grid(True, alpha=0.3)
     figure.tight_layout()

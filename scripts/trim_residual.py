@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 TARGET_KOHM = 100.0
+ZERO_A = 1e-9  # below the 50 nA range: the open-cell reading
 
 
 def read_readings(path):
@@ -18,11 +19,11 @@ def read_readings(path):
 
 
 def transimpedance_kohm(current, voltage):
-    """(OUT - VCM) / I of each reading with a positive current."""
+    """(OUT - VCM) / I of each reading with a sensor current."""
     current, voltage = np.asarray(current, float), np.asarray(voltage, float)
-    signal = current > 0
+    signal = current > ZERO_A
     if not np.any(signal):
-        raise ValueError("no reading with a positive current")
+        raise ValueError("no reading with a sensor current")
     return current[signal], voltage[signal] / current[signal] / 1e3
 
 
@@ -39,8 +40,9 @@ def main(argv):
     for amps, kohm in zip(signal, values):
         print(f"rt_{amps * 1e9:.0f}n_kohm = {kohm:.6g}")
     print(f"rt_kohm = {farthest(values):.6g}")
-    if np.any(current == 0):
-        print(f"zero_mv = {voltage[current == 0][0] * 1e3:.6g}")
+    zero = np.abs(current) <= ZERO_A
+    if np.any(zero):
+        print(f"zero_mv = {voltage[zero][0] * 1e3:.6g}")
 
 
 if __name__ == "__main__":

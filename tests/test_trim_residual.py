@@ -44,3 +44,9 @@ def test_bad_input_fails(name):
 def test_no_signal_fails():
     with pytest.raises(ValueError):
         trim_residual.transimpedance_kohm([0.0], [0.001])
+
+
+def test_open_cell_leakage_is_the_zero_reading():
+    current, values = trim_residual.transimpedance_kohm([-3e-15, 2e-13, 5e-8], [0.0001, 0.0001, 0.005])
+    assert list(current) == [5e-8]
+    assert values == pytest.approx([100.0])

@@ -1,0 +1,126 @@
+comparator trip point through the OUT/3 tap and TREF
+
+.param out_start = 1.2
+.param out_end = 1.2
+.param ramp_start = 40u
+.param ramp_time = 300u
+.param tm_rise = 10n
+
+* SUPPLY AND REFERENCE
+vdd VDD 0 {vdd}
+vtref tref 0 0.4
+rtref tref inn 10k
+
+* OUT/3 DIVIDER
+* Built here from the units of the T-network cell: three 0.9 MOhm res_high_po strips and
+* its trim-mode switch, so the tap has 0.6 MOhm of source resistance and the real strip
+* capacitance.
+vout out 0 dc {out_start} pwl(0 {out_start} {ramp_start} {out_start} {ramp_start + ramp_time} {out_end})
+xrd1 out d2 0 sky130_fd_pr__res_high_po W=1 L=2831.6 mult=1
+xrd2 d2 tap 0 sky130_fd_pr__res_high_po W=1 L=2831.6 mult=1
+xrd3 tap d0 0 sky130_fd_pr__res_high_po W=1 L=2831.6 mult=1
+xmd d0 VDD 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=16 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 nrd=0.018 nrs=0.018 sa=0 sb=0 sd=0
+
+* CLOCK AND MODE
+vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+xclk clk_src 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
+vtm tm_src 0 pwl(0 0 {tm_rise} 0 {tm_rise + 2n} {vdd})
+xtm tm_src 0 0 VDD VDD tm sky130_fd_sc_hd__buf_2
+
+* COMPARATOR AND ITS LOAD
+xdut tap inn clk q tm VDD 0 cmp
+xload q 0 0 VDD VDD q_load sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+save q clk tap inn out vdd
+
+* DIVIDER RATIO
+op
+let ratio = v(tap) / v(out)
+let half = v(vdd) / 2
+set ratio = "$&ratio"
+set half = "$&half"
+
+* COARSE RAMP
+* Every ramp holds for 40 us first (more than ten tap time constants), so the kickback
+* ripple on both inputs has reached its periodic state. 6 mV at the tap in 300 cycles
+* then finds the trip point within 0.02 mV.
+set span = 6e-3
+set center = 0
+let tap_start = 0.4 + $center - $span / 2
+let tap_end = 0.4 + $center + $span / 2
+let out_low = tap_start / $ratio
+let out_high = tap_end / $ratio
+alterparam out_start=$&out_low
+alterparam out_end=$&out_high
+alterparam ramp_time=300u
+reset
+tran 1n 340u 0 10n
+meas tran t_flip when v(q)=$half rise=1 from=40u
+let edge = 0.5e-6 + floor((t_flip - 0.5e-6) / 1e-6) * 1e-6
+let coarse = $center - $span / 2 + $span * (edge - 40e-6) / 300e-6
+set center = "$&coarse"
+
+* FINE RAMPS, BOTH DIRECTIONS
+* 3 mV in 600 cycles, 5 uV a decision, started well outside the trip, because a
+* comparator clocked from power-up inside its trip band keeps alternating. The tap
+* lags OUT by about 12 uV, which stays in the result. A flip within two cycles of the
+* ramp start means the trip lies outside the window, and no trip figure is printed.
+set span = 3e-3
+let tap_start = 0.4 + $center - $span / 2
+let tap_end = 0.4 + $center + $span / 2
+let out_low = tap_start / $ratio
+let out_high = tap_end / $ratio
+alterparam out_start=$&out_low
+alterparam out_end=$&out_high
+alterparam ramp_time=600u
+set out_low = "$&out_low"
+set out_high = "$&out_high"
+reset
+tran 1n 640u 0 10n
+meas tran t_flip when v(q)=$half rise=1 from=40u
+let edge = 0.5e-6 + floor((t_flip - 0.5e-6) / 1e-6) * 1e-6
+let trip_up_mv = ($center - $span / 2 + $span * (edge - 40e-6) / 600e-6) * 1e3
+set trip_up = "$&trip_up_mv"
+let inside = edge gt 42e-6
+set inside_up = "$&inside"
+
+alterparam out_start=$out_high
+alterparam out_end=$out_low
+reset
+tran 1n 640u 0 10n
+meas tran t_flip when v(q)=$half fall=1 from=40u
+let edge = 0.5e-6 + floor((t_flip - 0.5e-6) / 1e-6) * 1e-6
+let trip_down_mv = ($center + $span / 2 - $span * (edge - 40e-6) / 600e-6) * 1e3
+let trip_up_mv = $trip_up
+let inside = (edge gt 42e-6) * $inside_up
+let trip_signed_mv = trip_up_mv
+if abs(trip_down_mv) > abs(trip_up_mv)
+  let trip_signed_mv = trip_down_mv
+end
+let trip_mv = abs(trip_signed_mv)
+echo "trip_up_mv = $&trip_up_mv"
+echo "trip_down_mv = $&trip_down_mv"
+if inside > 0
+  echo "trip_signed_mv = $&trip_signed_mv"
+  echo "trip_mv = $&trip_mv"
+else
+  echo "trip point outside the fine window"
+end
+
+* DECISION TIME AT 1 MV
+* tm rises between clock edges after the tap has settled, so the first decision starts
+* from reset with no kickback left on the capacitors.
+let out_fixed = 0.401 / $ratio
+alterparam out_start=$&out_fixed
+alterparam out_end=$&out_fixed
+alterparam tm_rise=20u
+reset
+tran 0.1n 21.5u 0 1n
+meas tran t_clock when v(clk)=$half rise=1 from=20.1u
+meas tran t_decide when v(q)=$half rise=1 from=20.1u
+let tdec_ns = (t_decide - t_clock) * 1e9
+echo "tdec_ns = $&tdec_ns"
+.endc
+.end

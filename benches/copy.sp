@@ -1,0 +1,106 @@
+copy error of the core mirror into the TIA summing node
+.include ../spice/core.spice
+.include ../spice/tia.spice
+
+* SUPPLIES AND BIAS
+vdd VDD 0 {vdd}
+vss VSS 0 0
+xbias VDD VSS ib_ota ib_mir ib_we ib_vcm ib_tia bias
+rib_we ib_we VSS 600k
+
+* SETPOINT AND CELL
+* The sensor current is forced into ce, so RE closes the loop through Rc alone.
+vset vset_src 0 0.5
+rset vset_src vset 10k
+rc ce re 1k
+cc ce re 1n
+isense 0 ce 1u
+
+* DUT
+vtm tm 0 0
+vtmb tmb 0 {vdd}
+xdut vset re ce out tm tmb ib_ota ib_mir VDD VSS core
+
+* TIA LOAD, mid-scale code
+* VCM from a bench source, as the mirror's row is about the copy alone
+vvcm vcm 0 0.8
+rib_vcm ib_vcm VSS 600k
+xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+vcopy tia out 0
+.nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
+
+.control
+let points = 11
+let iin = vector(points)
+let icopy = vector(points)
+let icopy_modes = vector(2)
+
+* SWEEP AT CE 0.5 V
+let k = 0
+foreach current 5e-08 7.924e-08 1.256e-07 1.991e-07 3.155e-07 5e-07 7.924e-07 1.256e-06 1.991e-06 3.155e-06 5e-06
+  alter isense dc = $current
+  op
+  let iin[k] = $current
+  let icopy[k] = i(vcopy)
+  let k = k + 1
+end
+let err = abs(icopy - iin) / iin * 100
+print iin icopy err
+* The sweep vectors live in the const plot, whose scale is one point long.
+setplot new
+let iin_sweep = const.iin
+let icopy_sweep = const.icopy
+setscale iin_sweep
+wrdata copy.txt iin_sweep icopy_sweep
+setplot const
+
+* MARGINS AT 5 UA
+alter isense dc = 5u
+op
+let ma_margin_v = @m.xdut.xmirror.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror.xma.msky130_fd_pr__nfet_01v8[vdsat]
+let mb_margin_v = @m.xdut.xmirror.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror.xmb.msky130_fd_pr__nfet_01v8[vdsat]
+let m3a_margin_v = @m.xdut.xmirror.xm3a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmirror.xm3a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let load_margin = abs(@m.xdut.xmirror.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let tail_margin = @m.xdut.xmirror.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let track_margin_v = min(load_margin, tail_margin)
+echo "ma_margin_v = $&ma_margin_v"
+echo "mb_margin_v = $&mb_margin_v"
+echo "m3a_margin_v = $&m3a_margin_v"
+echo "track_margin_v = $&track_margin_v"
+print v(ce) v(xdut.gate) v(xdut.xmirror.x) v(xdut.xmirror.mid) v(xdut.xmirror.cg) v(xdut.xmirror.tail)
+
+* SWEEPS AT CE 0.3 AND 0.7 V
+foreach setpoint 0.3 0.7
+  alter vset dc = $setpoint
+  let k = 0
+  foreach current 5e-08 7.924e-08 1.256e-07 1.991e-07 3.155e-07 5e-07 7.924e-07 1.256e-06 1.991e-06 3.155e-06 5e-06
+    alter isense dc = $current
+    op
+    let icopy[k] = i(vcopy)
+    let k = k + 1
+  end
+  let err = abs(icopy - iin) / iin * 100
+  let err_ce_max = vecmax(err)
+  if $setpoint = 0.3
+    echo "err_ce030_pct = $&err_ce_max"
+  else
+    echo "err_ce070_pct = $&err_ce_max"
+  end
+end
+
+* TRIM MODE AGAINST OPERATION AT 4 UA
+alter vset dc = 0.5
+alter isense dc = 4u
+op
+let icopy_modes[0] = i(vcopy)
+alter rc r = 1e12
+alter cc c = 1e-18
+alter vtm dc = $&vdd
+alter vtmb dc = 0
+op
+let icopy_modes[1] = i(vcopy)
+let trim_vs_op_pct = (icopy_modes[1] - icopy_modes[0]) / icopy_modes[0] * 100
+print v(ce) v(xdut.xmirror.x)
+echo "trim_vs_op_pct = $&trim_vs_op_pct"
+.endc
+.end

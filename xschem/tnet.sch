@@ -1,0 +1,148 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {T-NETWORK} -340 -330 0 0 0.3 0.3 {}
+T {SHUNT LADDER} -40 -330 0 0 0.3 0.3 {}
+T {OUT/3 DIVIDER} 1040 -330 0 0 0.3 0.3 {}
+T {R_T = R1 + R3 + R1 R3 G2, code 32 gives 100 kOhm} -340 -300 0 0 0.2 0.2 {}
+T {30 kOhm, sets shunt current I R1 G2} -380 -150 0 0 0.2 0.2 {}
+T {48 kOhm} -220 -150 0 0 0.2 0.2 {}
+T {fixed G2, 764 kOhm, sets code 32 to 100 kOhm} -60 -40 0 0 0.2 0.2 {}
+T {branch k is 2.304 MOhm / 2^k, one LSB is 620 Ohm of R_T} 100 -300 0 0 0.2 0.2 {}
+T {switches at the VCM end, W/L scaled with the branch so Ron stays near 0.5% of it} 100 120 0 0 0.2 0.2 {}
+T {half-LSB branch, on in operation only, so the truncating search ends within half an LSB} 820 -40 0 0 0.2 0.2 {}
+T {three matched 0.9 MOhm units, 0.6 MOhm at the tap} 1040 -300 0 0 0.2 0.2 {}
+T {Ron near 130 Ohm, 0.01% of the ratio} 1080 200 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -560 -260 0 0 {name=p1 lab=in}
+C {devices/iopin.sym} -560 -230 0 0 {name=p2 lab=out}
+C {devices/iopin.sym} -560 -200 0 0 {name=p3 lab=vcm}
+C {devices/opin.sym} -540 -170 0 0 {name=p4 lab=third}
+C {devices/ipin.sym} -560 -140 0 0 {name=p5 lab=trim5}
+C {devices/ipin.sym} -560 -110 0 0 {name=p6 lab=trim4}
+C {devices/ipin.sym} -560 -80 0 0 {name=p7 lab=trim3}
+C {devices/ipin.sym} -560 -50 0 0 {name=p8 lab=trim2}
+C {devices/ipin.sym} -560 -20 0 0 {name=p9 lab=trim1}
+C {devices/ipin.sym} -560 10 0 0 {name=p10 lab=trim0}
+C {devices/ipin.sym} -560 40 0 0 {name=p11 lab=tm}
+C {devices/ipin.sym} -560 70 0 0 {name=p12 lab=tmb}
+C {devices/iopin.sym} -560 100 0 0 {name=p13 lab=VDD}
+C {devices/iopin.sym} -560 130 0 0 {name=p14 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -340 -200 0 0 {name=R1 W=1 L=91.19 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -340 -230 0 0 {name=l1 lab=in}
+C {devices/lab_pin.sym} -340 -170 0 0 {name=l2 lab=t}
+C {devices/lab_pin.sym} -360 -200 0 0 {name=l3 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -200 -200 0 0 {name=R3 W=1 L=146.63 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -200 -230 0 0 {name=l4 lab=out}
+C {devices/lab_pin.sym} -200 -170 0 0 {name=l5 lab=t}
+C {devices/lab_pin.sym} -220 -200 0 0 {name=l6 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -20 -100 0 0 {name=RF W=1 L=2350.0 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} -20 -130 0 0 {name=l7 lab=t}
+C {devices/lab_pin.sym} -20 -70 0 0 {name=l8 lab=vcm}
+C {devices/lab_pin.sym} -40 -100 0 0 {name=l9 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 120 -100 0 0 {name=RB5 W=1 L=220.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 120 -130 0 0 {name=l10 lab=t}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=l11 lab=n5}
+C {devices/lab_pin.sym} 100 -100 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 40 0 0 {name=MS5 L=0.5 W=16 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 120 10 0 0 {name=l13 lab=n5}
+C {devices/lab_pin.sym} 80 40 0 0 {name=l14 lab=trim5}
+C {devices/lab_pin.sym} 120 70 0 0 {name=l15 lab=vcm}
+C {devices/lab_pin.sym} 120 40 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 260 -100 0 0 {name=RB4 W=1 L=442.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 260 -130 0 0 {name=l17 lab=t}
+C {devices/lab_pin.sym} 260 -70 0 0 {name=l18 lab=n4}
+C {devices/lab_pin.sym} 240 -100 0 0 {name=l19 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 40 0 0 {name=MS4 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 260 10 0 0 {name=l20 lab=n4}
+C {devices/lab_pin.sym} 220 40 0 0 {name=l21 lab=trim4}
+C {devices/lab_pin.sym} 260 70 0 0 {name=l22 lab=vcm}
+C {devices/lab_pin.sym} 260 40 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 400 -100 0 0 {name=RB3 W=1 L=885.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 400 -130 0 0 {name=l24 lab=t}
+C {devices/lab_pin.sym} 400 -70 0 0 {name=l25 lab=n3}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 380 40 0 0 {name=MS3 L=0.5 W=4 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 400 10 0 0 {name=l27 lab=n3}
+C {devices/lab_pin.sym} 360 40 0 0 {name=l28 lab=trim3}
+C {devices/lab_pin.sym} 400 70 0 0 {name=l29 lab=vcm}
+C {devices/lab_pin.sym} 400 40 0 0 {name=l30 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 540 -100 0 0 {name=RB2 W=1 L=1772.3 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 540 -130 0 0 {name=l31 lab=t}
+C {devices/lab_pin.sym} 540 -70 0 0 {name=l32 lab=n2}
+C {devices/lab_pin.sym} 520 -100 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 40 0 0 {name=MS2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 540 10 0 0 {name=l34 lab=n2}
+C {devices/lab_pin.sym} 500 40 0 0 {name=l35 lab=trim2}
+C {devices/lab_pin.sym} 540 70 0 0 {name=l36 lab=vcm}
+C {devices/lab_pin.sym} 540 40 0 0 {name=l37 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 680 -100 0 0 {name=RB1 W=1 L=3545.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 680 -130 0 0 {name=l38 lab=t}
+C {devices/lab_pin.sym} 680 -70 0 0 {name=l39 lab=n1}
+C {devices/lab_pin.sym} 660 -100 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 660 40 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 680 10 0 0 {name=l41 lab=n1}
+C {devices/lab_pin.sym} 640 40 0 0 {name=l42 lab=trim1}
+C {devices/lab_pin.sym} 680 70 0 0 {name=l43 lab=vcm}
+C {devices/lab_pin.sym} 680 40 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 820 -100 0 0 {name=RB0 W=1 L=7092.6 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=l45 lab=t}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=l46 lab=n0}
+C {devices/lab_pin.sym} 800 -100 0 0 {name=l47 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 40 0 0 {name=MS0 L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 10 0 0 {name=l48 lab=n0}
+C {devices/lab_pin.sym} 780 40 0 0 {name=l49 lab=trim0}
+C {devices/lab_pin.sym} 820 70 0 0 {name=l50 lab=vcm}
+C {devices/lab_pin.sym} 820 40 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 960 -100 0 0 {name=RBH W=1 L=14185.7 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 960 -130 0 0 {name=l52 lab=t}
+C {devices/lab_pin.sym} 960 -70 0 0 {name=l53 lab=nh}
+C {devices/lab_pin.sym} 940 -100 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 40 0 0 {name=MSH L=1 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 960 10 0 0 {name=l55 lab=nh}
+C {devices/lab_pin.sym} 920 40 0 0 {name=l56 lab=tmb}
+C {devices/lab_pin.sym} 960 70 0 0 {name=l57 lab=vcm}
+C {devices/lab_pin.sym} 960 40 0 0 {name=l58 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RD1 W=1 L=2769.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -230 0 0 {name=l70 lab=out}
+C {devices/lab_pin.sym} 1100 -170 0 0 {name=l71 lab=d2}
+C {devices/lab_pin.sym} 1080 -200 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 -100 0 0 {name=RD2 W=1 L=2769.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -130 0 0 {name=l73 lab=d2}
+C {devices/lab_pin.sym} 1100 -70 0 0 {name=l74 lab=third}
+C {devices/lab_pin.sym} 1080 -100 0 0 {name=l75 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RD3 W=1 L=2769.9 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1100 -30 0 0 {name=l76 lab=third}
+C {devices/lab_pin.sym} 1100 30 0 0 {name=l77 lab=d0}
+C {devices/lab_pin.sym} 1080 0 0 0 {name=l78 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 140 0 0 {name=MD L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1100 110 0 0 {name=l79 lab=d0}
+C {devices/lab_pin.sym} 1060 140 0 0 {name=l80 lab=tm}
+C {devices/lab_pin.sym} 1100 170 0 0 {name=l81 lab=VSS}
+C {devices/lab_pin.sym} 1100 140 0 0 {name=l82 lab=VSS}
