@@ -3,7 +3,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists symbols test signoff main clean
+.PHONY: all netlists symbols deps test main clean
 
 all: netlists
 
@@ -23,11 +23,14 @@ symbols:
 	done
 
 # THE TWO SET-UP COMMANDS
-main: netlists
+deps:
+	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+
+main: deps netlists
 	signoff sim signoff/empstat.toml dcsweep cv --corner tt
 	python3 scripts/plot_main.py build/signoff/empstat.sim.dcsweep+cv/spec doc/plots
 
-test: netlists
+test: deps netlists
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
