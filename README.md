@@ -37,7 +37,7 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 
 ## Results
 
-All figures below are from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire loads, hand-written SPICE parents), simulated by `signoff sim signoff/empstat.toml BENCH --corner tt,ss_cold,ff_hot` on 2026-12-23. No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet, so none comes from the model.
+All figures below are from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire loads, hand-written SPICE parents), taken from `signoff run signoff/empstat.toml` in the CI run of commit f167118 on 2026-12-23 (build/signoff/empstat/spec/values.csv). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet, so none comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -63,7 +63,7 @@ The in-use row reads 0 and 70 C at 1.62 and 1.98 V; the spread comes from the te
 
 "No value" means that ngspice's operating point does not converge at that corner and falls back to a transient operating point that lands in a false state (doc/failures.md). Those rows stand in signoff/pending. The model agreement, logic bench, reset test and flow rows are not built yet and stand there too.
 
-The untrimmed transimpedance at mid-scale is 100.0, 111.1 and 88.2 kOhm at tt, ss_cold and ff_hot (tia_dc bench, schematic), and the search found codes 32, 16 and 52.
+The untrimmed transimpedance at mid-scale is 100.0, 111.0 and 88.3 kOhm at tt, ss_cold and ff_hot (`signoff sim signoff/empstat.toml tia_dc --corner tt,ss_cold,ff_hot`, schematic), and the search in the same CI run found codes 32, 16 and 52.
 
 ## Tools
 
@@ -78,7 +78,7 @@ make main    # whole macro at tt: DC sweep and voltammetry cycle, plots in doc/p
 make test    # Python tests, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the packages and calls `make test`.
+Both targets install the Python packages first. `.ci/run` installs make and calls `make test`.
 
 ## Files
 
