@@ -1,35 +1,8 @@
 copy error of the core mirror into the TIA summing node
-.include ../spice/core.spice
-.include ../spice/tia.spice
-
-* SUPPLIES AND BIAS
-vdd VDD 0 {vdd}
-vss VSS 0 0
-xbias VDD VSS ib_ota ib_mir ib_we ib_vcm ib_tia bias
-rib_we ib_we VSS 600k
-
-* SETPOINT AND CELL
-* The sensor current is forced into ce, so RE closes the loop through Rc alone.
-vset vset_src 0 0.5
-rset vset_src vset 10k
-rc ce re 1k
-cc ce re 1n
-isense 0 ce 1u
-
-* DUT
-vtm tm 0 0
-vtmb tmb 0 {vdd}
-xdut vset re ce out tm tmb ib_ota ib_mir VDD VSS core
-
-* TIA LOAD, mid-scale code
-* VCM from a bench source, as the mirror's row is about the copy alone
-vvcm vcm 0 0.8
-rib_vcm ib_vcm VSS 600k
-xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
-vcopy tia out 0
-.nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
+.include core.inc
 
 .control
+set currents = ( 5e-08 7.924e-08 1.256e-07 1.991e-07 3.155e-07 5e-07 7.924e-07 1.256e-06 1.991e-06 3.155e-06 5e-06 )
 let points = 11
 let iin = vector(points)
 let icopy = vector(points)
@@ -37,7 +10,7 @@ let icopy_modes = vector(2)
 
 * SWEEP AT CE 0.5 V
 let k = 0
-foreach current 5e-08 7.924e-08 1.256e-07 1.991e-07 3.155e-07 5e-07 7.924e-07 1.256e-06 1.991e-06 3.155e-06 5e-06
+foreach current $currents
   alter isense dc = $current
   op
   let iin[k] = $current
@@ -73,7 +46,7 @@ print v(ce) v(xdut.gate) v(xdut.xmirror.x) v(xdut.xmirror.mid) v(xdut.xmirror.cg
 foreach setpoint 0.3 0.7
   alter vset dc = $setpoint
   let k = 0
-  foreach current 5e-08 7.924e-08 1.256e-07 1.991e-07 3.155e-07 5e-07 7.924e-07 1.256e-06 1.991e-06 3.155e-06 5e-06
+  foreach current $currents
     alter isense dc = $current
     op
     let icopy[k] = i(vcopy)

@@ -1,31 +1,5 @@
 regulated-cascode loop gain of the core mirror
-.include ../spice/core.spice
-.include ../spice/tia.spice
-
-* SUPPLIES AND BIAS
-vdd VDD 0 {vdd}
-vss VSS 0 0
-xbias VDD VSS ib_ota ib_mir ib_we ib_vcm ib_tia bias
-rib_we ib_we VSS 600k
-
-* SETPOINT AND CELL
-vset vset_src 0 0.5
-rset vset_src vset 10k
-rc ce re 1k
-cc ce re 1n
-isense 0 ce 1u
-
-* DUT
-vtm tm 0 0
-vtmb tmb 0 {vdd}
-xdut vset re ce out tm tmb ib_ota ib_mir VDD VSS core
-
-* TIA LOAD, mid-scale code
-* VCM from a bench source, as the row is about the core alone
-vvcm vcm 0 0.8
-rib_vcm ib_vcm VSS 600k
-xtia out tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
-.nodeset v(vcm)=0.8 v(out)=0.8
+.include core.inc
 
 * LOOP PROBE
 * A current injected at cg gives B = v(x)/v(cg) through M3, and one injected at x gives

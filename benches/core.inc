@@ -1,0 +1,32 @@
+* core with its bias, the setpoint, Rc || Cc from RE to CE, a forced sensor current and the TIA load
+
+.include ../spice/core.spice
+.include ../spice/tia.spice
+.param isense=1u
+
+* SUPPLIES AND BIAS
+vdd VDD 0 {vdd}
+vss VSS 0 0
+xbias VDD VSS ib_ota ib_mir ib_we ib_vcm ib_tia bias
+rib_we ib_we VSS 600k
+
+* SETPOINT AND CELL
+* The sensor current is forced into ce, so RE closes the loop through Rc alone.
+vset vset_src 0 0.5
+rset vset_src vset 10k
+rc ce re 1k
+cc ce re 1n
+isense 0 ce {isense}
+
+* DUT
+vtm tm 0 0
+vtmb tmb 0 {vdd}
+xdut vset re ce out tm tmb ib_ota ib_mir VDD VSS core
+
+* TIA LOAD, mid-scale code
+* VCM from a bench source, as these rows are about the core alone
+vvcm vcm 0 0.8
+rib_vcm ib_vcm VSS 600k
+xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+vcopy tia out 0
+.nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
