@@ -21,8 +21,9 @@ deck() {
     echo "$2"; echo ".end"; } > "$3"
 }
 
+# line-buffered, so that each op's notes on stderr stay ahead of its echoed reading
 run() {
-  ngspice -b "$1" > "${1%.sp}.log" 2>&1 || { grep -iE "error|abort" "${1%.sp}.log" | head -5; exit 1; }
+  stdbuf -oL ngspice -b "$1" > "${1%.sp}.log" 2>&1 || { grep -iE "error|abort" "${1%.sp}.log" | head -5; exit 1; }
   if grep -qiE "^(error|fatal)|simulation\(s\) aborted|timestep too small" "${1%.sp}.log"; then
     grep -iE "^(error|fatal)|aborted|too small" "${1%.sp}.log" | head -5
     exit 1
@@ -37,16 +38,32 @@ code=$(awk '$1 == "code" && $2 == "=" {print $3}' search.log)
 grep -E '^(code|done_end|tmode_end|tdone_us) = ' search.log
 
 # READINGS WITH THE CODE LOADED
+# Away from the trim temperature the host loads the stored code plus its temperature band's offset.
 : > readings.txt
+fallbacks=0
 for condition in $conditions; do
   temp=${condition%%:*} vdd=${condition##*:}
-  deck trim_read ".param code=$code
+  applied=$code
+  if [ "$mode" = nominal ]; then
+    applied=$(python3 "$root/scripts/trim_temperature.py" "$code" "$temp")
+  fi
+  name=${temp}c_${vdd/./v}
+  echo "code_${name} = $applied"
+  deck trim_read ".param code=$applied
 .param vdd=$vdd
-.temp $temp" read.sp
-  run read.sp
-  awk '$1 == "reading" {print $2, $3}' read.log > readings_$temp.$vdd.txt
-  [ -s readings_$temp.$vdd.txt ] || { echo "Error: no readings at $temp C, $vdd V"; exit 1; }
-  cat readings_$temp.$vdd.txt >> readings.txt
+.temp $temp" read_$name.sp
+  run read_$name.sp
+
+  # a reading whose op only converged through the transient fallback is a snapshot, not a state
+  awk '/Transient op started/ {fallback = 1}
+       $1 == "reading" {print $2, $3, fallback + 0; fallback = 0}' read_$name.log > flagged_$name.txt
+  [ -s flagged_$name.txt ] || { echo "Error: no readings at $temp C, $vdd V"; exit 1; }
+  awk -v at="$temp C, $vdd V, code $applied" '$3 == 1 {
+    printf "Error: no converged op at %s, %.3g A (transient fallback, readout %.4g V)\n", at, $1, $2 }' flagged_$name.txt
+  fallbacks=$((fallbacks + $(awk '$3 == 1' flagged_$name.txt | wc -l)))
+  awk '{print $1, $2}' flagged_$name.txt >> readings.txt
 done
 
 python3 "$root/scripts/trim_residual.py" readings.txt
+echo "fallback_readings = $fallbacks"
+[ "$fallbacks" -eq 0 ] || { echo "Error: $fallbacks readings converged only by ngspice's transient fallback"; exit 1; }

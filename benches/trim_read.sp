@@ -5,6 +5,7 @@ vset vset_src 0 {vset}
 
 * one op for each sensor current and condition, written as: current, V(OUT) - V(VCM)
 .control
+set num_threads=1
 foreach rwval 1e15 10e6 500e3 125e3 100e3
   alterparam rw = $rwval
   reset

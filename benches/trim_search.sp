@@ -50,6 +50,7 @@ xbcc cc_a VSS VSS VDD VDD cmp_clk sky130_fd_sc_hd__buf_2
 xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 tmode cmp_clk cmp_out empstat
 
 .control
+set num_threads=1
 tran 20n 300u
 let half = v(VDD)[length(v(VDD)) - 1] / 2
 let last = length(v(VDD)) - 1
