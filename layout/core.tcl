@@ -1,0 +1,363 @@
+# SIZES (um)
+# Mirror pair: MA and MB have the same finger count, a multiple of 2 for ABBA.
+set ma_w 12                    ;# finger width of MA and MB
+set ma_l 6
+set ma_nf 8                    ;# fingers of each of MA and MB
+set m5_w 4.8
+set m5_l 6
+set m3a_w 10
+set m3a_l 0.5
+set m3a_nf 2
+set m3b_w 10
+set m3b_l 2
+set m3b_nf 2
+set m4_w 5                     ;# finger width, two fingers each for M4 and M4R
+set m4_l 0.9
+set ms_w 1
+set ms_l 0.5
+set mf_w 2
+set mf_l 4
+set mn0_w 4
+set mn0_l 4
+set m6_w 2
+set m6_l 2
+set ccg_w 22
+set ccg_l 22
+
+# Control amplifier
+set m1_w 10                    ;# finger width of M1 and M2
+set m1_l 2.5
+set m1_nf 12                   ;# fingers of each of M1 and M2
+set mpt_w 5
+set mpt_l 2
+set mpt_nf 3
+set mn1_w 10
+set mn1_l 20
+set mn1_nf 2
+set mn0a_w 8
+set mn0a_l 20
+set mn3_w 3.2
+set mn3_l 20
+set mnc_w 0.5
+set mnc_l 20
+set mc_w 4
+set mc_l 1
+set mp1_w 8
+set mp1_l 16
+set mp0_w 2
+set mp0_l 2
+set mpc_w 1
+set mpc_l 2
+set mpb_w 0.42
+set mpb_l 4
+set mnb_w 12
+set mnb_l 6
+set mnb_nf 2
+set rl_l 6700                  ;# total length, drawn as rl_segments straight pieces
+set rl_segments 50
+
+# BUILD FOLDER
+set root [pwd]
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+
+# GEOMETRY HELPERS
+# Internal grid is 5 nm.
+proc i {v} { return [expr {int(round($v * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.36
+    square m2 $x $y 0.36
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.38
+    square m3 $x $y 0.38
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.44
+    square m4 $x $y 0.44
+    square via3 $x $y 0.32
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc tag {net layer x y {port ""}} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $net c $layer
+    if {$port ne ""} {
+        port make $port
+    }
+}
+
+# DEVICES
+# Every device comes from the kit's generator, centred on (x, y), with poly
+# contacts at both ends of each finger. Returns its finger pitch.
+proc device {name type w l nf x y} {
+    box values 0 0 0 0
+    set cell [magic::gencell_makecell sky130::$type w $w l $l nf $nf guard 0 \
+        topc 1 botc 1]
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell $cell child 0 0
+    identify $name
+    return [expr {$l + 0.29}]
+}
+
+proc strip_x {x pitch nf k} { return [expr {$x + ($k - $nf / 2.0) * $pitch}] }
+proc finger_x {x pitch nf f} { return [expr {$x + ($f - 0.5 - $nf / 2.0) * $pitch}] }
+
+proc gate_offset {type} {
+    if {[string match *pfet* $type]} { return 0.32 }
+    return 0.275
+}
+
+proc ring {kind x y width height {sides {viagl 100}}} {
+    switch $kind {
+        ptap   { set types {plus_diff_type psd plus_contact_type psc sub_type psub} }
+        mvptap { set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub} }
+        ntap   { set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell} }
+    }
+    set params [dict merge $sky130::ruleset $types {full_metal 1} $sides]
+    box values [i $x] [i $y] [i $x] [i $y]
+    sky130::guard_ring $width $height $params
+}
+
+# ROUTING CHANNEL
+# One m2 track a net; pins reach their track by an m3 drop.
+proc channel {nets bottom pitch} {
+    global track
+    set k 0
+    foreach net [lreverse $nets] {
+        set track($net) [expr {$bottom + $k * $pitch}]
+        incr k
+    }
+}
+
+proc drop {net x y} {
+    global track
+    via1 $x $y
+    via2 $x $y
+    vwire m3 $x $y $track($net)
+    via2 $x $track($net)
+}
+
+proc drop_m2 {net x y} {
+    global track
+    via2 $x $y
+    vwire m3 $x $y $track($net)
+    via2 $x $track($net)
+}
+
+proc tracks {left right ports inner} {
+    global track
+    foreach net [concat $ports $inner] {
+        hwire m2 $track($net) $left $right
+    }
+    set n 1
+    foreach net $ports {
+        tag $net m2 [expr {$left + 0.2}] $track($net) $n
+        incr n
+    }
+    foreach net $inner {
+        tag $net m2 [expr {$left + 0.2}] $track($net)
+    }
+}
+
+# A device above the channel: each strip and the joined gate drop to their
+# tracks. The gate bar runs along the lower poly contacts and out to the right.
+proc row_device {name type w l nf x y strips gate} {
+    set pitch [device $name $type $w $l $nf $x $y]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        if {$net ne ""} {
+            drop $net [strip_x $x $pitch $nf $k] $y
+        }
+    }
+    if {$gate ne ""} {
+        set gy [expr {$y - $w / 2.0 - [gate_offset $type]}]
+        set gx [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
+        set left [expr {[finger_x $x $pitch $nf 1] - $l / 2.0 + 0.02}]
+        hwire m1 $gy $left [expr {$gx + 0.18}] 0.23
+        drop $gate $gx $gy
+    }
+    return [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
+}
+
+proc device_width {l nf} { return [expr {$nf * ($l + 0.29) + 0.29}] }
+
+# MIRROR
+load mirror
+set p [expr {$ma_l + 0.29}]
+set nf [expr {2 * $ma_nf}]
+if {$ma_nf % 2} { error "ma_nf must be even for the ABBA pattern" }
+
+# ABBA row: even strips are drains, A at every fourth, odd strips are sources
+device xMAB sky130_fd_pr__nfet_01v8 $ma_w $ma_l $nf 0 0
+set x_rail [expr {$ma_w / 4.0}]
+set ce_rail [expr {-$ma_w / 4.0}]
+set ga_rail [expr {$ma_w / 2.0 + 0.275}]
+for {set k 0} {$k <= $nf} {incr k} {
+    set sx [strip_x 0 $p $nf $k]
+    if {$k % 2} {
+        via1 $sx 0
+    } elseif {$k % 4 == 0} {
+        via1 $sx $ce_rail
+    } else {
+        via1 $sx $x_rail
+    }
+}
+for {set f 1} {$f <= $nf} {incr f} {
+    via1 [finger_x 0 $p $nf $f] $ga_rail
+}
+
+# end dummies, every terminal on VSS
+set edge [expr {[strip_x 0 $p $nf $nf] + 0.59 + $p / 2.0}]
+foreach side {-1 1} {
+    set dx [expr {$side * $edge}]
+    device xDUMMY[expr {$side < 0 ? "L" : "R"}] sky130_fd_pr__nfet_01v8 $ma_w $ma_l 1 $dx 0
+    via1 [expr {$dx - $p / 2.0}] 0
+    via1 [expr {$dx + $p / 2.0}] 0
+    set outer [expr {$dx + $side * $p / 2.0}]
+    foreach gy [list $ga_rail [expr {-$ga_rail}]] {
+        rect m1 [expr {$dx - $side * ($ma_l / 2.0 - 0.02)}] [expr {$gy - 0.115 * ($gy > 0 ? 1 : -1)}] \
+            [expr {$outer + $side * 0.115}] [expr {$gy > 0 ? $ma_w / 2.0 - 0.5 : -$ma_w / 2.0 + 0.5}]
+    }
+}
+set outer [expr {$edge + $p / 2.0 + 0.145}]
+set ring_w [expr {2 * ($outer + 1.2)}]
+set ring_h [expr {$ma_w + 0.88 + 2.4}]
+ring ptap 0 0 $ring_w $ring_h
+via1 [expr {-$ring_w / 2.0}] 0
+
+# channel above the pair
+set mirror_ports {ce gate out tm tmb ib VDD VSS}
+set mirror_inner {x mid cg tail ga track}
+set pitch 0.9
+set bottom [expr {$ring_h / 2.0 + 1.8}]
+channel {VDD VSS gate tm tmb ib out ce x mid cg tail ga track} $bottom $pitch
+set top_track [expr {$bottom + 13 * $pitch}]
+
+# pair rails and their risers left of the ring
+set riser [expr {-$ring_w / 2.0 - 1.5}]
+foreach {net y} [list ce $ce_rail x $x_rail ga $ga_rail VSS 0] {
+    hwire m2 $y $riser $outer
+    drop_m2 $net $riser $y
+    set riser [expr {$riser - $pitch}]
+}
+set left [expr {$riser - 0.5}]
+
+# SWITCHES, TAIL, BIAS AND CASCODE
+set ring_bottom [expr {$top_track + 1.5}]
+set base [expr {$ring_bottom + 1.4}]
+set cursor [expr {-$ring_w / 2.0 + 2.0}]
+set ring_left [expr {$cursor - 2.0}]
+set tallest 0
+foreach {name type w l n strips gate} [list \
+    xMS1 sky130_fd_pr__nfet_01v8 $ms_w $ms_l 1 {gate ga} tmb \
+    xMS2 sky130_fd_pr__nfet_01v8 $ms_w $ms_l 1 {ce ga} tm \
+    xM5 sky130_fd_pr__nfet_01v8 $m5_w $m5_l 1 {tail VSS} ga \
+    xMF sky130_fd_pr__nfet_01v8 $mf_w $mf_l 1 {tail VSS} ib \
+    xMN0 sky130_fd_pr__nfet_01v8 $mn0_w $mn0_l 1 {ib VSS} ib \
+    xM3B sky130_fd_pr__nfet_01v8_lvt $m3b_w $m3b_l $m3b_nf {mid x mid} cg \
+    xM3A sky130_fd_pr__nfet_01v8_lvt $m3a_w $m3a_l $m3a_nf {out mid out} cg] {
+    set x [expr {$cursor + $n / 2.0 * ($l + 0.29)}]
+    set gx [row_device $name $type $w $l $n $x [expr {$base + $w / 2.0}] $strips $gate]
+    set cursor [expr {$gx + 1.5}]
+    set tallest [expr {max($tallest, $w)}]
+}
+set ring_right [expr {$cursor - 0.3}]
+set ring_top [expr {$base + $tallest + 0.44 + 1.2}]
+ring ptap [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
+    [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+drop VSS $ring_left [expr {($ring_bottom + $ring_top) / 2.0}]
+
+# NATIVE PAIR
+# M4 (gate x) on the outer fingers and M4R (gate ce) on the inner two share
+# the tail strips. Both sit in their own thick-oxide ring.
+set q [expr {$m4_l + 0.29}]
+set ring_left [expr {$ring_right + 3.0}]
+set strip0 [expr {$ring_left + 2.0}]
+set x [expr {$strip0 + 2 * $q}]
+set y [expr {$base + $m4_w / 2.0}]
+device xM4 sky130_fd_pr__nfet_03v3_nvt $m4_w $m4_l 4 $x $y
+foreach k {0 1 2 3 4} net {cg tail track tail cg} {
+    drop $net [strip_x $x $q 4 $k] $y
+}
+set top_pad [expr {$y + $m4_w / 2.0 + 0.275}]
+set bottom_pad [expr {$y - $m4_w / 2.0 - 0.275}]
+via1 [finger_x $x $q 4 1] $top_pad
+via1 [finger_x $x $q 4 4] $top_pad
+hwire m2 $top_pad [expr {$strip0 - 0.8}] [finger_x $x $q 4 4]
+drop_m2 x [expr {$strip0 - 0.8}] $top_pad
+hwire m1 $bottom_pad [expr {[finger_x $x $q 4 2] - $m4_l / 2.0 + 0.02}] \
+    [expr {[finger_x $x $q 4 3] + $m4_l / 2.0 - 0.02}] 0.23
+via1 [finger_x $x $q 4 2] $bottom_pad
+set gx [expr {[strip_x $x $q 4 4] + 0.8}]
+hwire m2 $bottom_pad [finger_x $x $q 4 2] $gx
+drop_m2 ce $gx $bottom_pad
+set ring_right [expr {$gx + 1.2}]
+set ring_top [expr {$base + $m4_w + 0.44 + 1.2}]
+ring mvptap [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
+    [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+drop VSS $ring_left [expr {($ring_bottom + $ring_top) / 2.0}]
+
+# TRACKING LOAD
+set ring_left [expr {$ring_right + 3.0}]
+set cursor [expr {$ring_left + 2.0}]
+foreach {name strips} {xM6 {track VDD} xM7 {cg VDD}} {
+    set x [expr {$cursor + ($m6_l + 0.29) / 2.0}]
+    set gx [row_device $name sky130_fd_pr__pfet_01v8_lvt $m6_w $m6_l 1 $x [expr {$base + $m6_w / 2.0}] $strips track]
+    set cursor [expr {$gx + 1.5}]
+}
+set ring_right [expr {$cursor - 0.3}]
+set ring_top [expr {$base + $m6_w + 0.49 + 1.2}]
+ring ntap [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
+    [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
+drop VDD $ring_left [expr {($ring_bottom + $ring_top) / 2.0}]
+
+# CASCODE-GATE CAPACITOR
+# The top plate leaves on m4 to the left, clear of the m3 bottom plate.
+set cg_x [expr {$ring_right + 2.5}]
+set plate [expr {$ccg_w / 2.0 + 0.93}]
+set cx [expr {$cg_x + 1.0 + $plate}]
+set cy [expr {$ring_bottom + $ccg_l / 2.0 + 0.7}]
+box values 0 0 0 0
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $ccg_w l $ccg_l]
+box values [i $cx] [i $cy] [i $cx] [i $cy]
+getcell $cell child 0 0
+identify xCCG
+hwire m4 $cy $cg_x [expr {$cx - $plate + 1.0}] 1.0
+via3 $cg_x $cy
+vwire m3 $cg_x $cy $track(cg)
+via2 $cg_x $track(cg)
+vwire m3 $cx [expr {$cy - $ccg_l / 2.0}] $track(VSS) 1.0
+via2 $cx $track(VSS)
+set right [expr {$cx + $plate + 1.0}]
+
+tracks $left $right $mirror_ports $mirror_inner
+save mirror
