@@ -58,6 +58,7 @@ set rl_segments 50
 
 # BUILD FOLDER
 set root [pwd]
+file delete -force build/layout
 file mkdir build/layout
 cd build/layout
 drc off
@@ -150,6 +151,7 @@ proc ring {kind x y width height {sides {viagl 100}}} {
 # One m2 track a net; pins reach their track by an m3 drop.
 proc channel {nets bottom pitch} {
     global track
+    array unset track
     set k 0
     foreach net [lreverse $nets] {
         set track($net) [expr {$bottom + $k * $pitch}]
@@ -243,8 +245,8 @@ foreach side {-1 1} {
     via1 [expr {$dx + $p / 2.0}] 0
     set outer [expr {$dx + $side * $p / 2.0}]
     foreach gy [list $ga_rail [expr {-$ga_rail}]] {
-        rect m1 [expr {$dx - $side * ($ma_l / 2.0 - 0.02)}] [expr {$gy - 0.115 * ($gy > 0 ? 1 : -1)}] \
-            [expr {$outer + $side * 0.115}] [expr {$gy > 0 ? $ma_w / 2.0 - 0.5 : -$ma_w / 2.0 + 0.5}]
+        hwire m1 $gy $dx [expr {$outer + $side * 0.115}] 0.23
+        vwire m1 $outer $gy [expr {$gy > 0 ? $ma_w / 2.0 - 0.5 : -$ma_w / 2.0 + 0.5}] 0.23
     }
 }
 set outer [expr {$edge + $p / 2.0 + 0.145}]
@@ -344,7 +346,7 @@ drop VDD $ring_left [expr {($ring_bottom + $ring_top) / 2.0}]
 # The top plate leaves on m4 to the left, clear of the m3 bottom plate.
 set cg_x [expr {$ring_right + 2.5}]
 set plate [expr {$ccg_w / 2.0 + 0.93}]
-set cx [expr {$cg_x + 1.0 + $plate}]
+set cx [expr {$cg_x + 2.2 + $plate}]
 set cy [expr {$ring_bottom + $ccg_l / 2.0 + 0.7}]
 box values 0 0 0 0
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $ccg_w l $ccg_l]
@@ -361,3 +363,193 @@ set right [expr {$cx + $plate + 1.0}]
 
 tracks $left $right $mirror_ports $mirror_inner
 save mirror
+
+# Devices in a row above the channel, inside one ring that is tied to net.
+proc row {kind net specs ring_left base} {
+    set cursor [expr {$ring_left + 2.0}]
+    set tallest 0
+    foreach {name type w l n strips gate} $specs {
+        set x [expr {$cursor + $n / 2.0 * ($l + 0.29)}]
+        set gx [row_device $name $type $w $l $n $x [expr {$base + $w / 2.0}] $strips $gate]
+        set cursor [expr {$gx + 1.5}]
+        set tallest [expr {max($tallest, $w)}]
+    }
+    set ring_right [expr {$cursor - 0.3}]
+    set ring_bottom [expr {$base - 1.4}]
+    set ring_top [expr {$base + $tallest + 0.49 + 1.2}]
+    set cy [expr {($ring_bottom + $ring_top) / 2.0}]
+    ring $kind [expr {($ring_left + $ring_right) / 2.0}] $cy \
+        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+    if {$kind eq "ntap"} {
+        rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
+            [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
+    }
+    drop $net $ring_left $cy
+    return [list $ring_right $ring_top]
+}
+
+# CONTROL AMPLIFIER
+load ota
+set ota_ports {inp inn out ib VDD VSS}
+set ota_inner {tail fold1 fold2 sink1 sink2 ref0 ref3 pbias ncas load top1 top2 balance}
+set p [expr {$m1_l + 0.29}]
+set nf [expr {2 * $m1_nf}]
+if {$m1_nf % 2} { error "m1_nf must be even for the ABBA pattern" }
+
+# INPUT PAIR
+# ABBA row in its own well, which is the tail. M1 (inp) gates are taken at
+# the upper poly contacts and M2 (inn) gates at the lower ones.
+device xM12 sky130_fd_pr__pfet_01v8_lvt $m1_w $m1_l $nf 0 0
+set fold1_rail [expr {$m1_w / 4.0}]
+set fold2_rail [expr {-$m1_w / 4.0}]
+set inp_rail [expr {$m1_w / 2.0 + 0.32}]
+set inn_rail [expr {-$inp_rail}]
+for {set k 0} {$k <= $nf} {incr k} {
+    set sx [strip_x 0 $p $nf $k]
+    if {$k % 2} {
+        via1 $sx 0
+    } elseif {$k % 4 == 0} {
+        via1 $sx $fold1_rail
+    } else {
+        via1 $sx $fold2_rail
+    }
+}
+for {set f 1} {$f <= $nf} {incr f} {
+    if {$f % 4 < 2} {
+        via1 [finger_x 0 $p $nf $f] $inp_rail
+    } else {
+        via1 [finger_x 0 $p $nf $f] $inn_rail
+    }
+}
+set edge [expr {[strip_x 0 $p $nf $nf] + 0.59 + $p / 2.0}]
+foreach side {-1 1} {
+    set dx [expr {$side * $edge}]
+    device xDUMMY[expr {$side < 0 ? "L" : "R"}] sky130_fd_pr__pfet_01v8_lvt $m1_w $m1_l 1 $dx 0
+    via1 [expr {$dx - $p / 2.0}] 0
+    via1 [expr {$dx + $p / 2.0}] 0
+    set outer [expr {$dx + $side * $p / 2.0}]
+    foreach gy [list $inp_rail $inn_rail] {
+        hwire m1 $gy $dx [expr {$outer + $side * 0.115}] 0.23
+        vwire m1 $outer $gy [expr {$gy > 0 ? $m1_w / 2.0 - 0.5 : -$m1_w / 2.0 + 0.5}] 0.23
+    }
+}
+set outer [expr {$edge + $p / 2.0 + 0.145}]
+set ring_w [expr {2 * ($outer + 1.2)}]
+set ring_h [expr {$m1_w + 0.98 + 2.4}]
+ring ntap 0 0 $ring_w $ring_h
+rect nwell [expr {-$ring_w / 2.0 - 0.6}] [expr {-$ring_h / 2.0 - 0.6}] \
+    [expr {$ring_w / 2.0 + 0.6}] [expr {$ring_h / 2.0 + 0.6}]
+via1 [expr {-$ring_w / 2.0}] 0
+
+# first channel
+set all_nets [concat $ota_ports $ota_inner]
+set bottom [expr {$ring_h / 2.0 + 2.4}]
+channel $all_nets $bottom $pitch
+array set first [array get track]
+set channel_top [expr {$bottom + ([llength $all_nets] - 1) * $pitch}]
+set riser [expr {-$ring_w / 2.0 - 1.5}]
+foreach {net y} [list fold1 $fold1_rail fold2 $fold2_rail tail 0 inp $inp_rail inn $inn_rail] {
+    hwire m2 $y $riser $outer
+    drop_m2 $net $riser $y
+    set riser [expr {$riser - $pitch}]
+}
+set row_left [expr {-$ring_w / 2.0}]
+
+# PMOS LOADS, CASCODE BIAS AND TAIL SOURCE
+set base [expr {$channel_top + 2.9}]
+set row1_base $base
+lassign [row ntap VDD [list \
+    xMP12A sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 4 {top1 VDD top2 VDD top1} load \
+    xMP1B_1 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {load top1} load \
+    xMP2B_1 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {out top2} load \
+    xMP2B_2 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {out top2} load \
+    xMP1B_2 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {load top1} load \
+    xMP0 sky130_fd_pr__pfet_01v8_lvt $mp0_w $mp0_l 1 {pbias VDD} pbias \
+    xMPC sky130_fd_pr__pfet_01v8_lvt $mpc_w $mpc_l 1 {ncas VDD} pbias \
+    xMPT sky130_fd_pr__pfet_01v8_lvt $mpt_w $mpt_l $mpt_nf {tail VDD tail VDD} pbias \
+    xMPB sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l 1 {balance VDD} pbias] \
+    $row_left $base] right1 top1
+# FOLDING SINKS
+set bottom [expr {$top1 + 2.4}]
+set nets2 {VSS ib fold1 fold2 sink1 sink2}
+channel $nets2 $bottom $pitch
+array set second [array get track]
+set base [expr {$bottom + ([llength $nets2] - 1) * $pitch + 2.9}]
+lassign [row ptap VSS [list \
+    xMN12B sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 4 {sink1 VSS sink2 VSS sink1} ib \
+    xMN1A_1 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold1 sink1} ib \
+    xMN2A_1 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold2 sink2} ib \
+    xMN2A_2 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold2 sink2} ib \
+    xMN1A_2 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold1 sink1} ib] \
+    $row_left $base] right2 top2
+set right2 [expr {max($right2, $right1)}]
+
+# BIAS STACKS, CASCODES AND BALANCE DIODE
+set bottom [expr {$top2 + 2.4}]
+set nets3 {VSS ib ref0 ref3 pbias ncas load fold1 fold2 out balance}
+channel $nets3 $bottom $pitch
+array set third [array get track]
+set base [expr {$bottom + ([llength $nets3] - 1) * $pitch + 2.9}]
+lassign [row ptap VSS [list \
+    xMN0A sky130_fd_pr__nfet_01v8 $mn0a_w $mn0a_l 1 {ib ref0} ib \
+    xMN0B sky130_fd_pr__nfet_01v8 $mn0a_w $mn0a_l 1 {ref0 VSS} ib \
+    xMN3A sky130_fd_pr__nfet_01v8 $mn3_w $mn3_l 1 {pbias ref3} ib \
+    xMN3B sky130_fd_pr__nfet_01v8 $mn3_w $mn3_l 1 {ref3 VSS} ib \
+    xMNC sky130_fd_pr__nfet_01v8 $mnc_w $mnc_l 1 {ncas VSS} ncas \
+    xMC1 sky130_fd_pr__nfet_01v8_lvt $mc_w $mc_l 1 {load fold1} ncas \
+    xMC2 sky130_fd_pr__nfet_01v8_lvt $mc_w $mc_l 1 {out fold2} ncas \
+    xMNB sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l $mnb_nf {balance VSS balance} balance] \
+    $row_left $base] right3 top3
+set right3 [expr {max($right3, $right2)}]
+
+# CHANNEL TIES
+# Upper channels reach the first one by m3 risers left of the rows.
+set left [expr {$riser - 0.5}]
+foreach net $all_nets {
+    set ties {}
+    foreach name {second third} {
+        if {[info exists ${name}($net)]} { lappend ties [set ${name}($net)] }
+    }
+    if {$ties eq {}} { continue }
+    vwire m3 $riser $first($net) [lindex $ties end]
+    via2 $riser $first($net)
+    foreach y $ties { via2 $riser $y }
+    foreach name {second third} {
+        if {[info exists ${name}($net)]} { hwire m2 [set ${name}($net)] $riser $right3 }
+    }
+    set riser [expr {$riser - $pitch}]
+}
+set left [expr {$riser - 0.5}]
+array set track [array get first]
+
+# LOAD RESISTOR
+# Straight res_high_po pieces joined head to head in m1, beside the rows.
+set seg_l [expr {double($rl_l) / $rl_segments}]
+set rpitch 0.83
+set rx [expr {$right3 + 4.0 + ($rl_segments - 1) / 2.0 * $rpitch}]
+set ry [expr {$row1_base + $seg_l / 2.0 + 1.5}]
+box values 0 0 0 0
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $seg_l nx $rl_segments guard 0]
+box values [i $rx] [i $ry] [i $rx] [i $ry]
+getcell $cell child 0 0
+identify xRL
+set head [expr {$seg_l / 2.0 + 1.0}]
+for {set j 0} {$j < $rl_segments - 1} {incr j} {
+    set x0 [expr {$rx + ($j - ($rl_segments - 1) / 2.0) * $rpitch}]
+    set hy [expr {$j % 2 ? $ry - $head : $ry + $head}]
+    hwire m1 $hy [expr {$x0 - 0.1}] [expr {$x0 + $rpitch + 0.1}] 0.3
+}
+set first_x [expr {$rx - ($rl_segments - 1) / 2.0 * $rpitch}]
+set last_x [expr {$rx + ($rl_segments - 1) / 2.0 * $rpitch}]
+drop balance $first_x [expr {$ry - $head}]
+drop out $last_x [expr {$ry - $head * ($rl_segments % 2 ? -1 : 1)}]
+set rl_left [expr {$first_x - 2.0}]
+set rl_right [expr {$last_x + 2.0}]
+set rl_bottom [expr {$ry - $head - 1.2}]
+set rl_top [expr {$ry + $head + 1.2}]
+ring ptap $rx [expr {($rl_bottom + $rl_top) / 2.0}] [expr {$rl_right - $rl_left}] [expr {$rl_top - $rl_bottom}]
+drop VSS $rl_left [expr {($rl_bottom + $rl_top) / 2.0}]
+set right [expr {$rl_right + 1.0}]
+
+tracks $left $right $ota_ports $ota_inner
+save ota
