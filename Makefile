@@ -1,19 +1,35 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
+SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists symbols deps test main clean
+.PHONY: all netlists layout symbols deps test main clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SUBCIRCUITS)
 
 # xschem exits 1 now and then where HOME has no .xschem
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $*.spice $<
 	@test -s $@
+
+# the same netlists wrapped as subcircuits, for decks that include undrawn cells
+build/netlist/sub/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $*.spice $<
+	@test -s $@
+
+layout: build/layout/mirror.mag
+
+# one run of the script writes both cells and the generated devices
+build/layout/mirror.mag: layout/core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@test -s build/layout/mirror.mag && test -s build/layout/ota.mag
 
 # symbols come from xschem's own make_symbol
 symbols:
@@ -30,7 +46,7 @@ main: deps netlists
 	signoff sim signoff/empstat.toml dcsweep cv --corner tt
 	python3 scripts/plot_main.py build/signoff/empstat.sim.dcsweep+cv/spec doc/plots
 
-test: deps netlists
+test: deps netlists layout
 	python3 -m pytest -q tests
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \

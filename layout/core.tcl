@@ -545,11 +545,20 @@ drop balance $first_x [expr {$ry - $head}]
 drop out $last_x [expr {$ry - $head * ($rl_segments % 2 ? -1 : 1)}]
 set rl_left [expr {$first_x - 2.0}]
 set rl_right [expr {$last_x + 2.0}]
-set rl_bottom [expr {$ry - $head - 1.2}]
-set rl_top [expr {$ry + $head + 1.2}]
+set rl_bottom [expr {$ry - $head - 2.5}]
+set rl_top [expr {$ry + $head + 2.5}]
 ring ptap $rx [expr {($rl_bottom + $rl_top) / 2.0}] [expr {$rl_right - $rl_left}] [expr {$rl_top - $rl_bottom}]
 drop VSS $rl_left [expr {($rl_bottom + $rl_top) / 2.0}]
 set right [expr {$rl_right + 1.0}]
 
 tracks $left $right $ota_ports $ota_inner
 save ota
+
+# WRITE EVERY CELL
+foreach cell [cellname list allcells] {
+    if {$cell ne "(UNNAMED)"} {
+        load $cell
+        save $cell
+    }
+}
+quit -noprompt
