@@ -148,7 +148,8 @@ proc ring {kind x y width height {sides {viagl 100}}} {
 }
 
 # ROUTING CHANNEL
-# One m2 track a net; pins reach their track by an m3 drop.
+# One m2 track a net; pins reach their track by an m3 drop. A track spans only
+# the vias that land on it, which keeps the wiring capacitance down.
 proc channel {nets bottom pitch} {
     global track
     array unset track
@@ -159,34 +160,48 @@ proc channel {nets bottom pitch} {
     }
 }
 
-proc drop {net x y} {
-    global track
-    via1 $x $y
+proc land {net x y} {
+    global span
     via2 $x $y
-    vwire m3 $x $y $track($net)
-    via2 $x $track($net)
+    if {[info exists span($y)]} {
+        lassign $span($y) name low high
+        set span($y) [list $net [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($y) [list $net $x $x]
+    }
 }
 
 proc drop_m2 {net x y} {
     global track
     via2 $x $y
     vwire m3 $x $y $track($net)
-    via2 $x $track($net)
+    land $net $x $track($net)
 }
 
-proc tracks {left right ports inner} {
-    global track
-    foreach net [concat $ports $inner] {
-        hwire m2 $track($net) $left $right
+proc drop {net x y} {
+    via1 $x $y
+    drop_m2 $net $x $y
+}
+
+# Each net is labelled once, on its lowest track.
+proc tracks {ports inner} {
+    global span
+    foreach y [lsort -real [array names span]] {
+        lassign $span($y) net low high
+        hwire m2 $y [expr {$low - 0.3}] [expr {$high + 0.3}]
+        if {![info exists where($net)]} {
+            set where($net) [list [expr {$low - 0.25}] $y]
+        }
     }
     set n 1
     foreach net $ports {
-        tag $net m2 [expr {$left + 0.2}] $track($net) $n
+        tag $net m2 {*}$where($net) $n
         incr n
     }
     foreach net $inner {
-        tag $net m2 [expr {$left + 0.2}] $track($net)
+        tag $net m2 {*}$where($net)
     }
+    array unset span
 }
 
 # A device above the channel: each strip and the joined gate drop to their
@@ -270,7 +285,6 @@ foreach {net y} [list ce $ce_rail x $x_rail ga $ga_rail VSS 0] {
     drop_m2 $net $riser $y
     set riser [expr {$riser - $pitch}]
 }
-set left [expr {$riser - 0.5}]
 
 # SWITCHES, TAIL, BIAS AND CASCODE
 set ring_bottom [expr {$top_track + 1.5}]
@@ -356,12 +370,11 @@ identify xCCG
 hwire m4 $cy $cg_x [expr {$cx - $plate + 1.0}] 1.0
 via3 $cg_x $cy
 vwire m3 $cg_x $cy $track(cg)
-via2 $cg_x $track(cg)
+land cg $cg_x $track(cg)
 vwire m3 $cx [expr {$cy - $ccg_l / 2.0}] $track(VSS) 1.0
-via2 $cx $track(VSS)
-set right [expr {$cx + $plate + 1.0}]
+land VSS $cx $track(VSS)
 
-tracks $left $right $mirror_ports $mirror_inner
+tracks $mirror_ports $mirror_inner
 save mirror
 
 # Devices in a row above the channel, inside one ring that is tied to net.
@@ -503,30 +516,25 @@ lassign [row ptap VSS [list \
 set right3 [expr {max($right3, $right2)}]
 
 # CHANNEL TIES
-# Upper channels reach the first one by m3 risers left of the rows.
-set left [expr {$riser - 0.5}]
+# Upper channels reach the first one by m3 risers right of the rows.
+set tie [expr {$right3 + 1.5}]
 foreach net $all_nets {
     set ties {}
     foreach name {second third} {
         if {[info exists ${name}($net)]} { lappend ties [set ${name}($net)] }
     }
     if {$ties eq {}} { continue }
-    vwire m3 $riser $first($net) [lindex $ties end]
-    via2 $riser $first($net)
-    foreach y $ties { via2 $riser $y }
-    foreach name {second third} {
-        if {[info exists ${name}($net)]} { hwire m2 [set ${name}($net)] $riser $right3 }
-    }
-    set riser [expr {$riser - $pitch}]
+    vwire m3 $tie $first($net) [lindex $ties end]
+    foreach y [concat $first($net) $ties] { land $net $tie $y }
+    set tie [expr {$tie + $pitch}]
 }
-set left [expr {$riser - 0.5}]
 array set track [array get first]
 
 # LOAD RESISTOR
 # Straight res_high_po pieces joined head to head in m1, beside the rows.
 set seg_l [expr {double($rl_l) / $rl_segments}]
 set rpitch 0.83
-set rx [expr {$right3 + 4.0 + ($rl_segments - 1) / 2.0 * $rpitch}]
+set rx [expr {$tie + 3.5 + ($rl_segments - 1) / 2.0 * $rpitch}]
 set ry [expr {$row1_base + $seg_l / 2.0 + 1.5}]
 box values 0 0 0 0
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $seg_l nx $rl_segments guard 0]
@@ -541,17 +549,16 @@ for {set j 0} {$j < $rl_segments - 1} {incr j} {
 }
 set first_x [expr {$rx - ($rl_segments - 1) / 2.0 * $rpitch}]
 set last_x [expr {$rx + ($rl_segments - 1) / 2.0 * $rpitch}]
-drop balance $first_x [expr {$ry - $head}]
-drop out $last_x [expr {$ry - $head * ($rl_segments % 2 ? -1 : 1)}]
+drop out $first_x [expr {$ry - $head}]
+drop balance $last_x [expr {$ry - $head * ($rl_segments % 2 ? -1 : 1)}]
 set rl_left [expr {$first_x - 2.0}]
 set rl_right [expr {$last_x + 2.0}]
 set rl_bottom [expr {$ry - $head - 2.5}]
 set rl_top [expr {$ry + $head + 2.5}]
 ring ptap $rx [expr {($rl_bottom + $rl_top) / 2.0}] [expr {$rl_right - $rl_left}] [expr {$rl_top - $rl_bottom}]
 drop VSS $rl_left [expr {($rl_bottom + $rl_top) / 2.0}]
-set right [expr {$rl_right + 1.0}]
 
-tracks $left $right $ota_ports $ota_inner
+tracks $ota_ports $ota_inner
 save ota
 
 # WRITE EVERY CELL
