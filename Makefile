@@ -1,11 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout symbols deps test main clean
+.PHONY: all netlists layout layout_plot symbols deps test main clean
 
 all: netlists
 
@@ -30,6 +31,10 @@ build/layout/mirror.mag: layout/core.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@test -s build/layout/mirror.mag && test -s build/layout/ota.mag
+
+# needs the klayout module
+layout_plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/plots/core_layout.png
 
 # symbols come from xschem's own make_symbol
 symbols:

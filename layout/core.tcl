@@ -53,8 +53,7 @@ set mpb_l 4
 set mnb_w 12
 set mnb_l 6
 set mnb_nf 2
-set rl_l 6700                  ;# total length, drawn as rl_segments straight pieces
-set rl_segments 50
+set rl_l 6700                  ;# total length, cut into pieces as tall as the rows
 
 # BUILD FOLDER
 set root [pwd]
@@ -470,7 +469,6 @@ set row_left [expr {-$ring_w / 2.0}]
 
 # PMOS LOADS, CASCODE BIAS AND TAIL SOURCE
 set base [expr {$channel_top + 2.9}]
-set row1_base $base
 lassign [row ntap VDD [list \
     xMP12A sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 4 {top1 VDD top2 VDD top1} load \
     xMP1B_1 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {load top1} load \
@@ -531,11 +529,15 @@ foreach net $all_nets {
 array set track [array get first]
 
 # LOAD RESISTOR
-# Straight res_high_po pieces joined head to head in m1, beside the rows.
-set seg_l [expr {double($rl_l) / $rl_segments}]
+# Straight res_high_po pieces joined head to head in m1, beside the rows and
+# as tall as they are. An even count leaves both ends at the bottom.
+set pair_bottom [expr {-$ring_h / 2.0}]
+set longest [expr {$top3 - $pair_bottom - 7.0}]
+set rl_segments [expr {2 * int(ceil($rl_l / $longest / 2.0))}]
+set seg_l [expr {round(200.0 * $rl_l / $rl_segments) / 200.0}]
 set rpitch 0.83
 set rx [expr {$tie + 3.5 + ($rl_segments - 1) / 2.0 * $rpitch}]
-set ry [expr {$row1_base + $seg_l / 2.0 + 1.5}]
+set ry [expr {$pair_bottom + $seg_l / 2.0 + 3.5}]
 box values 0 0 0 0
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l $seg_l nx $rl_segments guard 0]
 box values [i $rx] [i $ry] [i $rx] [i $ry]
@@ -567,5 +569,11 @@ foreach cell [cellname list allcells] {
         load $cell
         save $cell
     }
+}
+
+# GDS for the plots
+foreach cell {mirror ota} {
+    load $cell
+    gds write $cell.gds
 }
 quit -noprompt
