@@ -1,6 +1,7 @@
 # SIZES (um)
-# Mirror pair: MA and MB have the same finger count, a multiple of 2 for ABBA.
-set ma_w 12                    ;# finger width of MA and MB
+# Every width is a finger's. MA and MB keep equal finger counts, a multiple
+# of 2 for the ABBA row, and M5 follows them.
+set ma_w 12
 set ma_l 6
 set ma_nf 8                    ;# fingers of each of MA and MB
 set m5_w 4.8
@@ -25,15 +26,14 @@ set ccg_w 22
 set ccg_l 22
 
 # Control amplifier
-set m1_w 10                    ;# finger width of M1 and M2
+set m1_w 10
 set m1_l 2.5
 set m1_nf 12                   ;# fingers of each of M1 and M2
 set mpt_w 5
 set mpt_l 2
 set mpt_nf 3
-set mn1_w 10
+set mn1_w 10                   ;# two fingers each for MN1A, MN1B, MN2A and MN2B
 set mn1_l 20
-set mn1_nf 2
 set mn0a_w 8
 set mn0a_l 20
 set mn3_w 3.2
@@ -42,7 +42,7 @@ set mnc_w 0.5
 set mnc_l 20
 set mc_w 4
 set mc_l 1
-set mp1_w 8
+set mp1_w 4                    ;# two fingers each for MP1A, MP1B, MP2A and MP2B
 set mp1_l 16
 set mp0_w 2
 set mp0_l 2
@@ -56,7 +56,6 @@ set mnb_nf 2
 set rl_l 6700                  ;# total length, cut into pieces as tall as the rows
 
 # BUILD FOLDER
-set root [pwd]
 file delete -force build/layout
 file mkdir build/layout
 cd build/layout
@@ -223,7 +222,29 @@ proc row_device {name type w l nf x y strips gate} {
     return [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
 }
 
-proc device_width {l nf} { return [expr {$nf * ($l + 0.29) + 0.29}] }
+# Devices in a row above the channel, inside one ring that is tied to net.
+proc row {kind net specs ring_left base} {
+    set cursor [expr {$ring_left + 2.0}]
+    set tallest 0
+    foreach {name type w l n strips gate} $specs {
+        set x [expr {$cursor + $n / 2.0 * ($l + 0.29)}]
+        set gx [row_device $name $type $w $l $n $x [expr {$base + $w / 2.0}] $strips $gate]
+        set cursor [expr {$gx + 1.5}]
+        set tallest [expr {max($tallest, $w)}]
+    }
+    set ring_right [expr {$cursor - 0.3}]
+    set ring_bottom [expr {$base - 1.4}]
+    set ring_top [expr {$base + $tallest + 0.49 + 1.2}]
+    set cy [expr {($ring_bottom + $ring_top) / 2.0}]
+    ring $kind [expr {($ring_left + $ring_right) / 2.0}] $cy \
+        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+    if {$kind eq "ntap"} {
+        rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
+            [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
+    }
+    drop $net $ring_left $cy
+    return [list $ring_right $ring_top]
+}
 
 # MIRROR
 load mirror
@@ -288,27 +309,15 @@ foreach {net y} [list ce $ce_rail x $x_rail ga $ga_rail VSS 0] {
 # SWITCHES, TAIL, BIAS AND CASCODE
 set ring_bottom [expr {$top_track + 1.5}]
 set base [expr {$ring_bottom + 1.4}]
-set cursor [expr {-$ring_w / 2.0 + 2.0}]
-set ring_left [expr {$cursor - 2.0}]
-set tallest 0
-foreach {name type w l n strips gate} [list \
+lassign [row ptap VSS [list \
     xMS1 sky130_fd_pr__nfet_01v8 $ms_w $ms_l 1 {gate ga} tmb \
     xMS2 sky130_fd_pr__nfet_01v8 $ms_w $ms_l 1 {ce ga} tm \
     xM5 sky130_fd_pr__nfet_01v8 $m5_w $m5_l 1 {tail VSS} ga \
     xMF sky130_fd_pr__nfet_01v8 $mf_w $mf_l 1 {tail VSS} ib \
     xMN0 sky130_fd_pr__nfet_01v8 $mn0_w $mn0_l 1 {ib VSS} ib \
     xM3B sky130_fd_pr__nfet_01v8_lvt $m3b_w $m3b_l $m3b_nf {mid x mid} cg \
-    xM3A sky130_fd_pr__nfet_01v8_lvt $m3a_w $m3a_l $m3a_nf {out mid out} cg] {
-    set x [expr {$cursor + $n / 2.0 * ($l + 0.29)}]
-    set gx [row_device $name $type $w $l $n $x [expr {$base + $w / 2.0}] $strips $gate]
-    set cursor [expr {$gx + 1.5}]
-    set tallest [expr {max($tallest, $w)}]
-}
-set ring_right [expr {$cursor - 0.3}]
-set ring_top [expr {$base + $tallest + 0.44 + 1.2}]
-ring ptap [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
-    [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
-drop VSS $ring_left [expr {($ring_bottom + $ring_top) / 2.0}]
+    xM3A sky130_fd_pr__nfet_01v8_lvt $m3a_w $m3a_l $m3a_nf {out mid out} cg] \
+    [expr {-$ring_w / 2.0}] $base] ring_right
 
 # NATIVE PAIR
 # M4 (gate x) on the outer fingers and M4R (gate ce) on the inner two share
@@ -341,19 +350,10 @@ ring mvptap [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ri
 drop VSS $ring_left [expr {($ring_bottom + $ring_top) / 2.0}]
 
 # TRACKING LOAD
-set ring_left [expr {$ring_right + 3.0}]
-set cursor [expr {$ring_left + 2.0}]
-foreach {name strips} {xM6 {track VDD} xM7 {cg VDD}} {
-    set x [expr {$cursor + ($m6_l + 0.29) / 2.0}]
-    set gx [row_device $name sky130_fd_pr__pfet_01v8_lvt $m6_w $m6_l 1 $x [expr {$base + $m6_w / 2.0}] $strips track]
-    set cursor [expr {$gx + 1.5}]
-}
-set ring_right [expr {$cursor - 0.3}]
-set ring_top [expr {$base + $m6_w + 0.49 + 1.2}]
-ring ntap [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
-    [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
-rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
-drop VDD $ring_left [expr {($ring_bottom + $ring_top) / 2.0}]
+lassign [row ntap VDD [list \
+    xM6 sky130_fd_pr__pfet_01v8_lvt $m6_w $m6_l 1 {track VDD} track \
+    xM7 sky130_fd_pr__pfet_01v8_lvt $m6_w $m6_l 1 {cg VDD} track] \
+    [expr {$ring_right + 3.0}] $base] ring_right
 
 # CASCODE-GATE CAPACITOR
 # The top plate leaves on m4 to the left, clear of the m3 bottom plate.
@@ -375,30 +375,6 @@ land VSS $cx $track(VSS)
 
 tracks $mirror_ports $mirror_inner
 save mirror
-
-# Devices in a row above the channel, inside one ring that is tied to net.
-proc row {kind net specs ring_left base} {
-    set cursor [expr {$ring_left + 2.0}]
-    set tallest 0
-    foreach {name type w l n strips gate} $specs {
-        set x [expr {$cursor + $n / 2.0 * ($l + 0.29)}]
-        set gx [row_device $name $type $w $l $n $x [expr {$base + $w / 2.0}] $strips $gate]
-        set cursor [expr {$gx + 1.5}]
-        set tallest [expr {max($tallest, $w)}]
-    }
-    set ring_right [expr {$cursor - 0.3}]
-    set ring_bottom [expr {$base - 1.4}]
-    set ring_top [expr {$base + $tallest + 0.49 + 1.2}]
-    set cy [expr {($ring_bottom + $ring_top) / 2.0}]
-    ring $kind [expr {($ring_left + $ring_right) / 2.0}] $cy \
-        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
-    if {$kind eq "ntap"} {
-        rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
-            [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
-    }
-    drop $net $ring_left $cy
-    return [list $ring_right $ring_top]
-}
 
 # CONTROL AMPLIFIER
 load ota
@@ -470,11 +446,11 @@ set row_left [expr {-$ring_w / 2.0}]
 # PMOS LOADS, CASCODE BIAS AND TAIL SOURCE
 set base [expr {$channel_top + 2.9}]
 lassign [row ntap VDD [list \
-    xMP12A sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 4 {top1 VDD top2 VDD top1} load \
-    xMP1B_1 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {load top1} load \
-    xMP2B_1 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {out top2} load \
-    xMP2B_2 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {out top2} load \
-    xMP1B_2 sky130_fd_pr__pfet_01v8_lvt [expr {$mp1_w / 2.0}] $mp1_l 1 {load top1} load \
+    xMP12A sky130_fd_pr__pfet_01v8_lvt $mp1_w $mp1_l 4 {top1 VDD top2 VDD top1} load \
+    xMP1B_1 sky130_fd_pr__pfet_01v8_lvt $mp1_w $mp1_l 1 {load top1} load \
+    xMP2B_1 sky130_fd_pr__pfet_01v8_lvt $mp1_w $mp1_l 1 {out top2} load \
+    xMP2B_2 sky130_fd_pr__pfet_01v8_lvt $mp1_w $mp1_l 1 {out top2} load \
+    xMP1B_2 sky130_fd_pr__pfet_01v8_lvt $mp1_w $mp1_l 1 {load top1} load \
     xMP0 sky130_fd_pr__pfet_01v8_lvt $mp0_w $mp0_l 1 {pbias VDD} pbias \
     xMPC sky130_fd_pr__pfet_01v8_lvt $mpc_w $mpc_l 1 {ncas VDD} pbias \
     xMPT sky130_fd_pr__pfet_01v8_lvt $mpt_w $mpt_l $mpt_nf {tail VDD tail VDD} pbias \
