@@ -430,11 +430,11 @@ rect nwell [expr {-$ring_w / 2.0 - 0.6}] [expr {-$ring_h / 2.0 - 0.6}] \
 via1 [expr {-$ring_w / 2.0}] 0
 
 # first channel
-set all_nets [concat $ota_ports $ota_inner]
+set nets1 {VDD VSS ib inp inn out tail fold1 fold2 pbias ncas load top1 top2 balance}
 set bottom [expr {$ring_h / 2.0 + 2.4}]
-channel $all_nets $bottom $pitch
+channel $nets1 $bottom $pitch
 array set first [array get track]
-set channel_top [expr {$bottom + ([llength $all_nets] - 1) * $pitch}]
+set channel_top [expr {$bottom + ([llength $nets1] - 1) * $pitch}]
 set riser [expr {-$ring_w / 2.0 - 1.5}]
 foreach {net y} [list fold1 $fold1_rail fold2 $fold2_rail tail 0 inp $inp_rail inn $inn_rail] {
     hwire m2 $y $riser $outer
@@ -456,6 +456,7 @@ lassign [row ntap VDD [list \
     xMPT sky130_fd_pr__pfet_01v8_lvt $mpt_w $mpt_l $mpt_nf {tail VDD tail VDD} pbias \
     xMPB sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l 1 {balance VDD} pbias] \
     $row_left $base] right1 top1
+
 # FOLDING SINKS
 set bottom [expr {$top1 + 2.4}]
 set nets2 {VSS ib fold1 fold2 sink1 sink2}
@@ -490,16 +491,16 @@ lassign [row ptap VSS [list \
 set right3 [expr {max($right3, $right2)}]
 
 # CHANNEL TIES
-# Upper channels reach the first one by m3 risers right of the rows.
+# A net on more than one channel is joined by an m3 riser right of the rows.
 set tie [expr {$right3 + 1.5}]
-foreach net $all_nets {
-    set ties {}
-    foreach name {second third} {
-        if {[info exists ${name}($net)]} { lappend ties [set ${name}($net)] }
+foreach net [concat $ota_ports $ota_inner] {
+    set ys {}
+    foreach name {first second third} {
+        if {[info exists ${name}($net)]} { lappend ys [set ${name}($net)] }
     }
-    if {$ties eq {}} { continue }
-    vwire m3 $tie $first($net) [lindex $ties end]
-    foreach y [concat $first($net) $ties] { land $net $tie $y }
+    if {[llength $ys] < 2} { continue }
+    vwire m3 $tie [lindex $ys 0] [lindex $ys end]
+    foreach y $ys { land $net $tie $y }
     set tie [expr {$tie + $pitch}]
 }
 array set track [array get first]
@@ -528,7 +529,7 @@ for {set j 0} {$j < $rl_segments - 1} {incr j} {
 set first_x [expr {$rx - ($rl_segments - 1) / 2.0 * $rpitch}]
 set last_x [expr {$rx + ($rl_segments - 1) / 2.0 * $rpitch}]
 drop out $first_x [expr {$ry - $head}]
-drop balance $last_x [expr {$ry - $head * ($rl_segments % 2 ? -1 : 1)}]
+drop balance $last_x [expr {$ry - $head}]
 set rl_left [expr {$first_x - 2.0}]
 set rl_right [expr {$last_x + 2.0}]
 set rl_bottom [expr {$ry - $head - 2.5}]
