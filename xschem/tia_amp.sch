@@ -9,7 +9,7 @@ T {INPUT PAIR} -120 -260 0 0 0.3 0.3 {}
 T {OUTPUT STAGE} 320 -260 0 0 0.3 0.3 {}
 T {1 unit, 1 uA} -360 120 0 0 0.2 0.2 {}
 T {2 units, tail 2 uA} -40 250 0 0 0.2 0.2 {}
-T {1000 um2 a side for 1/f} -170 70 0 0 0.2 0.2 {}
+T {lvt: common-mode room at ss, 0 C, 1.62 V; 960 um2 a side for 1/f} -170 70 0 0 0.2 0.2 {}
 T {W/L 2 at 1 uA, long for 1/f} -170 -150 0 0 0.2 0.2 {}
 T {8 x M3 at 8 x current, so VSG matches M3 and the systematic offset cancels} 250 -150 0 0 0.2 0.2 {}
 T {8 units, 8 uA} 380 150 0 0 0.2 0.2 {}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} -40 200 0 0 {name=l5 lab=tail}
 C {devices/lab_pin.sym} -80 230 0 0 {name=l6 lab=ib}
 C {devices/lab_pin.sym} -40 260 0 0 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} -40 230 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -140 50 0 0 {name=M1 L=20 W=50 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -140 50 0 0 {name=M1 L=8 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} -120 20 0 0 {name=l9 lab=d1}
 C {devices/lab_pin.sym} -160 50 0 0 {name=l10 lab=inn}
 C {devices/lab_pin.sym} -120 80 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} -120 50 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 80 50 0 1 {name=M2 L=20 W=50 nf=5 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 80 50 0 1 {name=M2 L=8 W=120 nf=12 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
