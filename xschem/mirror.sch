@@ -11,7 +11,7 @@ T {SPLIT-LENGTH CASCODE AND REGULATION} 560 -460 0 0 0.3 0.3 {}
 T {TRACKING TAIL AND LOAD} 1160 -460 0 0 0.3 0.3 {}
 T {on in operation, tmb high} 40 -160 0 0 0.2 0.2 {}
 T {off in operation, ce leakage in fA} 40 140 0 0 0.2 0.2 {}
-T {MA: gm/ID 20 at 5 uA, 576 um2 for 50 nA matching} 160 360 0 0 0.2 0.2 {}
+T {MA: W/L 2, 8 fingers of 3/12, 288 um2; saturation voltage 0.14 V at 5 uA lifts the gate range above the control amplifier's output floor} 160 360 0 0 0.2 0.2 {}
 T {MB: same as MA} 560 360 0 0 0.2 0.2 {}
 T {M3b: triode, W/L 10} 640 120 0 0 0.2 0.2 {}
 T {M3a: saturated, W/L 40, m = 4} 640 -80 0 0 0.2 0.2 {}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 20 70 0 0 {name=l5 lab=ce}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l6 lab=tm}
 C {devices/lab_pin.sym} 20 130 0 0 {name=l7 lab=ga}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MA L=6 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MA L=12 W=24 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 220 270 0 0 {name=l9 lab=ce}
 C {devices/lab_pin.sym} 180 300 0 0 {name=l10 lab=ga}
 C {devices/lab_pin.sym} 220 330 0 0 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 220 300 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MB L=6 W=96 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MB L=12 W=24 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1520 -330 0 0 {name=l33 lab=VDD}
 C {devices/lab_pin.sym} 1480 -300 0 0 {name=l34 lab=track}
 C {devices/lab_pin.sym} 1520 -270 0 0 {name=l35 lab=cg}
 C {devices/lab_pin.sym} 1520 -300 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M5 L=6 W=4.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M5 L=12 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
