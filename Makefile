@@ -3,7 +3,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists symbols deps test main clean
+.PHONY: all netlists symbols deps test main margins clean
 
 all: netlists
 
@@ -35,6 +35,10 @@ test: deps netlists
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# saturation margins of the control amplifier and mirror, schematic only (no row)
+margins: netlists
+	signoff sim signoff/empstat.toml margins --schematic --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build

@@ -27,19 +27,10 @@ setscale iin_sweep
 wrdata copy.txt iin_sweep icopy_sweep
 setplot const
 
-* MARGINS AT 5 UA
+* STATE AT 5 UA
+* the devices' saturation margins are printed by the schematic-only bench margins
 alter isense dc = 5u
 op
-let ma_margin_v = @m.xdut.xmirror.xma.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror.xma.msky130_fd_pr__nfet_01v8[vdsat]
-let mb_margin_v = @m.xdut.xmirror.xmb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror.xmb.msky130_fd_pr__nfet_01v8[vdsat]
-let m3a_margin_v = @m.xdut.xmirror.xm3a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmirror.xm3a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let load_margin = abs(@m.xdut.xmirror.xm7.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmirror.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-let tail_margin = @m.xdut.xmirror.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmirror.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-let track_margin_v = min(load_margin, tail_margin)
-echo "ma_margin_v = $&ma_margin_v"
-echo "mb_margin_v = $&mb_margin_v"
-echo "m3a_margin_v = $&m3a_margin_v"
-echo "track_margin_v = $&track_margin_v"
 print v(ce) v(xdut.gate) v(xdut.xmirror.x) v(xdut.xmirror.mid) v(xdut.xmirror.cg) v(xdut.xmirror.tail)
 
 * SWEEPS AT CE 0.3 AND 0.7 V

@@ -1,4 +1,5 @@
-* core with its bias, the setpoint, Rc || Cc from RE to CE, a forced sensor current and the TIA load
+* core with its bias, the setpoint, Rc || Cc from RE to CE, a forced sensor current and its next stage:
+* the TIA at mid-scale with VCM from the reference buffer
 
 .include ../spice/core.spice
 .include ../spice/tia.spice
@@ -24,9 +25,12 @@ vtmb tmb 0 {vdd}
 xdut vset re ce out tm tmb ib_ota ib_mir VDD VSS core
 
 * TIA LOAD, mid-scale code
-* VCM from a bench source, as these rows are about the core alone
-vvcm vcm 0 0.8
-rib_vcm ib_vcm VSS 600k
+* VCM from the reference buffer, TREF 0.4 V through 10 kOhm as in the macro
+vtref tref_src 0 0.4
+rtref tref_src tref 10k
+xvcm tref vcm ib_vcm VDD VSS vcm
 xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
 vcopy tia out 0
 .nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
+* expected state of the core, since a failed op silently falls back to a transient op
+.nodeset v(re)=0.5 v(ce)=0.5 v(xdut.gate)=0.55 v(xdut.xmirror.x)=0.5 v(xdut.xmirror.cg)=1.1 v(xdut.xmirror.tail)=0.55

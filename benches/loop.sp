@@ -29,21 +29,22 @@ vtmb tmb 0 {vdd}
 xdut vset re ce out tm tmb ib_ota ib_mir VDD VSS core
 xwe web_in we ib_we VDD VSS wedrv
 
-* TIA LOAD, mid-scale code
-* VCM from a bench source, as the row is about the core alone
-vvcm vcm 0 0.8
-rib_vcm ib_vcm VSS 600k
+* TIA LOAD, mid-scale code, VCM from the reference buffer
+vtref tref_src 0 0.4
+rtref tref_src tref 10k
+xvcm tref vcm ib_vcm VDD VSS vcm
 xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
 vcopy tia out 0
 .nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
+.nodeset v(xvcm.fb)=0.4 v(xvcm.g)=0.55 v(xvcm.fbd)=0.55 v(xvcm.tail)=1.15 v(xvcm.z)=0.8
 
 .control
-let gm_a = vector(2)
 op
 print v(we) v(re) v(ce) v(xdut.gate) i(vcopy)
-let gm_a[0] = @m.xdut.xmirror.xma.msky130_fd_pr__nfet_01v8[gm]
-print gm_a[0]
 ac dec 20 0.01 100meg
+* MA's gm from the AC result: the copy current over the gate voltage at the lowest frequency
+let gm_a = mag(i(vcopy)[0] / v(xdut.gate)[0])
+print gm_a
 let t = -v(re_cell) / v(re)
 let tdb = db(t)
 let tph = 180 * cph(t) / pi
@@ -59,7 +60,7 @@ let zcell = 1 / (1 / @rw[resistance] + 2 * pi * frequency * 1u * j(1))
 let icell = (v(we) - v(re_cell)) / zcell
 let zwe = mag(v(we) / icell)
 let amp = mag(v(xdut.gate) / (v(re) - v(vset)))
-let product = amp * gm_a[0] * zwe
+let product = amp * gm_a * zwe
 let above = (real(frequency) gt ugf_hz) * (zwe gt mag(zcell))
 let worst_product = vecmax(product * above)
 echo "worst A gm_A Z_we above crossover $&worst_product"

@@ -2,10 +2,15 @@ WE driver loop gain and output impedance
 * In unity feedback T = H / (1 - H), with H the closed-loop gain from in to we.
 
 * SUPPLIES AND BIAS
+* Both drivers are biased from the bias cell: the driver in the loop from ib_we, the bare
+* driver from ib_tia, another 1 uA copy of the same reference. The other outputs see a
+* 600 kOhm load in place of their blocks.
 vdd VDD 0 {vdd}
 vss VSS 0 0
-ibias1 VDD ib1 1u
-ibias2 VDD ib2 1u
+xbias VDD VSS ib_ota ib_mir ib1 ib_vcm ib2 bias
+rib_ota ib_ota VSS 600k
+rib_mir ib_mir VSS 600k
+rib_vcm ib_vcm VSS 600k
 
 * VWEB THROUGH 10 KOHM
 vweb web 0 1.0 ac 1

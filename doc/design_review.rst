@@ -66,3 +66,15 @@ The plan was reviewed twice by reading, and its failing cases were worked throug
      - high
      - The final value comes from an operating point checked to be conducting (0.6 to 1.5 uA); a ramp that never reaches it fails.
      - startup
+   * - F3: at ff_hot the control amplifier's output (MA's gate, 0.287 V at 50 nA) fell below its folded-cascode floor, the gain fell to 25 to 28 and the potential error reached 2.68 mV; its noise share was 55 to 59 pA against 35.
+     - high
+     - MA and MB at W/L 2 (gate 0.1 V higher), 40/40 sink stacks and a lower cascode bias, 4 uA tail with a 0.5 uA cascode branch and a 600 um2 pair. Gain at 50 nA, ff_hot: 230; potential error at most 0.77 mV; noise 77.1 and 75.8 pA (schematic, signoff sim of potential, margins and noise on 2026-12-24).
+     - potential (every corner; ss_cold at Rw 10 MOhm only, F1), margins (`make margins`), noise at 27 and 70 C
+   * - F5: block benches took VCM and the TIA input from ideal sources, and the WE driver its bias from ideal 1 uA sources.
+     - medium
+     - core.inc (copy, copy_mc, rgc_loop, offset_mc) and loop take VCM from the reference buffer with TREF 0.4 V through 10 kOhm; offset_mc loads the core with the TIA; we_loop biases both drivers from the bias cell. At ss_cold the core benches do not converge at several currents (F1, doc/failures.md).
+     - copy, copy_mc, offset_mc, rgc_loop, loop, we_loop (schematic, signoff sim at tt, ss_cold and ff_hot on 2026-12-24)
+   * - F8: copy and loop read @m device parameters, which extraction renumbers.
+     - medium
+     - loop takes gm_A as \|i(vcopy)/v(gate)\| at 0.01 Hz from its AC run; all saturation margins moved to the schematic-only bench margins (no row), run by `make margins`.
+     - margins, loop

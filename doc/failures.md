@@ -46,8 +46,14 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Operating point landed in a false state at tt, 0 C, 1.62 V** (WE at 0.8 V, 0.28 mA through Rc), because the failed op fell back to ngspice's transient op, which left the 1 nF and 1 uF cell capacitors carrying current. Fix: the benches give .nodeset values for WE, RE, CE, VCM, OUT, the summing node and the gate.
 
-**Operating point does not converge at ss_cold above about 0.9 uA of sensor current,** or once the MSB branch turns on. Newton fails from every start tried (nodesets of the reference buffer's nodes, continuation in Rw and in the MSB gate, other tolerances, pivoting and gmin), and the transient fallback lands in a state with VCM at 0.46 V and the summing node at 10 mV. With an ideal 0.8 V at VCM the same macro converges, so the reference buffer is in the cause. Holding VCM to 0.8 V through a conductance that a DC sweep takes from 1 mS down to zero finds the working point all the way to 2 uS (VCM 0.8007 V, under 2 nA in the hold), and Newton then fails at scattered steps below that, so the working point exists and the failure is one of convergence. A 3 ms power-up transient at ss_cold, code 63 and Rw 100 kOhm reached VCM 0.80 V (powerup bench), so the working state exists. Not fixed yet: potential_error, readout_cv and transimpedance are open at ss_cold. The copy bench now takes VCM from a bench source.
+**Operating point does not converge at ss_cold above about 0.9 uA of sensor current,** or once the MSB branch turns on. Newton fails from every start tried (nodesets of the reference buffer's nodes, continuation in Rw and in the MSB gate, other tolerances, pivoting and gmin), and the transient fallback lands in a state with VCM at 0.46 V and the summing node at 10 mV. With an ideal 0.8 V at VCM the same macro converges, so the reference buffer is in the cause. Holding VCM to 0.8 V through a conductance that a DC sweep takes from 1 mS down to zero finds the working point all the way to 2 uS (VCM 0.8007 V, under 2 nA in the hold), and Newton then fails at scattered steps below that, so the working point exists and the failure is one of convergence. A 3 ms power-up transient at ss_cold, code 63 and Rw 100 kOhm reached VCM 0.80 V (powerup bench), so the working state exists. Not fixed yet: potential_error, readout_cv and transimpedance are open at ss_cold. Since review F5 the core benches (copy, copy_mc, offset_mc, rgc_loop, loop) take VCM from the reference buffer again, and there the op fails at ss_cold at 50 to 199 nA and 3.2 to 5 uA (copy), at 50 nA and 5 uA (rgc_loop) and at both Rw (loop); at tt the trim-mode op at 4 uA in the copy bench fails too, so its trim_vs_op_pct (7.6 %) is from a false state, not a row. A DC sweep of the forced current from zero reaches the working state at 5 uA at tt, ss_cold and ff_hot (copy error 0.06, -0.02 and 0.02 %), so the state exists and the failure is one of convergence. Core nodesets (re, ce, gate, x, cg, tail) are given in benches/core.inc; the reference buffer's own nodesets made the tt sweep fail at 5 uA and were left out. copy_error, rgc_pm and control_pm stand in signoff/pending at ss_cold.
 
 **Transimpedance in use moves by 4.6 % over 0 to 70 C** after a trim at 27 C and 1.8 V (98.0 to 102.6 kOhm), from res_high_po's temperature coefficient, which the ladder and T-network share. The plan's budget had no drift line. Not fixed yet: a resistor of opposite coefficient in the T-network, or a trim at the temperature of use, is needed.
 
 **vcm_loop reads the loop gain from the closed loop,** T = v(fb)/(v(tref) - v(fb)), because the buffer's loop closes inside the cell. Against a copy of the cell with the loop really broken at the amplifier's gate it read 2.3 degrees low at tt (62.7 to 70.7 against 65.0 to 73.0), so the printed margin errs on the safe side.
+
+## Control amplifier
+
+**Control amplifier's gain collapsed at low current when hot (review F3).** At ff_hot and 50 nA MA's gate sat at 0.287 V, below the folded-cascode output's floor of about 0.35 V (sink stack's saturation voltage, 0.09 V of slack at the fold node and MC2's own), so MC2 went into triode (VDS less Vdsat -0.106 V), the gain fell to 28 and the potential error reached 2.68 mV. Fix: MA and MB at W/L 2 (24/12 in 8 fingers, Vdsat 0.126 V at 5 uA at ss_cold against the 0.15 V bound), which lifts the gate by about 0.1 V (0.382 V at ff_hot, 50 nA); sinks twice as wide (40/40 stacks) for a lower saturation voltage, and the cascode bias lowered (MNC 1.1/20) so the fold nodes sit 0.08 V above the sinks' saturation at every corner; MC2 keeps 0.049 V at ff_hot, 50 nA and the gain is 205 to 230 there (margins bench). Potential error 0.77 mV at ff_hot, 50 nA.
+
+**Control amplifier's noise share of 55 to 59 pA against its 35 pA line.** The folding sinks gave 47 pA and the input pair 31 pA. Widening the sinks alone barely moves their flicker noise in these models; what divides their share is the pair's gm. Fix: 4 uA tail with the sinks kept at 2.5 uA (cascode branch 0.5 uA) and a 600 um2 pair (W = 240 um); the share is 36.6 and 35.4 pA at 27 and 70 C, the total 77.1 and 75.8 pA. The mirror's share rose from 43 to 46 pA with MA and MB at half their area.
