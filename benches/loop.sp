@@ -36,7 +36,6 @@ xvcm tref vcm ib_vcm VDD VSS vcm
 xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
 vcopy tia out 0
 .nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
-.nodeset v(xvcm.fb)=0.4 v(xvcm.g)=0.55 v(xvcm.fbd)=0.55 v(xvcm.tail)=1.15 v(xvcm.z)=0.8
 
 .control
 op

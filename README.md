@@ -50,7 +50,7 @@ All figures below are from the schematic (xschem netlists of the leaf cells with
 | Bias start-up (startup) | <= 20 us | 10.4 | 10.1 | 10.3 | met |
 | Quiescent current (iq) * | <= 50 uA | 37.3 | | | met |
 | DC sweep at mid-scale (dcsweep) * | <= 2 %FS | 0.028 | | | met |
-| Voltammetry cycle (cv) | <= 2 %FS | 0.53 | no value | 0.40 | ss_cold open |
+| Voltammetry cycle (cv) * | <= 2 %FS | 0.45 | 0.57 | 0.36 | met |
 | TIA PM, codes 0 and 63 and trim mode (tia_loop) | >= 45 deg | 67.8 | 70.3 | 64.4 | met |
 | WE driver PM, 0 to 5 uA (we_loop) * | >= 45 deg | 98.8 | 106.3 | 86.9 | met |
 | Reference buffer PM, 0 to 4.3 uA shunt (vcm_loop) | >= 45 deg | 62.8 | 63.3 | 62.3 | met |
@@ -59,7 +59,7 @@ All figures below are from the schematic (xschem netlists of the leaf cells with
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) * | <= 1 % | 0.66 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) * | <= 2 mV | 0.51 | | | met (stretch) |
 
-Rows marked * were re-run on the schematic on 2026-12-24 with `signoff sim signoff/empstat.toml BENCH` (tt, ss_cold and ff_hot; potential at Rw 100 k, 1 M and 10 M, loop at 100 k and 10 M, noise at tt, 27 and 70 C; copy_mc and offset_mc with `--samples 30` at tt), after the control-amplifier and mirror resizing of review F3 and with the core benches loaded by the reference buffer and the TIA (review F5); the other rows are from the CI run above. Since F5 the copy, rgc_loop and loop benches at ss_cold meet the same convergence failure as the macro (doc/failures.md). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic (ff_hot: MC2 0.049 V, MN2A 0.080 V, gain 230).
+Rows marked * were re-run on the schematic on 2026-12-24 with `signoff sim signoff/empstat.toml BENCH` (tt, ss_cold and ff_hot; potential at Rw 100 k, 1 M and 10 M, loop at 100 k and 10 M, noise at tt, 27 and 70 C; copy_mc and offset_mc with `--samples 30` at tt; cv at the three corners), after the control-amplifier and mirror resizing of review F3 and with the core benches loaded by the reference buffer and the TIA (review F5); the other rows are from the CI run above. Since F5 the copy, rgc_loop and loop benches at ss_cold meet the same convergence failure as the macro (doc/failures.md). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic (ff_hot: MC2 0.049 V, MN2A 0.080 V, gain 230).
 
 The in-use row reads 0 and 70 C at 1.62 and 1.98 V; the spread comes from the temperature coefficient of res_high_po, and at 0 C, 1.62 V the readings at 4 and 5 uA have no value for the reason below.
 

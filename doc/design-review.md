@@ -5,7 +5,7 @@ Each finding of the plan's review and of its second review has a bench or test h
 | Finding | Bench or test | What it prints | State |
 |---|---|---|---|
 | R1 WE driver output impedance, zero-load gain | loop (control_pm at Rw 100 k and 10 M, transistor WE driver in the loop); we_loop (0, 50 nA, 5 uA) | pm_deg, zout_45hz_ohm, zout_2k5_ohm, zout_ok | control_pm and wedrv_pm met at every corner; Z_we at 2.5 kHz is 8.3, 6.9 and 16.3 Ohm at tt, ss_cold and ff_hot against the 13 Ohm aim, so ff_hot misses the aim (not a locked row) while zout_ok holds |
-| R2 MA out of saturation | copy (CE 0.3, 0.5, 0.7 V, trim mode against operation at 4 uA); margins (`make margins`, schematic only, at 5 uA); cv | ma_vdsat_v, ma_margin_v, err_ce030_pct, err_ce070_pct, trim_vs_op_pct | since review F3 (2026-12-24 schematic runs): MA's Vdsat 0.137, 0.126 and 0.154 V at tt, ss_cold and ff_hot, margins 0.35 to 0.37 V; before it: margins 0.43 to 0.44 V, CE 0.3/0.7 errors 0.09 to 0.51 %, trim mode within 0.04 %; readout_cv met at tt and ff_hot, open at ss_cold |
+| R2 MA out of saturation | copy (CE 0.3, 0.5, 0.7 V, trim mode against operation at 4 uA); margins (`make margins`, schematic only, at 5 uA); cv | ma_vdsat_v, ma_margin_v, err_ce030_pct, err_ce070_pct, trim_vs_op_pct | since review F3 (2026-12-24 schematic runs): MA's Vdsat 0.137, 0.126 and 0.154 V at tt, ss_cold and ff_hot, margins 0.35 to 0.37 V; before it: margins 0.43 to 0.44 V, CE 0.3/0.7 errors 0.09 to 0.51 %, trim mode within 0.04 %; readout_cv met at every corner since review F3 (0.45, 0.57 and 0.36 %FS, 2026-12-24 schematic run) |
 | R3 comparator kickback, truncating search | cmp_trip (own row cmp_trip_point); trim | trip_mv; rt_kohm | trip 0.05 to 0.10 mV at every corner, met; transimpedance met at tt and ff_hot, open at ss_cold |
 | R4 reference buffer that can only sink | vcm_loop (0 to 4.3 uA of shunt current); dcsweep from 50 nA; iq at zero current | pm_deg; err_pct_fs; idd_ua | met |
 | R5 regulated-cascode headroom at ss_cold | margins at ss_cold (`make margins`) | mb_margin_v, m3a_margin_v, track_margin_v | 0.37, 0.22 and 0.35 V at 5 uA (2026-12-24 schematic run), met; M4 is now a native pair (doc/design_review.rst) |
