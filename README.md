@@ -43,7 +43,7 @@ All figures below are from the schematic (xschem netlists of the leaf cells with
 |---|---|---|---|---|---|
 | Copy error, 50 nA to 5 uA (copy) * | <= 1 % | 0.15 | no value | 0.28 | ss_cold open |
 | Potential error, Rw 100 k to 10 M (potential) * | <= 3 mV | 0.67 | 0.27 (10 M only) | 0.77 | ss_cold open |
-| Transimpedance after trim (trim) | 98 to 102 kOhm | 99.68 | no value | 99.05 | ss_cold open |
+| Transimpedance after trim (trim) * | 98 to 102 kOhm | 99.63 | 99.57 | 98.96 | met |
 | Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 98.1 to 102.6 | 98.2 to 102.6 | 98.0 to 102.1 | open |
 | Noise, 1 to 10 Hz at 1 uA (noise) * | <= 100 pA | 77.1 (27 C), 75.8 (70 C) | | | met |
 | Control-loop PM, Rw 100 k and 10 M (loop) * | >= 45 deg | 79.7 | no value | 85.6 | ss_cold open |
@@ -59,7 +59,7 @@ All figures below are from the schematic (xschem netlists of the leaf cells with
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) * | <= 1 % | 0.66 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) * | <= 2 mV | 0.51 | | | met (stretch) |
 
-Rows marked * were re-run on the schematic on 2026-12-24 with `signoff sim signoff/empstat.toml BENCH` (tt, ss_cold and ff_hot; potential at Rw 100 k, 1 M and 10 M, loop at 100 k and 10 M, noise at tt, 27 and 70 C; copy_mc and offset_mc with `--samples 30` at tt; cv at the three corners), after the control-amplifier and mirror resizing of review F3 and with the core benches loaded by the reference buffer and the TIA (review F5); the other rows are from the CI run above. Since F5 the copy, rgc_loop and loop benches at ss_cold meet the same convergence failure as the macro (doc/failures.md). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic (ff_hot: MC2 0.049 V, MN2A 0.080 V, gain 230).
+Rows marked * were re-run on the schematic on 2026-12-24 with `signoff sim signoff/empstat.toml BENCH` (tt, ss_cold and ff_hot; potential at Rw 100 k, 1 M and 10 M, loop at 100 k and 10 M, noise at tt, 27 and 70 C; copy_mc and offset_mc with `--samples 30` at tt; cv and trim at the three corners), after the control-amplifier and mirror resizing of review F3 and with the core benches loaded by the reference buffer and the TIA (review F5); the other rows are from the CI run above. Since F5 the copy, rgc_loop and loop benches at ss_cold meet the same convergence failure as the macro (doc/failures.md). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic (ff_hot: MC2 0.049 V, MN2A 0.080 V, gain 230).
 
 The in-use row reads 0 and 70 C at 1.62 and 1.98 V; the spread comes from the temperature coefficient of res_high_po, and at 0 C, 1.62 V the readings at 4 and 5 uA have no value for the reason below.
 
