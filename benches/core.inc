@@ -33,4 +33,4 @@ xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
 vcopy tia out 0
 .nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
 * expected state of the core, since a failed op silently falls back to a transient op
-.nodeset v(re)=0.5 v(ce)=0.5 v(xdut.gate)=0.55 v(xdut.xmirror.x)=0.5 v(xdut.xmirror.cg)=1.1 v(xdut.xmirror.tail)=0.55
+.nodeset v(xdut.xmirror.x)=0.5 v(xdut.xmirror.cg)=1.1

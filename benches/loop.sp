@@ -36,6 +36,8 @@ xvcm tref vcm ib_vcm VDD VSS vcm
 xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
 vcopy tia out 0
 .nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
+* expected state of the regulated cascode, since a failed op silently falls back to a transient op
+.nodeset v(xdut.xmirror.x)=0.5 v(xdut.xmirror.cg)=1.1
 
 .control
 op

@@ -72,7 +72,7 @@ The plan was reviewed twice by reading, and its failing cases were worked throug
      - potential (every corner; ss_cold at Rw 10 MOhm only, F1), margins (`make margins`), noise at 27 and 70 C
    * - F5: block benches took VCM and the TIA input from ideal sources, and the WE driver its bias from ideal 1 uA sources.
      - medium
-     - core.inc (copy, copy_mc, rgc_loop, offset_mc) and loop take VCM from the reference buffer with TREF 0.4 V through 10 kOhm; offset_mc loads the core with the TIA; we_loop biases both drivers from the bias cell. At ss_cold the core benches do not converge at several currents (F1, doc/failures.md).
+     - core.inc (copy, copy_mc, rgc_loop, offset_mc) and loop take VCM from the reference buffer with TREF 0.4 V through 10 kOhm; offset_mc loads the core with the TIA; we_loop biases both drivers from the bias cell. At ss_cold the core benches do not converge at several currents, nor loop at Rw 100 kOhm (F1, doc/failures.md).
      - copy, copy_mc, offset_mc, rgc_loop, loop, we_loop (schematic, signoff sim at tt, ss_cold and ff_hot on 2026-12-24)
    * - F8: copy and loop read @m device parameters, which extraction renumbers.
      - medium

@@ -46,7 +46,7 @@ All figures below are from the schematic (xschem netlists of the leaf cells with
 | Transimpedance after trim (trim) * | 98 to 102 kOhm | 99.63 | 99.57 | 98.96 | met |
 | Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 98.1 to 102.6 | 98.2 to 102.6 | 98.0 to 102.1 | open |
 | Noise, 1 to 10 Hz at 1 uA (noise) * | <= 100 pA | 77.1 (27 C), 75.8 (70 C) | | | met |
-| Control-loop PM, Rw 100 k and 10 M (loop) * | >= 45 deg | 79.7 | no value | 85.6 | ss_cold open |
+| Control-loop PM, Rw 100 k and 10 M (loop) * | >= 45 deg | 79.7 | 89.9 (10 M only) | 85.6 | ss_cold open |
 | Bias start-up (startup) | <= 20 us | 10.4 | 10.1 | 10.3 | met |
 | Quiescent current (iq) * | <= 50 uA | 37.3 | | | met |
 | DC sweep at mid-scale (dcsweep) * | <= 2 %FS | 0.028 | | | met |
