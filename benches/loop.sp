@@ -42,6 +42,15 @@ vcopy tia out 0
 .control
 op
 print v(we) v(re) v(ce) v(xdut.gate) i(vcopy)
+* the working state holds RE at the setpoint; a failed op's transient fallback can land
+* elsewhere (RE near WE at ss_cold), and a margin read there is not the circuit's
+let state_ok = abs(v(re) - v(vset)) lt 0.01
+if state_ok
+  set working = 1
+else
+  set working = 0
+  echo "not at the working state: RE $&v(re) V against VSET $&v(vset) V, so pm_deg is not printed"
+end
 ac dec 20 0.01 100meg
 * MA's gm from the AC result: the copy current over the gate voltage at the lowest frequency
 let gm_a = mag(i(vcopy)[0] / v(xdut.gate)[0])
@@ -53,7 +62,9 @@ meas ac ugf_hz when tdb = 0 fall = 1
 meas ac phase_ugf find tph at = ugf_hz
 let pm_deg = 180 + phase_ugf
 echo "ugf_hz = $&ugf_hz"
-echo "pm_deg = $&pm_deg"
+if $working = 1
+  echo "pm_deg = $&pm_deg"
+end
 
 * WE DRIVER IMPEDANCE ABOVE CROSSOVER
 * Where the driver's impedance exceeds the cell's, A gm_A |Z_we| must stay below 1.

@@ -46,7 +46,7 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Operating point landed in a false state at tt, 0 C, 1.62 V** (WE at 0.8 V, 0.28 mA through Rc), because the failed op fell back to ngspice's transient op, which left the 1 nF and 1 uF cell capacitors carrying current. Fix: the benches give .nodeset values for WE, RE, CE, VCM, OUT, the summing node and the gate.
 
-**Operating point does not converge at ss_cold above about 0.9 uA of sensor current,** or once the MSB branch turns on. Newton fails from every start tried (nodesets of the reference buffer's nodes, continuation in Rw and in the MSB gate, other tolerances, pivoting and gmin), and the transient fallback lands in a state with VCM at 0.46 V and the summing node at 10 mV. With an ideal 0.8 V at VCM the same macro converges, so the reference buffer is in the cause. Holding VCM to 0.8 V through a conductance that a DC sweep takes from 1 mS down to zero finds the working point all the way to 2 uS (VCM 0.8007 V, under 2 nA in the hold), and Newton then fails at scattered steps below that, so the working point exists and the failure is one of convergence. A 3 ms power-up transient at ss_cold, code 63 and Rw 100 kOhm reached VCM 0.80 V (powerup bench), so the working state exists. Not fixed yet: potential_error is open at ss_cold (readout_cv and the transimpedance's 5 uA reading converge there since the control-amplifier change of review F3: 0.57 %FS and 100.06 kOhm, 2026-12-24 schematic runs, but the cause is not mended). Since review F5 the core benches (copy, copy_mc, offset_mc, rgc_loop, loop) take VCM from the reference buffer again, and there the op fails at ss_cold at 50, 79, 126, 199 and 500 nA and 5 uA (copy), at 50 nA and 5 uA (rgc_loop) and at Rw 100 kOhm (loop). A DC sweep of the forced current from zero reaches the working state at 5 uA at tt, ss_cold and ff_hot (copy error 0.06, -0.02 and 0.02 %), so the state exists and the failure is one of convergence. Which starts converge is fragile: with the reference buffer's nodesets of macro.inc the copy bench failed at tt at 5 uA, and with nodesets on re, ce and the gate as well its trim-mode op at tt landed in a false state (trim_vs_op_pct 7.6 %). benches/core.inc and loop.sp now set only the regulated cascode's x (0.5 V) and cg (1.1 V), with which every op at tt and ff_hot converges. copy_error, rgc_pm and control_pm stand in signoff/pending at ss_cold.
+**Operating point does not converge at ss_cold above about 0.9 uA of sensor current,** or once the MSB branch turns on. Newton fails from every start tried (nodesets of the reference buffer's nodes, continuation in Rw and in the MSB gate, other tolerances, pivoting and gmin), and the transient fallback lands in a state with VCM at 0.46 V and the summing node at 10 mV. With an ideal 0.8 V at VCM the same macro converges, so the reference buffer is in the cause. Holding VCM to 0.8 V through a conductance that a DC sweep takes from 1 mS down to zero finds the working point all the way to 2 uS (VCM 0.8007 V, under 2 nA in the hold), and Newton then fails at scattered steps below that, so the working point exists and the failure is one of convergence. A 3 ms power-up transient at ss_cold, code 63 and Rw 100 kOhm reached VCM 0.80 V (powerup bench), so the working state exists. Not fixed yet: potential_error is open at ss_cold (readout_cv and the transimpedance's 5 uA reading converge there since the control-amplifier change of review F3: 0.57 %FS and 100.06 kOhm, 2026-12-24 schematic runs, but the cause is not mended). Since review F5 the core benches (copy, copy_mc, offset_mc, rgc_loop, loop) take VCM from the reference buffer again, and there the op fails at ss_cold at 50, 79, 126, 199 and 500 nA and 5 uA (copy), at 50 nA and 5 uA (rgc_loop) and at Rw 100 kOhm (loop). A DC sweep of the forced current from zero reaches the working state at 5 uA at tt, ss_cold and ff_hot (copy error 0.06, -0.02 and 0.02 %), so the state exists and the failure is one of convergence. Which starts converge is fragile: with the reference buffer's nodesets of macro.inc the copy bench failed at tt at 5 uA, and with nodesets on re, ce and the gate as well its trim-mode op at tt landed in a false state (trim_vs_op_pct 7.6 %). benches/core.inc and loop.sp now set only the regulated cascode's x (0.5 V) and cg (1.1 V), with which every op at tt and ff_hot converges. At ss_cold, Rw 100 kOhm the loop bench's fallback state (RE at 1.0 V, near WE) read a passing 134 degrees; loop.sp now checks that RE is within 10 mV of VSET and prints no pm_deg otherwise, so control_pm stays open there instead of passing on a false state. copy_error, rgc_pm and control_pm stand in signoff/pending at ss_cold.
 
 **Transimpedance in use moves by 4.6 % over 0 to 70 C** after a trim at 27 C and 1.8 V (98.0 to 102.6 kOhm), from res_high_po's temperature coefficient, which the ladder and T-network share. The plan's budget had no drift line. Not fixed yet: a resistor of opposite coefficient in the T-network, or a trim at the temperature of use, is needed.
 
