@@ -6,7 +6,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins clean
 
 all: netlists
 
@@ -56,6 +56,10 @@ test: deps netlists layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+
+# saturation margins of the control amplifier and mirror, schematic only (no row)
+margins: netlists
+	signoff sim signoff/empstat.toml margins --schematic --corner tt,ss_cold,ff_hot
 
 clean:
 	rm -rf build
