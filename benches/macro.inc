@@ -5,10 +5,11 @@
 .include ../spice/tia.spice
 .param vset=0.5 vweb=1.0 tref=0.4 code=32 tm=0
 .param rw=1e6 cw=1u rc=1k cc=1n
+* powerup 1 ramps the supply from 0 V over 10 us
+.param powerup=0
+
 * SUPPLIES
-* A transient starts from 0 V and ramps the supply over 10 us, as the chip powers up.
-* The DC value serves the small-signal decks, whose op converges at the typical corner.
-vvdd VDD 0 dc {vdd} pwl(0 0 10u {vdd})
+vvdd VDD 0 dc {vdd} pwl(0 {vdd*(1-powerup)} 10u {vdd})
 vvss VSS 0 0
 
 * REFERENCES THROUGH 10 KOHM (each deck drives vset_src)
@@ -36,7 +37,7 @@ vt0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtm tmode 0 {vdd*tm}
 vclk cmp_clk 0 0
 
-* expected operating point for the small-signal decks
+* expected operating point, since a failed op silently falls back to a transient op
 .nodeset v(WE)={vweb} v(RE)={vset} v(CE)={vset} v(VCM)={2*tref} v(xdut.copy)={2*tref}
 .nodeset v(xdut.xvcm.fb)={tref} v(xdut.xvcm.g)=0.55 v(xdut.xvcm.fbd)=0.55 v(xdut.xvcm.tail)={tref + 0.75} v(xdut.xvcm.z)={2*tref}
 
