@@ -1,11 +1,11 @@
 # SIZES (um)
 # Every width is a finger's. MA and MB keep equal finger counts, a multiple
 # of 2 for the ABBA row, and M5 follows them.
-set ma_w 12
-set ma_l 6
+set ma_w 3
+set ma_l 12
 set ma_nf 8                    ;# fingers of each of MA and MB
-set m5_w 4.8
-set m5_l 6
+set m5_w 1.2
+set m5_l 12
 set m3a_w 10
 set m3a_l 0.5
 set m3a_nf 2
@@ -28,17 +28,17 @@ set ccg_l 22
 # Control amplifier
 set m1_w 10
 set m1_l 2.5
-set m1_nf 12                   ;# fingers of each of M1 and M2
+set m1_nf 24                   ;# fingers of each of M1 and M2
 set mpt_w 5
 set mpt_l 2
-set mpt_nf 3
-set mn1_w 10                   ;# two fingers each for MN1A, MN1B, MN2A and MN2B
+set mpt_nf 4
+set mn1_w 10                   ;# four fingers each for MN1A, MN1B, MN2A and MN2B
 set mn1_l 20
-set mn0a_w 8
+set mn0a_w 8                   ;# two fingers each for MN0A and MN0B
 set mn0a_l 20
-set mn3_w 3.2
+set mn3_w 6.4
 set mn3_l 20
-set mnc_w 0.5
+set mnc_w 1.1
 set mnc_l 20
 set mc_w 4
 set mc_l 1
@@ -50,8 +50,8 @@ set mpc_w 1
 set mpc_l 2
 set mpb_w 0.42
 set mpb_l 4
-set mnb_w 12
-set mnb_l 6
+set mnb_w 3
+set mnb_l 12
 set mnb_nf 2
 set rl_l 6700                  ;# total length, cut into pieces as tall as the rows
 
@@ -453,49 +453,58 @@ lassign [row ntap VDD [list \
     xMP1B_2 sky130_fd_pr__pfet_01v8_lvt $mp1_w $mp1_l 1 {load top1} load \
     xMP0 sky130_fd_pr__pfet_01v8_lvt $mp0_w $mp0_l 1 {pbias VDD} pbias \
     xMPC sky130_fd_pr__pfet_01v8_lvt $mpc_w $mpc_l 1 {ncas VDD} pbias \
-    xMPT sky130_fd_pr__pfet_01v8_lvt $mpt_w $mpt_l $mpt_nf {tail VDD tail VDD} pbias \
+    xMPT sky130_fd_pr__pfet_01v8_lvt $mpt_w $mpt_l $mpt_nf {tail VDD tail VDD tail} pbias \
     xMPB sky130_fd_pr__pfet_01v8_lvt $mpb_w $mpb_l 1 {balance VDD} pbias] \
     $row_left $base] right1 top1
 
 # FOLDING SINKS
 set bottom [expr {$top1 + 2.4}]
-set nets2 {VSS ib fold1 fold2 sink1 sink2}
+set nets2 {VSS ib sink1 sink2}
 channel $nets2 $bottom $pitch
 array set second [array get track]
 set base [expr {$bottom + ([llength $nets2] - 1) * $pitch + 2.9}]
 lassign [row ptap VSS [list \
-    xMN12B sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 4 {sink1 VSS sink2 VSS sink1} ib \
-    xMN1A_1 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold1 sink1} ib \
-    xMN2A_1 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold2 sink2} ib \
-    xMN2A_2 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold2 sink2} ib \
-    xMN1A_2 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 1 {fold1 sink1} ib] \
+    xMN12B sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 8 {sink1 VSS sink2 VSS sink1 VSS sink2 VSS sink1} ib] \
     $row_left $base] right2 top2
 set right2 [expr {max($right2, $right1)}]
 
-# BIAS STACKS, CASCODES AND BALANCE DIODE
+# FOLDING CASCODES
 set bottom [expr {$top2 + 2.4}]
-set nets3 {VSS ib ref0 ref3 pbias ncas load fold1 fold2 out balance}
+set nets3 {VSS ib fold1 fold2 sink1 sink2}
 channel $nets3 $bottom $pitch
 array set third [array get track]
 set base [expr {$bottom + ([llength $nets3] - 1) * $pitch + 2.9}]
 lassign [row ptap VSS [list \
-    xMN0A sky130_fd_pr__nfet_01v8 $mn0a_w $mn0a_l 1 {ib ref0} ib \
-    xMN0B sky130_fd_pr__nfet_01v8 $mn0a_w $mn0a_l 1 {ref0 VSS} ib \
+    xMN1A_1 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 2 {sink1 fold1 sink1} ib \
+    xMN2A sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 4 {sink2 fold2 sink2 fold2 sink2} ib \
+    xMN1A_2 sky130_fd_pr__nfet_01v8 $mn1_w $mn1_l 2 {sink1 fold1 sink1} ib] \
+    $row_left $base] right3 top3
+set right3 [expr {max($right3, $right2)}]
+
+# BIAS STACKS, CASCODES AND BALANCE DIODE
+set bottom [expr {$top3 + 2.4}]
+set nets4 {VSS ib ref0 ref3 pbias ncas load fold1 fold2 out balance}
+channel $nets4 $bottom $pitch
+array set fourth [array get track]
+set base [expr {$bottom + ([llength $nets4] - 1) * $pitch + 2.9}]
+lassign [row ptap VSS [list \
+    xMN0A sky130_fd_pr__nfet_01v8 $mn0a_w $mn0a_l 2 {ib ref0 ib} ib \
+    xMN0B sky130_fd_pr__nfet_01v8 $mn0a_w $mn0a_l 2 {VSS ref0 VSS} ib \
     xMN3A sky130_fd_pr__nfet_01v8 $mn3_w $mn3_l 1 {pbias ref3} ib \
     xMN3B sky130_fd_pr__nfet_01v8 $mn3_w $mn3_l 1 {ref3 VSS} ib \
     xMNC sky130_fd_pr__nfet_01v8 $mnc_w $mnc_l 1 {ncas VSS} ncas \
     xMC1 sky130_fd_pr__nfet_01v8_lvt $mc_w $mc_l 1 {load fold1} ncas \
     xMC2 sky130_fd_pr__nfet_01v8_lvt $mc_w $mc_l 1 {out fold2} ncas \
     xMNB sky130_fd_pr__nfet_01v8 $mnb_w $mnb_l $mnb_nf {balance VSS balance} balance] \
-    $row_left $base] right3 top3
-set right3 [expr {max($right3, $right2)}]
+    $row_left $base] right4 top4
+set right4 [expr {max($right4, $right3)}]
 
 # CHANNEL TIES
 # A net on more than one channel is joined by an m3 riser right of the rows.
-set tie [expr {$right3 + 1.5}]
+set tie [expr {$right4 + 1.5}]
 foreach net [concat $ota_ports $ota_inner] {
     set ys {}
-    foreach name {first second third} {
+    foreach name {first second third fourth} {
         if {[info exists ${name}($net)]} { lappend ys [set ${name}($net)] }
     }
     if {[llength $ys] < 2} { continue }
@@ -509,7 +518,7 @@ array set track [array get first]
 # Straight res_high_po pieces joined head to head in m1, beside the rows and
 # as tall as they are. An even count leaves both ends at the bottom.
 set pair_bottom [expr {-$ring_h / 2.0}]
-set longest [expr {$top3 - $pair_bottom - 7.0}]
+set longest [expr {$top4 - $pair_bottom - 7.0}]
 set rl_segments [expr {2 * int(ceil($rl_l / $longest / 2.0))}]
 set seg_l [expr {round(200.0 * $rl_l / $rl_segments) / 200.0}]
 set rpitch 0.83
