@@ -11,9 +11,18 @@ iin WE re_cell dc 0 ac 1
 op
 let icell_ua = i(vsense) * 1e6
 echo "icell_ua = $&icell_ua"
+let vcm_mv = (v(VCM) - 2 * v(tref_src)) * 1e3
+let sum_mv = (v(xdut.copy) - v(VCM)) * 1e3
+let re_mv = (v(RE) - v(vset_src)) * 1e3
+let state_ok = (abs(vcm_mv) lt 5) * (abs(sum_mv) lt 5) * (abs(re_mv) lt 5)
+echo "state_ok = $&state_ok"
 noise v(OUT, VCM) iin dec 20 1 10 1
 setplot noise2
 let irms_pa = inoise_total * 1e12
+if op1.state_ok = 0
+  echo "not in the working state, so the noise is printed as 1e6 pA"
+  let irms_pa = 1e6
+end
 echo "irms_pa = $&irms_pa"
 print all > noise2.txt
 .endc
