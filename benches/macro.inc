@@ -37,9 +37,12 @@ vt0 trim0 0 {vdd*(code-2*floor(code/2))}
 vtm tmode 0 {vdd*tm}
 vclk cmp_clk 0 0
 
-* expected operating point, since a failed op silently falls back to a transient op
+* EXPECTED OPERATING POINT
+* Only nodes whose working value follows from the bench are set: the loop targets, the
+* TIA output from the cell current and a rough R_T(code), the tap and the copy drain.
 .nodeset v(WE)={vweb} v(RE)={vset} v(CE)={vset} v(VCM)={2*tref} v(xdut.copy)={2*tref}
-.nodeset v(xdut.xvcm.fb)={tref} v(xdut.xvcm.g)=0.55 v(xdut.xvcm.fbd)=0.55 v(xdut.xvcm.tail)={tref + 0.75} v(xdut.xvcm.z)={2*tref}
+.nodeset v(OUT)={2*tref + (vweb-vset)/rw*(80e3+630*code)} v(xdut.xtia.xnet.t)={2*tref + (vweb-vset)/rw*30e3}
+.nodeset v(xdut.xcore.xmirror.x)={vset} v(xdut.xcore.xmirror.mid)={vset+0.05} v(xdut.xvcm.fb)={tref} v(xdut.xvcm.z)={2*tref}
 
 xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 tmode cmp_clk cmp_out empstat
 ccmp cmp_out VSS 5f

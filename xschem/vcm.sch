@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 60 -110 0 0 {name=lMFd lab=tail}
 C {devices/lab_pin.sym} 100 -80 0 0 {name=lMFg lab=fb}
 C {devices/lab_pin.sym} 60 -50 0 0 {name=lMFs lab=fbd}
 C {devices/lab_pin.sym} 60 -80 0 0 {name=lMFb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} -140 100 0 0 {name=MLA L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -140 100 0 0 {name=MLA L=8 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} -120 70 0 0 {name=lMLAd lab=g}
 C {devices/lab_pin.sym} -160 100 0 0 {name=lMLAg lab=fbd}
 C {devices/lab_pin.sym} -120 130 0 0 {name=lMLAs lab=VSS}
 C {devices/lab_pin.sym} -120 100 0 0 {name=lMLAb lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 80 100 0 1 {name=MLF L=8 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 80 100 0 1 {name=MLF L=8 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 380 -210 0 0 {name=lMPUd lab=VDD}
 C {devices/lab_pin.sym} 340 -180 0 0 {name=lMPUg lab=pb}
 C {devices/lab_pin.sym} 380 -150 0 0 {name=lMPUs lab=vcm}
 C {devices/lab_pin.sym} 380 -180 0 0 {name=lMPUb lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 360 120 0 0 {name=MSK L=8 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 360 120 0 0 {name=MSK L=8 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
