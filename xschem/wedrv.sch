@@ -8,7 +8,7 @@ T {BIAS AND STANDING SINK} -60 -500 0 0 0.3 0.3 {}
 T {ERROR AMPLIFIER} 560 -500 0 0 0.3 0.3 {}
 T {PASS DEVICE AND COMPENSATION} 1160 -500 0 0 0.3 0.3 {}
 T {bias diode, 1 uA} 40 340 0 0 0.2 0.2 {}
-T {standing sink, 5 uA} 240 340 0 0 0.2 0.2 {}
+T {standing sink, 10 uA: pass device gm for a low output impedance at 5 uA} 240 340 0 0 0.2 0.2 {}
 T {tail, 4 uA} 740 340 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 640 140 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 840 140 0 0 0.2 0.2 {}
@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=lMN0d lab=ib}
 C {devices/lab_pin.sym} -20 300 0 0 {name=lMN0g lab=ib}
 C {devices/lab_pin.sym} 20 330 0 0 {name=lMN0s lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=lMN0b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MNS L=4 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MNS L=4 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
