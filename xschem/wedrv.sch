@@ -8,7 +8,7 @@ T {BIAS AND STANDING SINK} -60 -500 0 0 0.3 0.3 {}
 T {ERROR AMPLIFIER} 560 -500 0 0 0.3 0.3 {}
 T {PASS DEVICE AND COMPENSATION} 1160 -500 0 0 0.3 0.3 {}
 T {bias diode, 1 uA} 40 340 0 0 0.2 0.2 {}
-T {standing sink, 10 uA: pass device gm for a low output impedance at 5 uA} 240 340 0 0 0.2 0.2 {}
+T {standing sink, 5 uA} 240 340 0 0 0.2 0.2 {}
 T {tail, 4 uA} 740 340 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 640 140 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 840 140 0 0 0.2 0.2 {}
@@ -20,7 +20,9 @@ T {cascodes lift the first-stage gain} 640 -60 0 0 0.2 0.2 {}
 T {0.125 uA} 40 -560 0 0 0.2 0.2 {}
 T {cascode replica} 440 -560 0 0 0.2 0.2 {}
 T {ncas near 1.1 V} 440 -360 0 0 0.2 0.2 {}
-T {load mirror, long for gain, wide for headroom at ff} 640 -260 0 0 0.2 0.2 {}
+T {load mirror in weak inversion, saturated at 0.2 V, 1024 um2 for 1/f} 640 -360 0 0 0.2 0.2 {}
+T {low-voltage cascodes, under the pass device's VSG of 0.46 V at ff} 880 -200 0 0 0.2 0.2 {}
+T {RL: 107 kOhm sets the load mirror's VSD to about 0.2 V} 1040 -400 0 0 0.2 0.2 {}
 T {0.125 uA reference} 240 -760 0 0 0.2 0.2 {}
 T {0.125 uA into the stack} 440 -760 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=in}
@@ -36,7 +38,7 @@ C {devices/lab_pin.sym} 20 270 0 0 {name=lMN0d lab=ib}
 C {devices/lab_pin.sym} -20 300 0 0 {name=lMN0g lab=ib}
 C {devices/lab_pin.sym} 20 330 0 0 {name=lMN0s lab=VSS}
 C {devices/lab_pin.sym} 20 300 0 0 {name=lMN0b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MNS L=4 W=40 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MNS L=4 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -68,20 +70,20 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=lM2d lab=drain2}
 C {devices/lab_pin.sym} 780 100 0 0 {name=lM2g lab=we}
 C {devices/lab_pin.sym} 820 130 0 0 {name=lM2s lab=tail}
 C {devices/lab_pin.sym} 820 100 0 0 {name=lM2b lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MP1 L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MP1 L=8 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 -270 0 0 {name=lMP1d lab=stage1}
-C {devices/lab_pin.sym} 580 -300 0 0 {name=lMP1g lab=mirror}
+C {devices/lab_pin.sym} 620 -270 0 0 {name=lMP1d lab=load1}
+C {devices/lab_pin.sym} 580 -300 0 0 {name=lMP1g lab=pgate}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=lMP1s lab=VDD}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=lMP1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MP2 L=8 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MP2 L=8 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 820 -270 0 0 {name=lMP2d lab=mirror}
-C {devices/lab_pin.sym} 780 -300 0 0 {name=lMP2g lab=mirror}
+C {devices/lab_pin.sym} 820 -270 0 0 {name=lMP2d lab=load2}
+C {devices/lab_pin.sym} 780 -300 0 0 {name=lMP2g lab=pgate}
 C {devices/lab_pin.sym} 820 -330 0 0 {name=lMP2s lab=VDD}
 C {devices/lab_pin.sym} 820 -300 0 0 {name=lMP2b lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=MPASS L=1 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -155,3 +157,23 @@ C {devices/lab_pin.sym} 420 -430 0 0 {name=lMNRd lab=stack}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=lMNRg lab=stack}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=lMNRs lab=VSS}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=lMNRb lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MP1C L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=lMP1Cd lab=stage1}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=lMP1Cg lab=mirror}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=lMP1Cs lab=load1}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=lMP1Cb lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -200 0 0 {name=MP2C L=2 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=lMP2Cd lab=pgate}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=lMP2Cg lab=mirror}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=lMP2Cs lab=load2}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=lMP2Cb lab=VDD}
+C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=RL W=1 L=330 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=lRLp lab=pgate}
+C {devices/lab_pin.sym} 1000 -370 0 0 {name=lRLm lab=mirror}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=lRLb lab=VSS}
