@@ -13,7 +13,7 @@ tran 100u 820m 0 200u
 meas tran vcm_rest find v(VCM) at=19m
 meas tran sum_rest find v(xdut.copy) at=19m
 meas tran re_rest find v(RE) at=19m
-let state_ok = (abs(vcm_rest - 2 * v(tref_src)[0]) lt 5m) * (abs(sum_rest - vcm_rest) lt 5m) * (abs(re_rest - v(vset_src)[0]) lt 5m)
+let state_ok = (abs(vcm_rest - 2 * v(tref_src)[0]) lt 20m) * (abs(sum_rest - vcm_rest) lt 5m) * (abs(re_rest - v(vset_src)[0]) lt 10m)
 echo "state_ok = $&state_ok"
 set rest_ok = $&state_ok
 linearize

@@ -15,11 +15,7 @@ foreach rwval 10e6 5e6 2e6 1e6 500e3 200e3 150e3 100e3
   reset
   op
 
-  * STATE CHECK
-  let vcm_mv = (v(VCM) - 2 * v(tref_src)) * 1e3
-  let sum_mv = (v(xdut.copy) - v(VCM)) * 1e3
-  let re_mv = (v(RE) - v(vset_src)) * 1e3
-  let state_ok = (abs(vcm_mv) lt 5) * (abs(sum_mv) lt 5) * (abs(re_mv) lt 5)
+  .include state.inc
   let states = states + state_ok
 
   let icell[k] = i(vsense)

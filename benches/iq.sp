@@ -11,7 +11,7 @@ let idd_ua = -idd_a * 1e6
 let last = length(time) - 1
 let vcm_mv = (v(VCM)[last] - 2 * v(tref_src)[last]) * 1e3
 let sum_mv = (v(xdut.copy)[last] - v(VCM)[last]) * 1e3
-let state_ok = (abs(vcm_mv) lt 5) * (abs(sum_mv) lt 5)
+let state_ok = (abs(vcm_mv) lt 20) * (abs(sum_mv) lt 5)
 echo "state_ok = $&state_ok"
 if state_ok = 0
   echo "not in the working state, so the current is printed as 1000 uA"

@@ -11,10 +11,7 @@ iin WE re_cell dc 0 ac 1
 op
 let icell_ua = i(vsense) * 1e6
 echo "icell_ua = $&icell_ua"
-let vcm_mv = (v(VCM) - 2 * v(tref_src)) * 1e3
-let sum_mv = (v(xdut.copy) - v(VCM)) * 1e3
-let re_mv = (v(RE) - v(vset_src)) * 1e3
-let state_ok = (abs(vcm_mv) lt 5) * (abs(sum_mv) lt 5) * (abs(re_mv) lt 5)
+.include state.inc
 echo "state_ok = $&state_ok"
 noise v(OUT, VCM) iin dec 20 1 10 1
 setplot noise2

@@ -6,12 +6,7 @@ vset vset_src 0 {vset}
 .control
 op
 
-* STATE CHECK
-* A state with VCM, the summing node or RE off target is no working state.
-let vcm_mv = (v(VCM) - 2 * v(tref_src)) * 1e3
-let sum_mv = (v(xdut.copy) - v(VCM)) * 1e3
-let re_mv = (v(RE) - v(vset_src)) * 1e3
-let state_ok = (abs(vcm_mv) lt 5) * (abs(sum_mv) lt 5) * (abs(re_mv) lt 5)
+.include state.inc
 echo "vcm_mv = $&vcm_mv"
 echo "sum_mv = $&sum_mv"
 echo "state_ok = $&state_ok"

@@ -17,7 +17,7 @@ fi
 
 deck() {
   { echo "* $1"; cat "$SIGNOFF_HEADER"; echo ".include $SIGNOFF_NETLIST"
-    sed "s|^\.include \.\./|.include $root/|; s|^\.include macro.inc|.include $root/benches/macro.inc|" "$root/benches/$1.sp"
+    sed -E "s|^(\s*)\.include \.\./|\1.include $root/|; s|^(\s*)\.include (\w+\.inc)|\1.include $root/benches/\2|" "$root/benches/$1.sp"
     echo "$2"; echo ".end"; } > "$3"
 }
 

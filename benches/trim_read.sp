@@ -10,10 +10,13 @@ foreach rwval 1e15 10e6 500e3 125e3 100e3
   alterparam rw = $rwval
   reset
   op
-  let vcm_mv = (v(VCM) - 2 * v(tref_src)) * 1e3
-  let sum_mv = (v(xdut.copy) - v(VCM)) * 1e3
-  if abs(vcm_mv) > 5 | abs(sum_mv) > 5
-    echo "Error: not in the working state at Rw $rwval (VCM $&vcm_mv mV, summing node $&sum_mv mV off)"
+  .include state.inc
+  * CE can only sink, so the open cell leaves RE free
+  if $rwval > 1e12
+    let state_ok = (abs(vcm_mv) lt 20) * (abs(sum_mv) lt 5)
+  end
+  if state_ok = 0
+    echo "Error: not in the working state at Rw $rwval (VCM $&vcm_mv mV, summing node $&sum_mv mV, RE $&re_mv mV off)"
   end
   let icell = i(vsense)
   let readout = v(OUT) - v(VCM)

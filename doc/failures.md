@@ -22,6 +22,8 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Output impedance of 144 Ohm at ff_hot,** where the pass device's VSG of 0.37 V put the PMOS load in triode. Fix: a narrower pass device, wider loads and a lower cascode bias; 16.3 Ohm, still above the 13 Ohm target.
 
+**Output impedance still 14.2 Ohm at ff_hot.** The load mirror's output conductance is set by its VSD, which equals the pass device's VSG (0.46 V), and hardly by its length: longer or wider loads gave 12.8 to 13.9 Ohm and cost phase margin, and a doubled standing sink gave 8.4 Ohm for 5.5 uA more supply current. Fix: a low-voltage cascoded load mirror, with weak-inversion loads at 128/8 um, cascodes at 32/2 um and a 107 kOhm res_high_po that sets the loads' VSD to about 0.2 V. The output impedance at 2.5 kHz is 1.4 to 2.4 Ohm with no added current (own row wedrv_zout).
+
 ## Readout
 
 **TIA phase margin of 38 degrees at code 0** with a 7.2 pF Miller capacitor, as the 380 kHz crossover sat near the summing-node pole (about 5 pF through about 75 kOhm). Fix: 21.6 pF, crossover near 140 kHz, worst margin 65 degrees.
@@ -44,11 +46,13 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 ## Macro
 
-**Operating point landed in a false state at tt, 0 C, 1.62 V** (WE at 0.8 V, 0.28 mA through Rc), because the failed op fell back to ngspice's transient op, which left the 1 nF and 1 uF cell capacitors carrying current. Fix: the benches give .nodeset values for WE, RE, CE, VCM, OUT, the summing node and the gate.
+**No working state cold at low supply (review F1).** At 0 C and 1.62 V the macro's op failed on every process once the sensor current passed about 1 uA, or at higher codes, and ngspice's transient fallback ended in a snapshot with 230 to 340 uA still charging the cell's capacitors (ss_cold at Rw 100 kOhm: VCM 0.46 V, summing node 10 mV, 224 uA through Rc). Nodesets only moved the failure: the first cut's nodesets did not mend tt at 0 C, 1.62 V, whose 4 and 5 uA readings stayed in that snapshot in the 2026-12-23 CI run. Two scratch runs on the first-cut TIA (decks built from the potential bench at ss_cold, Rw 100 kOhm, on 2026-12-24, not kept) showed that the circuit has no second equilibrium at that point. A transient started from the fallback's end state returned to the working state within 5 ms (VCM 0.801 V, RE 0.501 V, 4.99 uA), and Newton converged at once from the node voltages of that settled state. The cause was the TIA's input pair. Its standard nfet_01v8 devices at L = 20 um need about 0.62 V of VGS at ss, 0 C, so with VCM at 0.8 V the tail sat at 0.18 V and its sink was at the edge of saturation. Newton's path from a plain start crossed the region where the TIA lost its tail, and from there every stepping method failed. Fix: the input pair is nfet_01v8_lvt at 120/8 um (960 um2 a side), which gives the tail about 0.2 V more room. Newton now converges from the benches' few nodesets at every corner, at 0 C and 1.62 V on codes 16, 32, 52 and 63 (rows potential_cold and readout_cold), and in the core benches with the real reference buffer (review F5). The TIA's noise share fell from 30 to 17 pA. Every macro bench now checks VCM, the summing node and RE against their targets and prints a failing figure when the state is wrong.
 
-**Operating point does not converge at ss_cold above about 0.9 uA of sensor current,** or once the MSB branch turns on. Newton fails from every start tried (nodesets of the reference buffer's nodes, continuation in Rw and in the MSB gate, other tolerances, pivoting and gmin), and the transient fallback lands in a state with VCM at 0.46 V and the summing node at 10 mV. With an ideal 0.8 V at VCM the same macro converges, so the reference buffer is in the cause. Holding VCM to 0.8 V through a conductance that a DC sweep takes from 1 mS down to zero finds the working point all the way to 2 uS (VCM 0.8007 V, under 2 nA in the hold), and Newton then fails at scattered steps below that, so the working point exists and the failure is one of convergence. A 3 ms power-up transient at ss_cold, code 63 and Rw 100 kOhm reached VCM 0.80 V (powerup bench), so the working state exists. Not fixed yet: potential_error is open at ss_cold (readout_cv and the transimpedance's 5 uA reading converge there since the control-amplifier change of review F3: 0.57 %FS and 100.06 kOhm, 2026-12-24 schematic runs, but the cause is not mended). Since review F5 the core benches (copy, copy_mc, offset_mc, rgc_loop, loop) take VCM from the reference buffer again, and there the op fails at ss_cold at 50, 79, 126, 199 and 500 nA and 5 uA (copy), at 50 nA and 5 uA (rgc_loop) and at Rw 100 kOhm (loop). A DC sweep of the forced current from zero reaches the working state at 5 uA at tt, ss_cold and ff_hot (copy error 0.06, -0.02 and 0.02 %), so the state exists and the failure is one of convergence. Which starts converge is fragile: with the reference buffer's nodesets of macro.inc the copy bench failed at tt at 5 uA, and with nodesets on re, ce and the gate as well its trim-mode op at tt landed in a false state (trim_vs_op_pct 7.6 %). benches/core.inc and loop.sp now set only the regulated cascode's x (0.5 V) and cg (1.1 V), with which every op at tt and ff_hot converges. At ss_cold, Rw 100 kOhm the loop bench's fallback state (RE at 1.0 V, near WE) read a passing 134 degrees; loop.sp now checks that RE is within 10 mV of VSET and prints no pm_deg otherwise, so control_pm stays open there instead of passing on a false state. copy_error, rgc_pm and control_pm stand in signoff/pending at ss_cold.
+**Transimpedance in use moved by 4.6 % over 0 to 70 C** after a trim at 27 C and 1.8 V (98.0 to 102.6 kOhm), from res_high_po's temperature coefficient, which the ladder and T-network share. The plan's budget had no drift line. res_xhigh_po could not be used to compensate, because ngspice loses its coefficient. Fix: the host loads the stored code plus an offset by temperature band through code_in and load at every power-up (scripts/trim_temperature.py). The T-network's untrimmed coefficient is +520 ppm/K at every corner and the LSB is 621 Ohm, so one code covers about 12 K.
 
-**Transimpedance in use moves by 4.6 % over 0 to 70 C** after a trim at 27 C and 1.8 V (98.0 to 102.6 kOhm), from res_high_po's temperature coefficient, which the ladder and T-network share. The plan's budget had no drift line. Not fixed yet: a resistor of opposite coefficient in the T-network, or a trim at the temperature of use, is needed.
+**Reference buffer out of sink at ff, 70 C, 1.62 V.** With code 53 and 4 to 5 uA the shunt current into VCM needed more sink than MSK (4/8 um) could give with its gate at the top of the error amplifier's swing, so VCM sat 7 to 11 mV high and the trim_drift readings there failed their state check. Fix: MSK at 16/8 um with the amplifier's loads MLA and MLF at 8/8 um, keeping the 2:1 ratio that cancels the offset at zero shunt current; VCM is 1.2 mV high at that point and vcm_pm is at least 66.5 degrees.
+
+**Macro op still fails at a few cold, low-supply points with high codes.** After the TIA fix, Newton converges at the three sign-off corners and at most of the 0 C, 1.62 V points, but which of the remaining points converge depends on the start. With nodesets on the loop targets only, four runs fell back to the transient op at tt (codes 52 and 63) and ff (code 63), between 2.5 and 5 uA. Nodesets on the nodes whose working value follows from the bench (the TIA output from a rough R_T(code), the T-network tap and the copy drain) cleared most of them, and adding the TIA's output-stage gate or the cascode gate cleared one point and broke others. A supply-ramp transient reaches the working state at every one of these points, but on the extracted core a run takes 20 s to 3 min, because MA charges the 1 uF double layer with 60 to 90 uA at full gate, and the macro benches would need hundreds of such runs. Continuation in Rw, in the supply and in temperature also failed at the first point or took over 10 minutes. Not fixed: the failing points stay in signoff/pending under potential_cold and readout_cold.
 
 **vcm_loop reads the loop gain from the closed loop,** T = v(fb)/(v(tref) - v(fb)), because the buffer's loop closes inside the cell. Against a copy of the cell with the loop really broken at the amplifier's gate it read 2.3 degrees low at tt (62.7 to 70.7 against 65.0 to 73.0), so the printed margin errs on the safe side.
 
@@ -57,3 +61,9 @@ Each entry is a failure met while building the first transistor-level macro, wit
 **Control amplifier's gain collapsed at low current when hot (review F3).** At ff_hot and 50 nA MA's gate sat at 0.287 V, below the folded-cascode output's floor of about 0.35 V (sink stack's saturation voltage, 0.09 V of slack at the fold node and MC2's own), so MC2 went into triode (VDS less Vdsat -0.106 V), the gain fell to 28 and the potential error reached 2.68 mV. Fix: MA and MB at W/L 2 (24/12 in 8 fingers, Vdsat 0.126 V at 5 uA at ss_cold against the 0.15 V bound), which lifts the gate by about 0.1 V (0.382 V at ff_hot, 50 nA); sinks twice as wide (40/40 stacks) for a lower saturation voltage, and the cascode bias lowered (MNC 1.1/20) so the fold nodes sit 0.08 V above the sinks' saturation at every corner; MC2 keeps 0.049 V at ff_hot, 50 nA and the gain is 205 to 230 there (margins bench). Potential error 0.77 mV at ff_hot, 50 nA.
 
 **Control amplifier's noise share of 55 to 59 pA against its 35 pA line.** The folding sinks gave 47 pA and the input pair 31 pA. Widening the sinks alone barely moves their flicker noise in these models; what divides their share is the pair's gm. Fix: 4 uA tail with the sinks kept at 2.5 uA (cascode branch 0.5 uA) and a 600 um2 pair (W = 240 um); the share is 36.6 and 35.4 pA at 27 and 70 C, the total 77.1 and 75.8 pA. The mirror's share rose from 43 to 46 pA with MA and MB at half their area.
+
+## Layout
+
+**The first control-amplifier layout shorted ib to VSS.** The load resistor was placed beside the first row, and its guard ring overlapped the sinks' ring of the wider row above it. Fix: the resistor and the channel risers go to the right of all rows.
+
+**The folding sinks' row grew to about 325 um** once the sinks became 4 fingers of L = 20 um. Fix: the sinks are split into two rows with a channel each, the lower devices one 8-finger ABBA device and the cascodes placed MN1A, MN2A, MN1A, so both stay common-centroid.
