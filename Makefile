@@ -6,7 +6,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch clean
 
 all: netlists
 
@@ -60,6 +60,20 @@ test: deps netlists layout
 # saturation margins of the control amplifier and mirror, schematic only (no row)
 margins: netlists
 	signoff sim signoff/empstat.toml margins --schematic --corner tt,ss_cold,ff_hot
+
+# RECORDS OUTSIDE CI
+CROSSINGS := ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
+CROSSING_BENCHES := startup copy loop we_loop vcm_loop tia_loop ladder cmp_trip potential
+
+# Both runs go ahead even when the first fails, and the target fails if either did.
+crossings: netlists layout
+	status=0; \
+	signoff sim -j 3 --out build/records/crossings records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) || status=1; \
+	signoff sim -j 3 --out build/records/crossings_skew records/crossings.toml copy cmp_trip --corner sf,fs || status=1; \
+	exit $$status
+
+mismatch: netlists layout
+	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch trim_mismatch --samples 30
 
 clean:
 	rm -rf build
