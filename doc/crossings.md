@@ -35,14 +35,14 @@ The skewed corners sf and fs bear on the mirror and the comparator only, so the 
 
 ## Results
 
-The table below was made on 2026-12-24 by the two commands of `make crossings`, run from 03:23 to 03:59 UTC with `-j 1` in place of `-j 3` because the mismatch record held the other ngspice slots (the worker count changes no figure):
+The table below was made on 2026-12-24 by the two commands of `make crossings`, run from 03:23:48 to 03:53:32 and from 03:53:39 to 03:59:07 UTC with `-j 1` in place of `-j 3` because the mismatch record held the other ngspice slots (the worker count changes no figure):
 
 ```
 signoff sim -j 1 --out build/records/crossings records/crossings.toml startup copy loop we_loop vcm_loop tia_loop ladder cmp_trip potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
 signoff sim -j 1 --out build/records/crossings_skew records/crossings.toml copy cmp_trip --corner sf,fs
 ```
 
-The figures come from the schematic, except for the mirror and the control amplifier (ota), which the copy, loop and potential benches simulate from their layout as extracted by Magic. signoff labels these rows "on the schematic" because the same benches also hold schematic cells. Each cell is the worst value of the row at that crossing (the highest for an upper limit, the lowest for a phase margin). A cell in bold has no working state or misses its row.
+The figures come from the schematic, except for the mirror and the control amplifier (ota), which the copy, loop and potential benches simulate from their layout as extracted by Magic. signoff's table labels every row "on the schematic", while the cells file of each copy, loop and potential run holds the mirror and ota as extracted by Magic. Each cell is the worst value of the row at that crossing (the highest for an upper limit, the lowest for a phase margin). A cell in bold has no working state or misses its row.
 
 | Block | Row | Limit | ss_0c_1v62 | ss_0c_1v98 | ff_70c_1v62 | ff_70c_1v98 | ss_70c_1v62 | ff_0c_1v98 | tt_rc_high | tt_rc_low | ss_0c_1v62_rc_low | ff_70c_1v98_rc_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
