@@ -37,39 +37,45 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 
 ## Results
 
-All figures below are from the schematic (xschem netlists of the leaf cells with junction areas and estimated wire loads, hand-written SPICE parents), taken from `signoff run signoff/empstat.toml` in the CI run of commit f167118 on 2026-12-23 (build/signoff/empstat/spec/values.csv). No block is drawn yet, so no figure comes from an extracted layout, and the real-number model is not written yet, so none comes from the model.
+The figures below come from `signoff run signoff/empstat.toml` at commit c82f783 on 2026-12-24 (build/signoff/empstat/spec/values.csv), except the two rows at 0 C and 1.62 V, which come from `signoff sim signoff/empstat.toml potential dcsweep` after their codes became 16, 32, 53 and 63 (the trim at ff_hot now finds 53). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only; the other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The real-number model is not written yet, so no figure comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
-| Copy error, 50 nA to 5 uA (copy) * | <= 1 % | 0.15 | no value | 0.28 | ss_cold open |
-| Potential error, Rw 100 k to 10 M (potential) * | <= 3 mV | 0.67 | 0.27 (10 M only) | 0.77 | ss_cold open |
-| Transimpedance after trim (trim) * | 98 to 102 kOhm | 99.63 | 99.57 | 98.96 | met |
-| Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 98.1 to 102.6 | 98.2 to 102.6 | 98.0 to 102.1 | open |
-| Noise, 1 to 10 Hz at 1 uA (noise) * | <= 100 pA | 77.1 (27 C), 75.8 (70 C) | | | met |
-| Control-loop PM, Rw 100 k and 10 M (loop) * | >= 45 deg | 79.7 | 89.9 (10 M only) | 85.6 | ss_cold open |
-| Bias start-up (startup) | <= 20 us | 10.4 | 10.1 | 10.3 | met |
-| Quiescent current (iq) * | <= 50 uA | 37.3 | | | met |
-| DC sweep at mid-scale (dcsweep) * | <= 2 %FS | 0.028 | | | met |
-| Voltammetry cycle (cv) * | <= 2 %FS | 0.45 | 0.57 | 0.36 | met |
-| TIA PM, codes 0 and 63 and trim mode (tia_loop) | >= 45 deg | 67.8 | 70.3 | 64.4 | met |
-| WE driver PM, 0 to 5 uA (we_loop) * | >= 45 deg | 98.8 | 106.3 | 86.9 | met |
-| Reference buffer PM, 0 to 4.3 uA shunt (vcm_loop) | >= 45 deg | 62.8 | 63.3 | 62.3 | met |
-| Regulated-cascode PM, 50 nA to 5 uA (rgc_loop) * | >= 45 deg | 82.0 | no value | 81.7 | ss_cold open |
+| Copy error, 50 nA to 5 uA (copy) | <= 1 % | 0.155 | 0.027 | 0.285 | met, extracted core |
+| Potential error, Rw 100 k to 10 M (potential) | <= 3 mV | 0.69 | 0.89 | 0.60 | met |
+| Potential error at 0 C, 1.62 V, codes 16 to 63 (potential_cold) | <= 3 mV | 0.15 to 0.81, codes 53 and 63 at 100 k no value | 0.22 to 0.89 | 0.07 to 0.73, code 53 at 100 k no value | open |
+| Transimpedance after trim (trim) | 98 to 102 kOhm | 99.66 | 99.52 | 99.70 | met |
+| Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 99.26 | 99.20 | 99.09 | met |
+| Noise, 1 to 10 Hz at 1 uA (noise) | <= 100 pA | 73.9 (27 C), 72.4 (70 C) | | | met |
+| Control-loop PM, Rw 100 k and 10 M (loop) | >= 45 deg | 74.0 | 72.9 | 76.2 | met, extracted core |
+| Bias start-up, whole macro as load (startup) | <= 20 us | 10.7 | 12.1 | 10.4 | met |
+| Quiescent current (iq) | <= 50 uA | 37.4 | | | met |
+| DC sweep at mid-scale (dcsweep) | <= 2 %FS | 0.024 | | | met |
+| DC sweep at 0 C, 1.62 V after a gain fit (readout_cold) | <= 2 %FS | 0.006, codes 53 and 63 no value | 0.010 | 0.005, codes 53 and 63 no value | open |
+| Voltammetry cycle (cv) | <= 2 %FS | 0.39 | 0.49 | 0.31 | met |
+| TIA PM, codes 0 and 63 and trim mode (tia_loop) | >= 45 deg | 65.3 | 68.4 | 61.1 | met |
+| WE driver PM, 0 to 5 uA (we_loop) | >= 45 deg | 78.1 | 84.7 | 69.3 | met |
+| WE driver output impedance at 2.5 kHz (we_loop) | <= 13 Ohm | 1.44 | 1.46 | 2.35 | met |
+| Reference buffer PM, 0 to 4.3 uA shunt (vcm_loop) | >= 45 deg | 66.9 | 67.0 | 66.5 | met |
+| Regulated-cascode PM, 50 nA to 5 uA (rgc_loop) | >= 45 deg | 76.8 | 78.2 | 75.8 | met |
 | Comparator trip point (cmp_trip) | <= 0.33 mV | 0.053 | 0.053 | 0.098 | met |
-| Copy-error sigma at 50 nA, 30 samples (copy_mc) * | <= 1 % | 0.66 | | | met (stretch) |
-| Control-amplifier offset sigma, 30 samples (offset_mc) * | <= 2 mV | 0.51 | | | met (stretch) |
+| Trim ladder DNL, 64 codes in both modes (ladder) | <= 0.5 LSB | 0.0035 | 0.010 | 0.0024 | met |
+| Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
+| Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
 
-Rows marked * were re-run on the schematic on 2026-12-24 with `signoff sim signoff/empstat.toml BENCH` (tt, ss_cold and ff_hot; potential at Rw 100 k, 1 M and 10 M, loop at 100 k and 10 M, noise at tt, 27 and 70 C; copy_mc and offset_mc with `--samples 30` at tt; cv and trim at the three corners), after the control-amplifier and mirror resizing of review F3 and with the core benches loaded by the reference buffer and the TIA (review F5); the other rows are from the CI run above. Since F5 the copy, rgc_loop and loop benches at ss_cold meet the same convergence failure as the macro (doc/failures.md). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic (ff_hot: MC2 0.049 V, MN2A 0.080 V, gain 230).
+"No value" means that the op fell back to ngspice's transient op, which lands in a false state with tens of uA in the cell; the bench's state check then prints a failing figure. doc/failures.md (Macro) gives the cause that was mended and what is left. The model agreement, logic bench, reset test and flow rows are not built yet. All of these stand in signoff/pending.
 
-The in-use row reads 0 and 70 C at 1.62 and 1.98 V; the spread comes from the temperature coefficient of res_high_po, and at 0 C, 1.62 V the readings at 4 and 5 uA have no value for the reason below.
+The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and core_copy_error of 0.155, 0.027 and 0.285 % at tt, ss_cold and ff_hot on the extracted netlist. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together). Two planted faults are caught by LVS there: one MB drain strip left without its via in the layout, and MB entered with seven fingers in the schematic.
 
-"No value" means that ngspice's operating point does not converge at that corner and falls back to a transient operating point that lands in a false state (doc/failures.md). Those rows stand in signoff/pending. The model agreement, logic bench, reset test and flow rows are not built yet and stand there too.
+![Drawn core](doc/plots/core_layout.png)
 
-The untrimmed transimpedance at mid-scale is 100.0, 111.0 and 88.3 kOhm at tt, ss_cold and ff_hot (`signoff sim signoff/empstat.toml tia_dc --corner tt,ss_cold,ff_hot`, schematic), and the search in the same CI run found codes 32, 16 and 52.
+The trim is done once at 27 C and 1.8 V. In use, the host loads the stored code plus a temperature offset of one code for each 12 K (+2 at 0 to 9 C down to -4 at 69 to 70 C, scripts/trim_temperature.py), because the T-network's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k). The untrimmed transimpedance at mid-scale is 100.1, 111.2 and 88.4 kOhm at tt, ss_cold and ff_hot (ladder bench, T-network alone, `signoff sim signoff/empstat.toml ladder --corner tt,ss_cold,ff_hot` on 2026-12-24, schematic), and the searches of the run above found codes 32, 16 and 53.
+
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), and a 30-seed mismatch record of the potential error and the trimmed transimpedance is in doc/mismatch.md (`make mismatch`). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic.
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim and Icarus's ivlng), xschem 3.4, Icarus Verilog 13, python3 with numpy, pytest and matplotlib, GNU make, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with d_cosim and Icarus's ivlng), xschem 3.4, Magic 8.3 with the kit's sky130A technology, KLayout (for the layout plot only), Icarus Verilog 13, python3 with numpy, pytest and matplotlib, GNU make, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Set-up
 
@@ -87,9 +93,11 @@ Both targets install the Python packages first. `.ci/run` installs make and call
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol a cell |
+| layout/ | core.tcl, the Magic script that draws mirror and ota into build/layout (`make layout`, `make layout_plot`) |
 | spice/ | hand-written parents: core, tia, empstat |
 | rtl/ | empstat_trim, the SAR controller |
 | benches/ | ngspice decks, and the trim command bench |
-| scripts/ | copy error, trim residual and noise share measurements, plots |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | plan review table, design failures, plots |
+| records/ | configurations for the crossings and mismatch records, outside CI |
+| scripts/ | copy error, trim residual, ladder DNL, temperature code and noise share measurements, plots |
+| signoff/ | the sign-off configurations (empstat, and core for the drawn cells), the locked limits and the pending list |
+| doc/ | design review table, design failures, crossings, mismatch record, plots |
