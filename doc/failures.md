@@ -56,6 +56,8 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **vcm_loop reads the loop gain from the closed loop,** T = v(fb)/(v(tref) - v(fb)), because the buffer's loop closes inside the cell. Against a copy of the cell with the loop really broken at the amplifier's gate it read 2.3 degrees low at tt (62.7 to 70.7 against 65.0 to 73.0), so the printed margin errs on the safe side.
 
+**Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt (doc/mismatch.md) the trim reads 98 to 102 kOhm in only 2 samples. At 50 nA the output offset (sigma 0.89 mV, from the TIA and the reference buffer) is large against the 5 mV signal, and from 1 to 5 uA 19 samples still fall outside, the worst at 107.2 kOhm, which points at the comparator's offset through the OUT/3 divider and the divider's own mismatch. The specification's row is without mismatch and is met. Not fixed yet: the datasheet must state this spread, and the trim budget's comparator and buffer lines need a mismatch share.
+
 ## Control amplifier
 
 **Control amplifier's gain collapsed at low current when hot (review F3).** At ff_hot and 50 nA MA's gate sat at 0.287 V, below the folded-cascode output's floor of about 0.35 V (sink stack's saturation voltage, 0.09 V of slack at the fold node and MC2's own), so MC2 went into triode (VDS less Vdsat -0.106 V), the gain fell to 28 and the potential error reached 2.68 mV. Fix: MA and MB at W/L 2 (24/12 in 8 fingers, Vdsat 0.126 V at 5 uA at ss_cold against the 0.15 V bound), which lifts the gate by about 0.1 V (0.382 V at ff_hot, 50 nA); sinks twice as wide (40/40 stacks) for a lower saturation voltage, and the cascode bias lowered (MNC 1.1/20) so the fold nodes sit 0.08 V above the sinks' saturation at every corner; MC2 keeps 0.049 V at ff_hot, 50 nA and the gain is 205 to 230 there (margins bench). Potential error 0.77 mV at ff_hot, 50 nA.

@@ -17,6 +17,8 @@ signoff sim -j 2 --out build/records/mismatch records/mismatch.toml trim_mismatc
 
 which is `make mismatch` with two ngspice runs at a time in place of three, because the crossings held the third. The rows carry samples = 30 themselves, so the command needs no `--samples`. The figures come from the schematic, with the mirror and the control amplifier (ota) from their layout as extracted by Magic. The 90 potential runs took about a minute in all and the 30 trim runs took the rest, about 6 minutes a sample on one core.
 
+This run predates three changes made later the same day: the WE driver's cascoded load mirror, the reference buffer's wider sink and a state check whose VCM window grew from 5 to 20 mV (doc/failures.md). The record was not run again after them, so the eight potential samples that failed the 5 mV window below would now be judged, and the figures may move slightly.
+
 signoff printed:
 
 ```
