@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff run of 2026-12-24 (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
+Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff runs of the CI of 2026-12-24 (commit d017256) (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -110,7 +110,7 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - medium
      - Each block's shortest bench runs at the crossings of process, supply, temperature and passives (make crossings).
      - doc/crossings.md
-     - see doc/crossings.md
+     - every block row met at every crossing; potential_cold fails at seven crossing points at codes 52 and 63 (doc/crossings.md)
    * - F7: two review tables said overlapping things.
      - low
      - One table, this one, with a state column.

@@ -35,39 +35,41 @@ The skewed corners sf and fs bear on the mirror and the comparator only, so the 
 
 ## Results
 
-The table below was made on 2026-12-24 by the two commands of `make crossings`, run from 03:23:48 to 03:53:32 and from 03:53:39 to 03:59:07 UTC with `-j 1` in place of `-j 3` because the mismatch record held the other ngspice slots (the worker count changes no figure):
+The table below was made on 2026-12-24 by `make crossings` at commit 1c96b89, from 05:10 to 05:36 UTC, with the WE driver's cascoded load mirror, the reference buffer's wider sink and the TIA's lvt input pair in place. Its two commands are:
 
 ```
-signoff sim -j 1 --out build/records/crossings records/crossings.toml startup copy loop we_loop vcm_loop tia_loop ladder cmp_trip potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
-signoff sim -j 1 --out build/records/crossings_skew records/crossings.toml copy cmp_trip --corner sf,fs
+signoff sim -j 3 --out build/records/crossings records/crossings.toml startup copy loop we_loop vcm_loop tia_loop ladder cmp_trip potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
+signoff sim -j 3 --out build/records/crossings_skew records/crossings.toml copy cmp_trip --corner sf,fs
 ```
 
-The figures come from the schematic, except for the mirror and the control amplifier (ota), which the copy, loop and potential benches simulate from their layout as extracted by Magic. signoff's table labels every row "on the schematic", while the cells file of each copy, loop and potential run holds the mirror and ota as extracted by Magic. Each cell is the worst value of the row at that crossing (the highest for an upper limit, the lowest for a phase margin). A cell in bold has no working state or misses its row.
+The figures come from the schematic, except for the mirror and the control amplifier (ota), which the copy, loop and potential benches simulate from their layout as extracted by Magic. signoff's table labels every row "on the schematic", while the cells file of each copy, loop and potential run holds the mirror and ota as extracted by Magic. Each cell is the worst value of the row at that crossing (the highest for an upper limit, the lowest for a phase margin). A cell in bold has no working state or misses its row. The we_loop bench also answers to the row wedrv_zout, which is listed on its own line.
 
 | Block | Row | Limit | ss_0c_1v62 | ss_0c_1v98 | ff_70c_1v62 | ff_70c_1v98 | ss_70c_1v62 | ff_0c_1v98 | tt_rc_high | tt_rc_low | ss_0c_1v62_rc_low | ff_70c_1v98_rc_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bias | Start-up (us) | <= 20 | 10.2 | 10.4 | 10.3 | 10.3 | 10.3 | 10.4 | 10.4 | 10.3 | 10.2 | 10.4 | not run | not run |
+| bias | Start-up (us) | <= 20 | 11.7 | 10.8 | 10.7 | 10.5 | 10.9 | 10.6 | 10.9 | 10.6 | 11.3 | 10.6 | not run | not run |
 | mirror | Copy error (%) | <= 1 | 0.024 | 0.147 | 0.19 | 0.288 | 0.102 | 0.228 | 0.158 | 0.151 | 0.0244 | 0.291 | 0.131 | 0.176 |
-| ota | Control-loop PM (deg) | >= 45 | 79 | 78 | 84.3 | 83.3 | 80.3 | 78.3 | 77.4 | 80.7 | 80.6 | 82 | not run | not run |
-| wedrv | WE driver PM (deg) | >= 45 | 102.7 | 102.5 | 91.3 | 92.5 | 99.1 | 97.6 | 103 | 93.8 | 98.2 | 97.7 | not run | not run |
-| vcm | Reference buffer PM (deg) | >= 45 | 61.3 | 61 | 62.8 | 62.2 | 61.3 | 62.1 | 62.9 | 60.2 | 59.8 | 63.4 | not run | not run |
-| tia_amp | TIA PM (deg) | >= 45 | 65.1 | 65.7 | 61.7 | 62.1 | 63.6 | 63.7 | 66 | 60.5 | 62.2 | 64.6 | not run | not run |
+| ota | Control-loop PM (deg) | >= 45 | 74.7 | 73.5 | 75.7 | 74.2 | 75.1 | 73.2 | 72.1 | 76.1 | 76.8 | 72.6 | not run | not run |
+| wedrv | WE driver PM (deg) | >= 45 | 81.7 | 81.1 | 70.8 | 72.1 | 76.6 | 78.1 | 81.3 | 74.8 | 78.7 | 74.9 | not run | not run |
+| wedrv | WE driver output impedance at 2.5 kHz (Ohm) | <= 13 | 1.35 | 1.1 | 3.78 | 2.86 | 1.95 | 1.39 | 1.58 | 1.29 | 1.26 | 3.47 | not run | not run |
+| vcm | Reference buffer PM (deg) | >= 45 | 66.1 | 66.1 | 67.8 | 67.7 | 66.9 | 67 | 67.8 | 65.7 | 65 | 68.7 | not run | not run |
+| tia_amp | TIA PM (deg) | >= 45 | 66.7 | 67.1 | 63.5 | 63.8 | 65.4 | 65 | 67.2 | 62.7 | 64.3 | 65.9 | not run | not run |
 | tnet | Ladder DNL (LSB) | <= 0.5 | 0.0101 | 0.00272 | 0.00389 | 0.00467 | 0.0117 | 0.00152 | 0.00442 | 0.0014 | 0.00932 | 0.00567 | not run | not run |
 | cmp | Trip point (mV) | <= 0.33 | 0.0625 | 0.117 | 0.0325 | 0.0725 | 0.0275 | 0.0475 | 0.0525 | 0.0825 | 0.0725 | 0.0525 | 0.0475 | 0.107 |
-| empstat | Potential error (mV) | <= 3 | 0.852 | 0.652 | 0.671 | 0.762 | 0.781 | 0.574 | 0.674 | 0.632 | 0.822 | 0.755 | not run | not run |
-| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.852 | 0.852 | 0.713 | 0.713 | 0.852 | 0.713 | **no working state** | **no working state** | 0.822 | 0.735 | not run | not run |
+| empstat | Potential error (mV) | <= 3 | 0.871 | 0.676 | 0.684 | 0.588 | 0.808 | 0.567 | 0.7 | 0.671 | 0.847 | 0.586 | not run | not run |
+| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | **no working state** | **no working state** | 0.871 | **no working state** | **no working state** | **no working state** | 0.847 | **no working state** | not run | not run |
 
-The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and sweeps codes 16, 32, 52 and 63. At a crossing it therefore takes only the process and the passives of that crossing, so its three ff crossings and its three ss crossings with typical passives are the same case.
+The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and, in this run, swept codes 16, 32, 52 and 63 (the codes have since become 16, 32, 53 and 63). At a crossing it therefore takes only the process and the passives of that crossing.
 
 ## Failures
 
-The eight block rows and potential_error are met at every crossing where they were run. The bias started everywhere, and none of their runs took its operating point from ngspice's transient fallback.
+The block rows and potential_error are met at every crossing where they were run. The bias started everywhere, and none of their runs took its operating point from ngspice's transient fallback.
 
-The whole macro fails at two cases of the row potential_cold, both at Rw 100 kOhm, 0 C and 1.62 V with tt transistors:
+The whole macro fails at seven cases of the row potential_cold, all at Rw 100 kOhm, 0 C and 1.62 V, where the op converged only by ngspice's transient fallback into a false state with tens of uA in the sensor. The bench prints 1000 mV for these states.
 
-- tt_rc_high (resistors and capacitors high), code 63. The operating point converged only by ngspice's transient fallback, into a false state with VCM 204 mV below 2 x TREF, the summing node 522 mV below VCM and 38.1 uA in the sensor. The bench prints 1000 mV for this state.
-- tt_rc_low (resistors and capacitors low), code 52. The same fallback and a false state, with VCM 48 mV low, the summing node 625 mV below VCM and 38.3 uA in the sensor.
+- code 63 with ff transistors and typical passives (ff_70c_1v62, ff_70c_1v98 and ff_0c_1v98, one case at 0 C and 1.62 V)
+- code 63 at tt_rc_high, and codes 52 and 63 at tt_rc_low
+- code 52 at ff_70c_1v98_rc_high
 
-The other 118 values of potential_cold lie between 0.013 and 0.852 mV. Neither failure is a sign-off corner, and no circuit was changed for them. They stand here as open cases of the working state cold at low supply.
+The other values of potential_cold lie between 0.0865 and 0.871 mV. These are the same failures of Newton's start that stand open in signoff/pending under potential_cold and readout_cold (doc/failures.md, Macro). No circuit was changed for them.
 
-The lowest phase margins come with low resistors and capacitors: 59.8 degrees for the reference buffer at ss_0c_1v62_rc_low and 60.5 degrees for the TIA at tt_rc_low.
+The lowest phase margins come with low resistors and capacitors: 65 degrees for the reference buffer at ss_0c_1v62_rc_low and 62.7 degrees for the TIA at tt_rc_low.
