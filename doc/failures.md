@@ -46,15 +46,13 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 ## Macro
 
-**No working state cold at low supply (review F1).** At 0 C and 1.62 V the macro's op failed on every process once the sensor current passed about 1 uA, or at higher codes, and ngspice's transient fallback ended in a snapshot with 230 to 340 uA still charging the cell's capacitors (ss_cold at Rw 100 kOhm: VCM 0.46 V, summing node 10 mV, 224 uA through Rc). Nodesets only moved the failure: the first cut's nodesets did not mend tt at 0 C, 1.62 V, whose 4 and 5 uA readings stayed in that snapshot in the 2026-12-23 CI run. Two scratch runs on the first-cut TIA (decks built from the potential bench at ss_cold, Rw 100 kOhm, on 2026-12-24, not kept) showed that the circuit has no second equilibrium at that point. A transient started from the fallback's end state returned to the working state within 5 ms (VCM 0.801 V, RE 0.501 V, 4.99 uA), and Newton converged at once from the node voltages of that settled state. The cause was the TIA's input pair. Its standard nfet_01v8 devices at L = 20 um need about 0.62 V of VGS at ss, 0 C, so with VCM at 0.8 V the tail sat at 0.18 V and its sink was at the edge of saturation. Newton's path from a plain start crossed the region where the TIA lost its tail, and from there every stepping method failed. Fix: the input pair is nfet_01v8_lvt at 120/8 um (960 um2 a side), which gives the tail about 0.2 V more room. Newton now converges at the three sign-off corners and in the core benches with the real reference buffer (review F5), and on the schematic at every point of the rows potential_cold and readout_cold (0 C, 1.62 V). On the extracted core a few of those points still fail (below). The TIA's noise share fell from 30 to 17 pA. Every macro bench now checks VCM, the summing node and RE against their targets and prints a failing figure when the state is wrong.
+**No working state cold at low supply (review F1).** At 0 C and 1.62 V the macro's op failed on every process once the sensor current passed about 1 uA, or at higher codes, and ngspice's transient fallback ended in a snapshot with 230 to 340 uA still charging the cell's capacitors (ss_cold at Rw 100 kOhm: VCM 0.46 V, summing node 10 mV, 224 uA through Rc). Nodesets only moved the failure: the first cut's nodesets did not mend tt at 0 C, 1.62 V, whose 4 and 5 uA readings stayed in that snapshot in the 2026-12-23 CI run. Two scratch runs on the first-cut TIA (decks built from the potential bench at ss_cold, Rw 100 kOhm, on 2026-12-24, not kept) showed that the circuit has no second equilibrium at that point. A transient started from the fallback's end state returned to the working state within 5 ms (VCM 0.801 V, RE 0.501 V, 4.99 uA), and Newton converged at once from the node voltages of that settled state. The cause was the TIA's input pair. Its standard nfet_01v8 devices at L = 20 um need about 0.62 V of VGS at ss, 0 C, so with VCM at 0.8 V the tail sat at 0.18 V and its sink was at the edge of saturation. Newton's path from a plain start crossed the region where the TIA lost its tail, and from there every stepping method failed. Fix: the input pair is nfet_01v8_lvt at 120/8 um (960 um2 a side), which gives the tail about 0.2 V more room. Newton now converges at the three sign-off corners and in the core benches with the real reference buffer (review F5), and on the schematic at every point of the rows potential_cold and readout_cold (0 C, 1.62 V). On the extracted core a few of those points needed more iterations (below). The TIA's noise share fell from 30 to 17 pA. Every macro bench now checks VCM, the summing node and RE against their targets and prints a failing figure when the state is wrong.
 
 **Transimpedance in use moved by 4.6 % over 0 to 70 C** after a trim at 27 C and 1.8 V (98.0 to 102.6 kOhm), from res_high_po's temperature coefficient, which the ladder and T-network share. The plan's budget had no drift line. res_xhigh_po could not be used to compensate, because ngspice loses its coefficient. Fix: the host loads the stored code plus an offset by temperature band through code_in and load at every power-up (scripts/trim_temperature.py). The T-network's untrimmed coefficient is +520 ppm/K at every corner and the LSB is 621 Ohm, so one code covers about 12 K.
 
 **Reference buffer out of sink at ff, 70 C, 1.62 V.** With code 53 and 4 to 5 uA the shunt current into VCM needed more sink than MSK (4/8 um) could give with its gate at the top of the error amplifier's swing, so VCM sat 7 to 11 mV high and the trim_drift readings there failed their state check. Fix: MSK at 16/8 um with the amplifier's loads MLA and MLF at 8/8 um, keeping the 2:1 ratio that cancels the offset at zero shunt current; VCM is 1.2 mV high at that point and vcm_pm is at least 66.5 degrees.
 
-**Macro op still fails at a few cold, low-supply points with high codes.** After the TIA fix, Newton converges at the three sign-off corners and at most of the 0 C, 1.62 V points, but which of the remaining points converge depends on the start. With nodesets on the loop targets only, four runs fell back to the transient op at tt (codes 52 and 63) and ff (code 63), between 2.5 and 5 uA, and with the codes now read (16, 32, 53, 63) the points at tt codes 53 and 63 and ff code 53 and 63 still fail. Nodesets on the nodes whose working value follows from the bench (the TIA output from a rough R_T(code), the T-network tap and the copy drain) cleared most of them, and adding the TIA's output-stage gate or the cascode gate cleared one point and broke others. A supply-ramp transient reaches the working state at every one of these points, but on the extracted core a run takes 20 s to 3 min, because MA charges the 1 uF double layer with 60 to 90 uA at full gate, and the macro benches would need hundreds of such runs. Continuation in Rw, in the supply and in temperature also failed at the first point or took over 10 minutes. Not fixed: the failing points stay in signoff/pending under potential_cold and readout_cold.
-
-**vcm_loop reads the loop gain from the closed loop,** T = v(fb)/(v(tref) - v(fb)), because the buffer's loop closes inside the cell. Against a copy of the cell with the loop really broken at the amplifier's gate it read 2.3 degrees low at tt (62.7 to 70.7 against 65.0 to 73.0), so the printed margin errs on the safe side.
+**Macro op failed at a few cold, low-supply points with high codes.** After the TIA fix, Newton converged at the three sign-off corners and at most of the 0 C, 1.62 V points, but which of the rest converged depended on the start. With nodesets on the loop targets only, runs fell back to the transient op at tt and ff between 2.5 and 5 uA at codes 52 to 63. Nodesets on the nodes whose working value follows from the bench (the TIA output from a rough R_T(code), the T-network tap and the copy drain) cleared most of them, and adding the TIA's output-stage gate or the cascode gate cleared one point and broke others. A supply-ramp transient reached the working state at every one of these points, but on the extracted core a run took 20 s to 3 min, because MA charges the 1 uF double layer with 60 to 90 uA at full gate. Continuation in Rw, in the supply and in temperature failed at the first point or took over 10 minutes, and more gmin or source steps did not help. Newton simply ran out of iterations: from those nodesets it needs more than the default 100 (and 50 in each stepping) to settle the macro's five loops. Fix: itl1 and itl2 of 500 in the configuration's ngspice options.
 
 **Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt (doc/mismatch.md) the trim reads 98 to 102 kOhm in only 2 samples. At 50 nA the output offset (sigma 0.89 mV, from the TIA and the reference buffer) is large against the 5 mV signal, and from 1 to 5 uA 19 samples still fall outside, the worst at 107.2 kOhm, which points at the comparator's offset through the OUT/3 divider and the divider's own mismatch. The specification's row is without mismatch and is met. Not fixed yet: the datasheet must state this spread, and the trim budget's comparator and buffer lines need a mismatch share.
 
