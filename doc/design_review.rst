@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff runs of the CI of 2026-12-24 (commit d017256) (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
+Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff runs of the CI of 2026-12-24 (commit 3ee5420) (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - met: bias_startup
    * - F1: at 0 C and 1.62 V the op failed on every process above about 1 uA or at higher codes, and the transient fallback ended in a snapshot with hundreds of uA still in the cell, printed as figures.
      - high
-     - No second equilibrium: a transient from the fallback's end returned to the working state in 5 ms. Cause: the TIA's standard-VT input pair left its tail 0.18 V at ss, 0 C. The pair is now nfet_01v8_lvt 120/8 um. The reference buffer's sink was widened (16/8 um) for ff at 70 C, 1.62 V. Macro benches start from nodesets on the bench's own targets and check VCM, the summing node and RE.
+     - No second equilibrium: a transient from the fallback's end returned to the working state in 5 ms. Cause: the TIA's standard-VT input pair left its tail 0.18 V at ss, 0 C. The pair is now nfet_01v8_lvt 120/8 um. The reference buffer's sink was widened (16/8 um) for ff at 70 C, 1.62 V. Macro benches start from nodesets on the bench's own targets, Newton gets 500 iterations, and every macro bench checks VCM, the summing node and RE.
      - potential, dcsweep, cv, trim, trim_drift at every corner; own rows potential_cold and readout_cold (0 C, 1.62 V, codes 16, 32, 53, 63)
      - met at the three corners; potential_cold and readout_cold open at a few tt and ff points at codes 52 and 63, where the op still fails (signoff/pending)
    * - F2: every leg of R_T is res_high_po (+520 ppm/K), so one trim at 27 C reads 98.0 kOhm at 0 C and 102.6 kOhm at 70 C.

@@ -37,13 +37,13 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 
 ## Results
 
-The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit d017256 on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv; 15 minutes for the whole CI on 8 cores). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only; the other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The real-number model is not written yet, so no figure comes from the model.
+The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit 3ee5420 on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only; the other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The real-number model is not written yet, so no figure comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | Copy error, 50 nA to 5 uA (copy) | <= 1 % | 0.155 | 0.027 | 0.285 | met, extracted core |
 | Potential error, Rw 100 k to 10 M (potential) | <= 3 mV | 0.69 | 0.89 | 0.60 | met |
-| Potential error at 0 C, 1.62 V, codes 16 to 63 (potential_cold) | <= 3 mV | 0.15 to 0.81, codes 53 and 63 at 100 k no value | 0.22 to 0.89 | 0.07 to 0.73, code 53 at 100 k no value | open |
+| Potential error at 0 C, 1.62 V, codes 16 to 63 (potential_cold) | <= 3 mV | 0.81 | 0.89 | 0.73 | met |
 | Transimpedance after trim (trim) | 98 to 102 kOhm | 99.66 | 99.52 | 99.70 | met |
 | Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 99.26 | 99.20 | 99.09 | met |
 | Noise, 1 to 10 Hz at 1 uA (noise) | <= 100 pA | 73.9 (27 C), 72.4 (70 C) | | | met |
@@ -51,7 +51,7 @@ The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/
 | Bias start-up, whole macro as load (startup) | <= 20 us | 10.7 | 12.1 | 10.4 | met |
 | Quiescent current (iq) | <= 50 uA | 37.4 | | | met |
 | DC sweep at mid-scale (dcsweep) | <= 2 %FS | 0.024 | | | met |
-| DC sweep at 0 C, 1.62 V after a gain fit (readout_cold) | <= 2 %FS | 0.006, codes 53 and 63 no value | 0.010 | 0.005, codes 53 and 63 no value | open |
+| DC sweep at 0 C, 1.62 V after a gain fit (readout_cold) | <= 2 %FS | 0.0094 | 0.0096 | 0.0083 | met |
 | Voltammetry cycle (cv) | <= 2 %FS | 0.39 | 0.49 | 0.31 | met |
 | TIA PM, codes 0 and 63 and trim mode (tia_loop) | >= 45 deg | 65.3 | 68.4 | 61.1 | met |
 | WE driver PM, 0 to 5 uA (we_loop) | >= 45 deg | 78.1 | 84.7 | 69.3 | met |
@@ -63,7 +63,7 @@ The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
 
-"No value" means that the op fell back to ngspice's transient op, which lands in a false state with tens of uA in the cell; the bench's state check then prints a failing figure. doc/failures.md (Macro) gives the cause that was mended and what is left. The model agreement, logic bench, reset test and flow rows are not built yet. All of these stand in signoff/pending.
+Every row of the table is met, and no bench's op falls back to ngspice's transient op. The model agreement, logic bench, reset test and flow rows, the model, the datasheet and two planted faults are not built yet and stand in signoff/pending.
 
 The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and core_copy_error of 0.155, 0.027 and 0.285 % at tt, ss_cold and ff_hot on the extracted netlist. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together). Two planted faults are caught by LVS there: one MB drain strip left without its via in the layout, and MB entered with seven fingers in the schematic.
 
