@@ -110,7 +110,7 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - medium
      - Each block's shortest bench runs at the crossings of process, supply, temperature and passives (make crossings).
      - doc/crossings.md
-     - every block row met at every crossing; potential_cold fails at seven crossing points at codes 52 and 63 (doc/crossings.md)
+     - every block row met at every crossing; potential_cold still falls back at one crossing point, ff with passives high at code 63 (doc/crossings.md, signoff/pending)
    * - F7: two review tables said overlapping things.
      - low
      - One table, this one, with a state column.

@@ -37,7 +37,7 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 
 ## Results
 
-The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit 3ee5420 on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only; the other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The real-number model is not written yet, so no figure comes from the model.
+The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit 3ee5420 on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv; 16 minutes for the whole CI on 8 cores). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only; the other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The real-number model is not written yet, so no figure comes from the model.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|

@@ -56,20 +56,20 @@ The figures come from the schematic, except for the mirror and the control ampli
 | tnet | Ladder DNL (LSB) | <= 0.5 | 0.0101 | 0.00272 | 0.00389 | 0.00467 | 0.0117 | 0.00152 | 0.00442 | 0.0014 | 0.00932 | 0.00567 | not run | not run |
 | cmp | Trip point (mV) | <= 0.33 | 0.0625 | 0.117 | 0.0325 | 0.0725 | 0.0275 | 0.0475 | 0.0525 | 0.0825 | 0.0725 | 0.0525 | 0.0475 | 0.107 |
 | empstat | Potential error (mV) | <= 3 | 0.871 | 0.676 | 0.684 | 0.588 | 0.808 | 0.567 | 0.7 | 0.671 | 0.847 | 0.586 | not run | not run |
-| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | **no working state** | **no working state** | 0.871 | **no working state** | **no working state** | **no working state** | 0.847 | **no working state** | not run | not run |
+| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | 0.746 | 0.746 | 0.871 | 0.746 | 0.826 | 0.786 | 0.847 | **no working state** | not run | not run |
 
-The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and, in this run, swept codes 16, 32, 52 and 63 (the codes have since become 16, 32, 53 and 63). At a crossing it therefore takes only the process and the passives of that crossing.
+The two potential lines come from a second run of the potential bench alone, at commit 3ee5420 on 2026-12-24 from 05:59 to 06:08 UTC, after Newton was given 500 iterations (doc/failures.md, Macro), by
+
+```
+signoff sim -j 3 --out build/records/crossings_pot records/crossings.toml potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
+```
+
+The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and sweeps codes 16, 32, 53 and 63. At a crossing it therefore takes only the process and the passives of that crossing.
 
 ## Failures
 
 The block rows and potential_error are met at every crossing where they were run. The bias started everywhere, and none of their runs took its operating point from ngspice's transient fallback.
 
-The whole macro fails at seven cases of the row potential_cold, all at Rw 100 kOhm, 0 C and 1.62 V, where the op converged only by ngspice's transient fallback into a false state with tens of uA in the sensor. The bench prints 1000 mV for these states.
-
-- code 63 with ff transistors and typical passives (ff_70c_1v62, ff_70c_1v98 and ff_0c_1v98, one case at 0 C and 1.62 V)
-- code 63 at tt_rc_high, and codes 52 and 63 at tt_rc_low
-- code 52 at ff_70c_1v98_rc_high
-
-The other values of potential_cold lie between 0.0865 and 0.871 mV. These are the same failures of Newton's start that stand open in signoff/pending under potential_cold and readout_cold (doc/failures.md, Macro). No circuit was changed for them.
+In the first run, with ngspice's default 100 Newton iterations, potential_cold fell back to the transient op at seven points at codes 52 and 63 (ff with typical passives, tt with passives high and low, ff with passives high). With 500 iterations one point is left: ff_70c_1v98_rc_high (ff transistors with high resistors and capacitors) at 0 C, 1.62 V, code 63 and Rw 100 kOhm, where the op still converges only by the transient fallback into a false state (VCM 220 mV low, 44 uA in the sensor) and the bench prints 1000 mV. 1000 iterations do not clear it either. The other 119 values of potential_cold lie between 0.0865 and 0.871 mV. The case is a crossing, not a sign-off corner, and stands in signoff/pending as an open item of the project's own. No circuit was changed for it.
 
 The lowest phase margins come with low resistors and capacitors: 65 degrees for the reference buffer at ss_0c_1v62_rc_low and 62.7 degrees for the TIA at tt_rc_low.
