@@ -15,24 +15,11 @@ if [ "$mode" = nominal ]; then
   conditions="0:1.62 0:1.98 70:1.62 70:1.98"
 fi
 
-deck() {
-  { echo "* $1"; cat "$SIGNOFF_HEADER"; echo ".include $SIGNOFF_NETLIST"
-    sed -E "s|^(\s*)\.include \.\./|\1.include $root/|; s|^(\s*)\.include (\w+\.inc)|\1.include $root/benches/\2|" "$root/benches/$1.sp"
-    echo "$2"; echo ".end"; } > "$3"
-}
-
-# line-buffered, so that each op's notes on stderr stay ahead of its echoed reading
-run() {
-  stdbuf -oL ngspice -b "$1" > "${1%.sp}.log" 2>&1 || { grep -iE "error|abort" "${1%.sp}.log" | head -5; exit 1; }
-  if grep -qiE "^(error|fatal)|simulation\(s\) aborted|timestep too small" "${1%.sp}.log"; then
-    grep -iE "^(error|fatal)|aborted|too small" "${1%.sp}.log" | head -5
-    exit 1
-  fi
-}
+source "$root/benches/deck.sh"
 
 # SEARCH
 deck trim_search "$at_trim" search.sp
-run search.sp
+run search.sp fallback
 code=$(awk '$1 == "code" && $2 == "=" {print $3}' search.log)
 [ -n "$code" ] || { echo "Error: the search printed no code"; exit 1; }
 grep -E '^(code|done_end|tmode_end|tdone_us) = ' search.log
@@ -52,7 +39,7 @@ for condition in $conditions; do
   deck trim_read ".param code=$applied
 .param vdd=$vdd
 .temp $temp" read_$name.sp
-  run read_$name.sp
+  run read_$name.sp fallback
 
   # a reading whose op only converged through the transient fallback is a snapshot, not a state
   awk '/Transient op started/ {fallback = 1}

@@ -65,4 +65,9 @@ echo "code = $&code"
 echo "done_end = $&done_end"
 echo "tmode_end = $&tmode_end"
 echo "tdone_us = $&tdone_us"
+
+* WAVEFORM FOR THE DATASHEET
+let code_now = 32*(v(trim5) gt half) + 16*(v(trim4) gt half) + 8*(v(trim3) gt half)
+let code_now = code_now + 4*(v(trim2) gt half) + 2*(v(trim1) gt half) + (v(trim0) gt half)
+wrdata search_wave.txt v(CE) v(OUT) v(xdut.third) v(TREF) v(tmode) v(cmp_clk) v(cmp_out) v(done) code_now
 .endc
