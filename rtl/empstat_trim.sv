@@ -1,9 +1,12 @@
 // Successive-approximation controller for the empstat gain trim.
 `timescale 1ns / 1ps
 
+// The waits are counted in clock cycles and sized for the highest clock, 1 MHz. CE
+// charges through the tester's 200 pF and settles in about 44 us, so clk must stay at or
+// below 1 MHz; down to 100 kHz only the test time grows.
 module empstat_trim #(
-    parameter int SETTLE_CYCLES = 64,  // tmode rise to first trial: CE charging from 0 V
-    parameter int WAIT_CYCLES   = 32   // trial to strobe: TIA and comparator inputs
+    parameter int SETTLE_CYCLES = 64,  // 64 us at 1 MHz: CE charging from 0 V
+    parameter int WAIT_CYCLES   = 32   // 32 us at 1 MHz: TIA and comparator inputs
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,0 +1,99 @@
+#!/usr/bin/env bash
+set -euo pipefail
+root=$PWD
+cd "$SIGNOFF_DIR"
+here=$PWD
+
+fail() { echo "Error: $*"; exit 1; }
+
+# CLOCKS
+# The highest clock that the datasheet allows takes every case and the lowest the 27 C ones,
+# since temperature moves only R_T. Above the range, CE has not settled before the first
+# strobe and the search must miss.
+slow_clock_ns=10000
+fast_clock_ns=1000
+beyond_clock_ns=100
+
+# MODEL PARAMETERS FROM OWN BLOCK RUNS
+# Every block at the bench's typical corner, then the T-network alone at the kit's high and
+# low resistors, which come with capacitors of the same side.
+cp "$SIGNOFF_HEADER" header_typical.spice
+header() {
+  sed -E "s|parameters_(res\|cap)_[a-z]+\.spice|parameters_\1_$1.spice|; s|rescap/res_[a-z]+__cap_[a-z]+|rescap/res_$1__cap_$1|" \
+    "$SIGNOFF_HEADER" > "header_$1.spice"
+  [ "$(grep -cE "parameters_res_$1|parameters_cap_$1|rescap/res_$1__cap_$1" "header_$1.spice")" -eq 4 ] \
+    || fail "the resistor and capacitor lines of $SIGNOFF_HEADER were not found"
+}
+
+blocks() {
+  mkdir -p "$1"
+  (cd "$root" && SIGNOFF_DIR=$here/$1 SIGNOFF_HEADER=$here/header_$2.spice benches/model.sh "$3") > "$1.log" 2>&1 \
+    || { tail -5 "$1.log"; fail "block runs of $1 failed"; }
+  [ -s "$1/model.params" ] || fail "$1 left no model.params"
+}
+
+header high
+header low
+blocks typical typical params
+blocks res_high high tnet
+blocks res_low low tnet
+
+# the T-network's keys of one run over every other key of the typical run
+tnet_keys='^(r1_ohm|r3_ohm|g_fixed_s|g_half_s|g_branch_[0-9]+|rt_tc_per_k) '
+for corner in typical high low; do
+  source_dir=typical
+  [ "$corner" = typical ] || source_dir=res_$corner
+  { grep -vE "$tnet_keys" typical/model.params; grep -E "$tnet_keys" "$source_dir/model.params"; } > "res_$corner.params"
+  [ "$(grep -cE "$tnet_keys" "res_$corner.params")" -eq 11 ] || fail "res_$corner.params lacks T-network keys"
+done
+
+# COMPARATOR OFFSETS
+# 2 mV at the tap moves the trimmed code by several LSB either way.
+cases=()
+for corner in typical high low; do
+  for shift in -2e-3 0 2e-3; do
+    name=${corner}_cmp_${shift}
+    awk -v shift="$shift" '$1 == "cmp_offset_v" {$2 = $2 + shift} {print}' "res_$corner.params" > "$name.params"
+    cases+=("$name")
+  done
+done
+
+# CONTROLLER AROUND THE MODEL
+iverilog -g2012 -o logic.vvp "$root/rtl/empstat_trim.sv" "$root/rtl/empstat_model.sv" "$root/benches/logic_tb.sv"
+iverilog -g2012 -o reset.vvp "$root/rtl/empstat_trim.sv" "$root/benches/logic_reset_tb.sv"
+
+total=0
+failures=0
+saturated=0
+run_case() {
+  local log=$1
+  shift
+  vvp -n logic.vvp "$@" > "$log" 2>&1 || { tail -5 "$log"; fail "$log: the simulation stopped"; }
+  if grep -qiE "^(error|fatal)|warning" "$log"; then grep -iE "error|fatal|warning" "$log" | head -5; fail "$log"; fi
+  local count
+  count=$(awk '$1 == "failures" && $2 == "=" {print $3}' "$log")
+  [[ $count =~ ^[0-9]+$ ]] || fail "$log printed no failure count"
+  grep '^FAIL' "$log" || true
+  failures=$((failures + count))
+  saturated=$((saturated + $(grep -c '^target beyond the ladder' "$log" || true)))
+  total=$((total + 1))
+}
+
+for name in "${cases[@]}"; do
+  for temp in 0 27 70; do
+    run_case "case_${name}_${temp}c_${fast_clock_ns}ns.log" +params="$name.params" +temp="$temp" +clock_ns="$fast_clock_ns"
+  done
+  run_case "case_${name}_27c_${slow_clock_ns}ns.log" +params="$name.params" +temp=27 +clock_ns="$slow_clock_ns"
+done
+run_case "case_beyond_range_${beyond_clock_ns}ns.log" +params=res_typical.params +temp=27 +clock_ns="$beyond_clock_ns" +expect_miss=1
+
+# RESET TEST
+vvp -n reset.vvp > reset.log 2>&1 || { tail -5 reset.log; fail "the reset test stopped"; }
+unknown=$(awk '$1 == "reset_unknown" && $2 == "=" {print $3}' reset.log)
+[[ $unknown =~ ^[0-9]+$ ]] || fail "the reset test printed no count"
+grep '^unknown' reset.log || true
+
+echo "cases = $total"
+echo "saturated_cases = $saturated"
+echo "failures = $failures"
+echo "reset_unknown = $unknown"
