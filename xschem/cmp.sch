@@ -9,10 +9,12 @@ T {rst high resets and stops the tail, and it stays high while tm is low} -300 -
 T {STRONGARM} 0 -660 0 0 0.3 0.3 {}
 T {standard pfet, L 0.5: it is the only device between
 VDD and the reset pair, so its leakage is the idle current} 260 -590 0 0 0.2 0.2 {}
-T {32 um2 each: a smaller pair lets the last decision
-shift the next by up to 0.5 mV at ff, 70 C} 20 -480 0 0 0.2 0.2 {}
-T {cross-coupled pairs} 380 -200 0 0 0.2 0.2 {}
-T {reset to VSS while rst is high} -60 -140 0 0 0.2 0.2 {}
+T {standard pfets of 256 um2 each, since lvt ones
+mismatch 1.9 times as much for the same area} 20 -480 0 0 0.2 0.2 {}
+T {cross-coupled pairs, sized for matching
+rather than speed} 380 -200 0 0 0.2 0.2 {}
+T {reset to VSS while rst is high, MR1 and MR2 at 2/0.5
+because their Vt mismatch moved the trip by over 1 mV} -60 -140 0 0 0.2 0.2 {}
 T {INPUT CAPACITORS} -300 -60 0 0 0.3 0.3 {}
 T {4 pF each, equal on both inputs so kickback is common mode} -300 80 0 0 0.2 0.2 {}
 T {OUTPUT LATCH} 640 -660 0 0 0.3 0.3 {}
@@ -71,7 +73,7 @@ C {devices/lab_pin.sym} 220 -590 0 0 {name=l17 lab=VDD}
 C {devices/lab_pin.sym} 180 -560 0 0 {name=l18 lab=rst}
 C {devices/lab_pin.sym} 220 -530 0 0 {name=l19 lab=tail}
 C {devices/lab_pin.sym} 220 -560 0 0 {name=l20 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -440 0 0 {name=M1 L=2 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 80 -440 0 0 {name=M1 L=4 W=64 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +81,7 @@ C {devices/lab_pin.sym} 100 -470 0 0 {name=l21 lab=tail}
 C {devices/lab_pin.sym} 60 -440 0 0 {name=l22 lab=inp}
 C {devices/lab_pin.sym} 100 -410 0 0 {name=l23 lab=p1}
 C {devices/lab_pin.sym} 100 -440 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -440 0 0 {name=M2 L=2 W=16 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 320 -440 0 0 {name=M2 L=4 W=64 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -87,7 +89,7 @@ C {devices/lab_pin.sym} 340 -470 0 0 {name=l25 lab=tail}
 C {devices/lab_pin.sym} 300 -440 0 0 {name=l26 lab=innf}
 C {devices/lab_pin.sym} 340 -410 0 0 {name=l27 lab=p2}
 C {devices/lab_pin.sym} 340 -440 0 0 {name=l28 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -320 0 0 {name=M3 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -320 0 0 {name=M3 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,7 +97,7 @@ C {devices/lab_pin.sym} 100 -350 0 0 {name=l29 lab=p1}
 C {devices/lab_pin.sym} 60 -320 0 0 {name=l30 lab=b}
 C {devices/lab_pin.sym} 100 -290 0 0 {name=l31 lab=a}
 C {devices/lab_pin.sym} 100 -320 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -320 0 0 {name=M4 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -320 0 0 {name=M4 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -103,7 +105,7 @@ C {devices/lab_pin.sym} 340 -350 0 0 {name=l33 lab=p2}
 C {devices/lab_pin.sym} 300 -320 0 0 {name=l34 lab=a}
 C {devices/lab_pin.sym} 340 -290 0 0 {name=l35 lab=b}
 C {devices/lab_pin.sym} 340 -320 0 0 {name=l36 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 80 -200 0 0 {name=M5 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 80 -200 0 0 {name=M5 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +113,7 @@ C {devices/lab_pin.sym} 100 -230 0 0 {name=l37 lab=a}
 C {devices/lab_pin.sym} 60 -200 0 0 {name=l38 lab=b}
 C {devices/lab_pin.sym} 100 -170 0 0 {name=l39 lab=VSS}
 C {devices/lab_pin.sym} 100 -200 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=M6 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=M6 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,7 +121,7 @@ C {devices/lab_pin.sym} 340 -230 0 0 {name=l41 lab=b}
 C {devices/lab_pin.sym} 300 -200 0 0 {name=l42 lab=a}
 C {devices/lab_pin.sym} 340 -170 0 0 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 340 -200 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -60 -440 0 0 {name=MR1 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -60 -440 0 0 {name=MR1 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +129,7 @@ C {devices/lab_pin.sym} -40 -470 0 0 {name=l45 lab=p1}
 C {devices/lab_pin.sym} -80 -440 0 0 {name=l46 lab=rst}
 C {devices/lab_pin.sym} -40 -410 0 0 {name=l47 lab=VSS}
 C {devices/lab_pin.sym} -40 -440 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 460 -440 0 0 {name=MR2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 460 -440 0 0 {name=MR2 L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
