@@ -6,7 +6,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch datasheet_plots flow model_params model_cv model_linearity clean
 
 all: netlists
 
@@ -61,6 +61,10 @@ test: deps netlists layout
 margins: netlists
 	signoff sim signoff/empstat.toml margins --schematic --corner tt,ss_cold,ff_hot
 
+# trim controller through the stock OpenROAD flow, about a minute and a half
+flow:
+	signoff sim signoff/empstat.toml flow --corner tt
+
 # RECORDS OUTSIDE CI
 CROSSINGS := ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
 CROSSING_BENCHES := startup copy loop we_loop vcm_loop tia_loop ladder cmp_trip potential
@@ -73,7 +77,25 @@ crossings: netlists layout
 	exit $$status
 
 mismatch: netlists layout
-	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch trim_mismatch --samples 30
+	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch trim_mismatch cmp_offset_mc --samples 30
+
+# DATASHEET PLOTS
+datasheet_plots: deps netlists layout
+	signoff sim -j 3 --out build/records/datasheet signoff/empstat.toml dcsweep noise trim --corner tt
+	python3 scripts/plot_datasheet.py build/records/datasheet/spec doc/plots "$$(git rev-parse --short HEAD)"
+
+# The model's records take their parameters from one model bench run at tt.
+MODEL_PARAMS := build/records/model/spec/model/tt/model.params
+
+model_params: netlists layout
+	signoff sim --out build/records/model signoff/empstat.toml model --corner tt
+	@test -s $(MODEL_PARAMS)
+
+model_cv: deps model_params
+	python3 scripts/model_records.py cv $(MODEL_PARAMS)
+
+model_linearity: deps model_params
+	python3 scripts/model_records.py linearity $(MODEL_PARAMS)
 
 clean:
 	rm -rf build

@@ -22,5 +22,10 @@ if op1.state_ok = 0
 end
 echo "irms_pa = $&irms_pa"
 print all > noise2.txt
+
+* SPECTRUM FOR THE DATASHEET
+noise v(OUT, VCM) iin dec 10 0.1 10k 1
+setplot noise3
+wrdata noise_spectrum.txt inoise_spectrum
 .endc
 .end

@@ -33,18 +33,18 @@ The signal path is built on a split-length regulated-cascode mirror. A folded-ca
 | tmode | input | production-test mode |
 | cmp_clk, cmp_out | input, output | comparator strobe and decision |
 
-The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: clk, rst_n, start, cmp, code_in[5:0], load in; trim[5:0], tmode, cmp_clk, done out.
+The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: clk, rst_n, start, cmp, code_in[5:0], load in; trim[5:0], tmode, cmp_clk, done out. Its clock is 100 kHz to 1 MHz. The datasheet is doc/datasheet.md.
 
 ## Results
 
-The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit 3ee5420 on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv; 16 minutes for the whole CI on 8 cores). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only; the other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The real-number model is not written yet, so no figure comes from the model.
+The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit 3d12ea9 on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv; 17 minutes for the whole CI on 8 cores). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only. The other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | Copy error, 50 nA to 5 uA (copy) | <= 1 % | 0.155 | 0.027 | 0.285 | met, extracted core |
 | Potential error, Rw 100 k to 10 M (potential) | <= 3 mV | 0.69 | 0.89 | 0.60 | met |
 | Potential error at 0 C, 1.62 V, codes 16 to 63 (potential_cold) | <= 3 mV | 0.81 | 0.89 | 0.73 | met |
-| Transimpedance after trim (trim) | 98 to 102 kOhm | 99.66 | 99.52 | 99.70 | met |
+| Transimpedance after trim (trim) | 98 to 102 kOhm | 99.66 | 99.52 | 100.31 | met |
 | Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 99.26 | 99.20 | 99.09 | met |
 | Noise, 1 to 10 Hz at 1 uA (noise) | <= 100 pA | 73.9 (27 C), 72.4 (70 C) | | | met |
 | Control-loop PM, Rw 100 k and 10 M (loop) | >= 45 deg | 74.0 | 72.9 | 76.2 | met, extracted core |
@@ -58,24 +58,33 @@ The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/
 | WE driver output impedance at 2.5 kHz (we_loop) | <= 13 Ohm | 1.44 | 1.46 | 2.35 | met |
 | Reference buffer PM, 0 to 4.3 uA shunt (vcm_loop) | >= 45 deg | 66.9 | 67.0 | 66.5 | met |
 | Regulated-cascode PM, 50 nA to 5 uA (rgc_loop) | >= 45 deg | 76.8 | 78.2 | 75.8 | met |
-| Comparator trip point (cmp_trip) | <= 0.33 mV | 0.053 | 0.053 | 0.098 | met |
+| Comparator trip point (cmp_trip) | <= 0.33 mV | 0.068 | 0.018 | 0.138 | met |
 | Trim ladder DNL, 64 codes in both modes (ladder) | <= 0.5 LSB | 0.0035 | 0.010 | 0.0024 | met |
+| Model against transistors, DC sweep (model) | <= 1 %FS | 0.0077 | 0.0087 | 0.0065 | met, model and extracted core |
+| Model's R_T table DNL (model_rt) | <= 0.5 LSB | 0.0035 | 0.010 | 0.0024 | met, model |
+| Model's R_T table, falling steps (model_rt) | 0 | 0 | 0 | 0 | met, model |
+| Model's R_T at code 32 (model_rt) | 85 to 115 kOhm | 100.11 | 111.16 | 88.37 | met, model |
+| Controller bench failures (logic) | 0 | 0 | | | met, model |
+| Outputs unknown after reset, Icarus (logic) | 0 | 0 | | | met |
+| Flow violations, DRC, routing and antenna (flow) | 0 | 0 | | | met |
+| Worst setup slack, slow and fast, 5 % derate (flow) | >= 0 ns | 696.5 | | | met |
+| Worst hold slack, slow and fast, 5 % derate (flow) | >= 0 ns | 0.157 | | | met |
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
 
-Every row of the table is met, and no bench's op falls back to ngspice's transient op. The model agreement, logic bench, reset test and flow rows, the model, the datasheet and two planted faults are not built yet and stand in signoff/pending.
+Every row of the table is met, and no bench's op falls back to ngspice's transient op. The logic, flow and quiescent rows run at tt alone, with the reasons written in the limits. The one item in signoff/pending, crossing_potential_cold, is a crossing outside the sign-off corners that CI does not run (doc/crossings.md). The datasheet (doc/datasheet.md) carries the same figures, with min, typ and max over the corners. Outside the rows, which are judged without mismatch, the first comparator's offset (sigma 3.1 mV over 30 seeds) spread the trimmed transimpedance at 4 uA with a sigma of 2.3 %. The comparator was resized to 0.68 mV sigma (0.51 % of R_T), but the trim's mismatch record has not been run again with it (doc/mismatch.md, doc/failures.md).
 
-The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and core_copy_error of 0.155, 0.027 and 0.285 % at tt, ss_cold and ff_hot on the extracted netlist. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together). Two planted faults are caught by LVS there: one MB drain strip left without its via in the layout, and MB entered with seven fingers in the schematic.
+signoff/empstat.toml plants three faults, each caught in the run above (both configurations ended in SIGNOFF PASS): RB5 of the trim ladder entered 18 um short, once against ladder_dnl and once against the model's model_rt_dnl, and a controller that drops the LSB trial of its search, against logic_bench. The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and core_copy_error of 0.155, 0.027 and 0.285 % at tt, ss_cold and ff_hot on the extracted netlist. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together). Two more planted faults are caught by LVS there: one MB drain strip left without its via in the layout, and MB entered with seven fingers in the schematic.
 
 ![Drawn core](doc/plots/core_layout.png)
 
-The trim is done once at 27 C and 1.8 V. In use, the host loads the stored code plus a temperature offset of one code for each 12 K (+2 at 0 to 9 C down to -4 at 69 to 70 C, scripts/trim_temperature.py), because the T-network's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k). The untrimmed transimpedance at mid-scale is 100.1, 111.2 and 88.4 kOhm at tt, ss_cold and ff_hot (ladder bench, T-network alone, `signoff sim signoff/empstat.toml ladder --corner tt,ss_cold,ff_hot` on 2026-12-24, schematic), and the searches of the run above found codes 32, 16 and 53.
+The trim is done once at 27 C and 1.8 V, with a controller clock of 100 kHz to 1 MHz (doc/datasheet.md, Trim at production test). In use, the host loads the stored code plus a temperature offset of one code for each 12 K (+2 at 0 to 8 C down to -4 at 69 to 70 C, scripts/trim_temperature.py), because the T-network's untrimmed coefficient is +520 ppm/K at every corner. The untrimmed transimpedance at mid-scale is 100.1, 111.2 and 88.4 kOhm at tt, ss_cold and ff_hot, and the searches of the run above found codes 32, 16 and 54.
 
-The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), and a 30-seed mismatch record of the potential error and the trimmed transimpedance is in doc/mismatch.md (`make mismatch`). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic.
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), a 30-seed mismatch record in doc/mismatch.md (`make mismatch`), and the model's voltammetry and linearity records in doc/model.md (`make model_cv`, `make model_linearity`). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic, and `make datasheet_plots` redraws the datasheet's DC transfer, noise spectrum and trim search.
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim and Icarus's ivlng), xschem 3.4, Magic 8.3 with the kit's sky130A technology, KLayout (for the layout plot only), Icarus Verilog 13, python3 with numpy, pytest and matplotlib, GNU make, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with d_cosim and Icarus's ivlng), xschem 3.4, Magic 8.3 with the kit's sky130A technology, KLayout (for the layout plot only), Icarus Verilog 13, OpenROAD-flow-scripts with Yosys's slang front end (FLOW_HOME, /opt/orfs/flow here), python3 with numpy, pytest and matplotlib, GNU make, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Set-up
 
@@ -95,9 +104,10 @@ Both targets install the Python packages first. `.ci/run` installs make and call
 | xschem/ | leaf cells, one schematic and symbol a cell |
 | layout/ | core.tcl, the Magic script that draws mirror and ota into build/layout (`make layout`, `make layout_plot`) |
 | spice/ | hand-written parents: core, tia, empstat |
-| rtl/ | empstat_trim, the SAR controller |
-| benches/ | ngspice decks, and the trim command bench |
+| rtl/ | empstat_trim, the SAR controller, and empstat_model, the real-number model of the macro |
+| benches/ | ngspice decks, the command benches (trim, model, logic, flow) and their testbenches |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | records/ | configurations for the crossings and mismatch records, outside CI |
-| scripts/ | copy error, trim residual, ladder DNL, temperature code and noise share measurements, plots |
+| scripts/ | copy error, trim residual, ladder DNL, temperature code, noise share and model parameter scripts, plots |
 | signoff/ | the sign-off configurations (empstat, and core for the drawn cells), the locked limits and the pending list |
-| doc/ | design review table, design failures, crossings, mismatch record, plots |
+| doc/ | datasheet, design review table, design failures, crossings, mismatch and model records, plots |

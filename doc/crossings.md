@@ -70,6 +70,6 @@ The bench potential also answers to the row potential_cold, which fixes 0 C and 
 
 The block rows and potential_error are met at every crossing where they were run. The bias started everywhere, and none of their runs took its operating point from ngspice's transient fallback.
 
-In the first run, with ngspice's default 100 Newton iterations, potential_cold fell back to the transient op at seven points at codes 52 and 63 (ff with typical passives, tt with passives high and low, ff with passives high). With 500 iterations one point is left: ff_70c_1v98_rc_high (ff transistors with high resistors and capacitors) at 0 C, 1.62 V, code 63 and Rw 100 kOhm, where the op still converges only by the transient fallback into a false state (VCM 220 mV low, 44 uA in the sensor) and the bench prints 1000 mV. 1000 iterations do not clear it either. The other 119 values of potential_cold lie between 0.0865 and 0.871 mV. The case is a crossing, not a sign-off corner, and stands in signoff/pending as an open item of the project's own. No circuit was changed for it.
+In the first run, with ngspice's default 100 Newton iterations, potential_cold fell back to the transient op at seven points at codes 52 and 63 (ff with typical passives, tt with passives high and low, ff with passives high). With 500 iterations one point is left: ff_70c_1v98_rc_high (ff transistors with high resistors and capacitors) at 0 C, 1.62 V, code 63 and Rw 100 kOhm, where the op still converges only by the transient fallback into a false state (VCM 220 mV low, 44 uA in the sensor) and the bench prints 1000 mV. 1000 iterations do not clear it either. A longer pseudo-transient for the fallback (`optran 0 0 0 1u 30m 0` before the op, so that MA could charge the 1 uF double layer) had not finished after 15 minutes of one core on that point and was stopped (hand run of the crossing's deck, 2026-12-24). The other 119 values of potential_cold lie between 0.0865 and 0.871 mV. The case is a crossing, not a sign-off corner, and stands in signoff/pending as an open item of the project's own. No circuit was changed for it.
 
 The lowest phase margins come with low resistors and capacitors: 65 degrees for the reference buffer at ss_0c_1v62_rc_low and 62.7 degrees for the TIA at tt_rc_low.

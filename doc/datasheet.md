@@ -1,0 +1,182 @@
+# empstat datasheet
+
+empstat is a three-electrode potentiostat front end for amperometric glucose and lactate sensors in wearable patches. It is a SKY130 hard macro. It holds the reference electrode (RE) 0.5 V below the working electrode (WE), sinks the sensor current of 50 nA to 5 uA at the counter electrode (CE), and returns it as V(OUT) - V(VCM) = R_T x I with R_T trimmed to 100 kOhm. A 6-bit ladder in the TIA's T-network sets R_T, and a successive-approximation controller (empstat_trim) finds its code once at production test.
+
+The signal path is a split-length regulated-cascode current mirror. A folded-cascode control amplifier drives the gate of the mirror's input device MA at CE, so the cell current flows through MA and is copied by MB into a two-stage Miller TIA. The TIA's feedback is a res_high_po T-network whose shunt leg is the trim ladder. A reference buffer sets VCM at twice TREF, a beta multiplier biases every block, and a StrongARM comparator compares the OUT/3 tap with TREF during the trim.
+
+```
+ VWEB -> [wedrv] ----------------> WE ---+
+                                          | sensor: Rw || Cw
+ VSET -> [ota: control amplifier] <- RE -+
+               | gate                     | Rc || Cc
+               v                          |
+           [mirror]  CE <-----------------+
+               | copy (sinks I)
+               v
+ TREF -> [vcm] -> VCM -> [tia_amp + tnet] -> OUT      trim5..trim0 from empstat_trim
+                               | OUT/3 (trim mode)
+                         [cmp] <- TREF    -> cmp_out -> empstat_trim
+ [bias]: beta multiplier with start-up
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| WE | analog output | working electrode, held at VWEB |
+| RE | analog input | reference electrode, held at VSET |
+| CE | analog input | counter electrode, sinks the cell current |
+| VSET | input | RE setpoint, from a source behind 10 kOhm |
+| VWEB | input | WE bias (1.0 V), from a source behind 10 kOhm |
+| TREF | input | 0.4 V trim reference, from a source behind 10 kOhm |
+| OUT, VCM | output | readout, V(OUT) - V(VCM) = R_T x I, VCM = 2 x TREF |
+| trim5 .. trim0 | input | ladder code, 100000 (mid-scale) when untrimmed |
+| tmode | input | production-test mode: MA as a diode, divider and comparator on, half-LSB branch off |
+| cmp_clk | input | comparator strobe |
+| cmp_out | output | comparator decision, high when OUT/3 is above TREF |
+
+The controller empstat_trim (rtl/empstat_trim.sv) is placed beside the macro in the digital domain.
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | 100 kHz to 1 MHz |
+| rst_n | input | asynchronous reset, released in step with clk; sets the code to 100000 |
+| start | input | one clock high starts a search |
+| cmp | input | from cmp_out |
+| code_in[5:0], load | input | stored code, applied while load is high |
+| trim[5:0], tmode, cmp_clk | output | to the macro |
+| done | output | high once a search has ended, until the next start or load |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 70 | C |
+| Sensor current, sunk at CE | 0.05 | | 5 | uA |
+| Rw, with a 1 uF double layer | 0.1 | | 10 | MOhm |
+| Rc, with 1 nF | | 1 | | kOhm |
+| VWEB - VSET | | 0.5 | | V |
+| TREF | | 0.4 | | V |
+| Controller clock | 0.1 | | 1 | MHz |
+
+## Electrical characteristics
+
+The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit 3d12ea9 on 2026-12-24, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
+|---|---|---|---|---|---|---|
+| Transimpedance after trim | code found by empstat_trim in d_cosim, reading from 50 nA to 5 uA farthest from 100 kOhm | 99.52 | 99.66 | 100.31 | kOhm | trim, extracted core |
+| Transimpedance in use | trimmed at 27 C and 1.8 V, read at 0 and 70 C, 1.62 and 1.98 V, 50 nA to 5 uA with the temperature code loaded, reading farthest from 100 kOhm | 99.09 | 99.26 | 99.26 | kOhm | trim_drift, extracted core |
+| Untrimmed transimpedance | code 32, operation | 88.37 | 100.11 | 111.15 | kOhm | ladder, schematic |
+| Trim step | mean over 64 codes | | 0.62 | | kOhm | ladder, schematic |
+| Ladder DNL | 64 codes, trim mode and operation | 0.0024 | 0.0035 | 0.010 | LSB | ladder, schematic |
+| DC error at code 32 | 50 nA to 5 uA, against 100 kOhm x I | | 0.024 | | %FS | dcsweep, extracted core |
+| Error after a gain fit | 0 C, 1.62 V, codes 16, 32, 53 and 63 | 0.0083 | 0.0094 | 0.0096 | %FS | dcsweep, extracted core |
+| Non-linearity | every code, 50 nA to 5 uA, after a gain fit | | 0.0149 | | %FS | model, tt |
+| Voltammetry error | +-0.2 V at 1 V/s, Rw 200 kOhm, after a gain fit | 0.31 | 0.39 | 0.49 | %FS | cv, extracted core |
+| Potential error, RE against VSET | Rw 100 kOhm to 10 MOhm | 0.60 | 0.69 | 0.89 | mV | potential, extracted core |
+| Potential error at 0 C, 1.62 V | codes 16, 32, 53 and 63 | 0.73 | 0.81 | 0.89 | mV | potential_cold, extracted core |
+| Mirror copy error | 50 nA to 5 uA | 0.027 | 0.155 | 0.285 | % | copy, extracted core |
+| Input current noise | 1 to 10 Hz, 1 uA, Rw 500 kOhm, 1 uF, at 27 C and 70 C | | 73.9 | | pA rms | noise, extracted core (tt only) |
+| Supply current | zero sensor current | | 37.4 | | uA | iq, extracted core (tt only) |
+| Bias start-up | to 1 % of final, from the start of a 10 us supply ramp | 10.4 | 10.7 | 12.1 | us | startup, extracted core |
+| Control-loop phase margin | Rw 100 kOhm and 10 MOhm | 72.9 | 74.0 | 76.2 | deg | loop, extracted core |
+| WE driver output impedance | 2.5 kHz, 5 uA | 1.44 | 1.44 | 2.35 | Ohm | we_loop, schematic |
+| Comparator trip point | magnitude, through the OUT/3 tap | 0.018 | 0.068 | 0.138 | mV | cmp_trip, schematic |
+| Model against transistors | DC sweep, code 32 | 0.0065 | 0.0077 | 0.0087 | %FS | model, extracted core and model |
+
+The noise is 72.4 pA at 70 C. The other loops of the macro (TIA, WE driver, reference buffer, regulated cascode) keep a phase margin of at least 61 degrees at every corner (README, Results).
+
+## Trim at production test
+
+The trim is done once, at 27 C and 1.8 V, with no sensor attached. The controller's waits are counted in clock cycles and sized for a clock of at most 1 MHz. done rises 236 cycles after the clock edge that takes start, 236 us at 1 MHz.
+
+1. Hold rst_n low, then release it in step with clk. The code is 100000 and tmode is low.
+2. Force 4.00 uA into CE from the tester, with at most 200 pF on the pin. With tmode low, CE stays near 0 V.
+3. Raise start for one clock. The controller raises tmode and applies code 100000. MA becomes a diode, and the tester charges CE through its pin.
+4. The controller waits 64 cycles. CE reaches MA's VGS (0.66 V at tt) in about 28 us, then the copy settles with a time constant of 4.5 us and the comparator tap with 4.0 us (the model bench's model_trim block run in the CI run of 3d12ea9, schematic with extracted core; 26.0 to 30.2 us, 4.2 to 4.8 us and 3.5 to 4.9 us over the three corners).
+5. Six decisions follow, MSB first. For each, the controller raises cmp_clk for one cycle, reads cmp_out in the next, and clears the bit under trial if cmp_out is high (OUT/3 above TREF, so R_T too high). It then sets the next bit and waits 32 cycles, which covers the TIA's settling and the tap's time constant.
+6. After the sixth decision the controller drops tmode and raises done. The search truncates, and the half-LSB branch switched on in operation centres the result within half an LSB.
+7. Read trim[5:0] at done and store it with the part.
+8. At every power-up the host applies the stored code through code_in with one clock of load, and again whenever its temperature band changes (below).
+
+R_T rises with temperature, so away from 27 C the host loads the stored code plus the offset of the temperature band (scripts/trim_temperature.py). The code is clamped to 0 and 63.
+
+| Temperature (C) | 0 to 8 | 9 to 20 | 21 to 32 | 33 to 44 | 45 to 56 | 57 to 68 | 69 to 70 |
+|---|---|---|---|---|---|---|---|
+| Offset (codes) | +2 | +1 | 0 | -1 | -2 | -3 | -4 |
+
+The search in d_cosim, on the transistor macro at tt, is shown below. The logic bench runs empstat_trim around the model at 1 MHz over three resistor corners, three comparator offsets (0 and +-2 mV added) and 0, 27 and 70 C, and at 100 kHz at 27 C. In every case the search found the best code that the model allows, and after a reset, a load, a reset in the middle of a search and a start while done was high, the outputs were as stated above (logic bench, the CI run of 3d12ea9). At 10 MHz the first decisions are taken before CE has charged and the search ends at code 63 instead of 32. A clock above 1 MHz must not be used.
+
+![Trim search](plots/trim_search.png)
+
+## Untrimmed gain error
+
+The transimpedance at mid-scale before the trim, from the T-network alone (ladder bench at the CI run of 3d12ea9, schematic). The trim range is R_T at codes 0 and 63 in operation.
+
+| Corner | R_T at code 32 (kOhm) | Gain error | Code 0 (kOhm) | Code 63 (kOhm) | Code found |
+|---|---|---|---|---|---|
+| tt | 100.11 | +0.1 % | 80.21 | 119.39 | 32 |
+| ss_cold | 111.15 | +11.2 % | 89.16 | 132.45 | 16 |
+| ff_hot | 88.37 | -11.6 % | 70.79 | 105.40 | 54 |
+
+Most of the error is res_high_po's sheet resistance, and the rest is its temperature coefficient between 0 and 70 C. The ladder is centred on typical resistors, so it has less room at the low resistor corner than at the high one. In the logic bench of the CI run of 3d12ea9 (model from block runs at tt, with the T-network also at the kit's high and low resistors), a trim at 27 C needs code 12 at high resistors and code 60 at low resistors. With 2 mV added to the comparator's offset, low resistors need code 62 at 27 C, and at 0 C the target lies beyond code 63, where the search then ends. The trim must therefore be done near 27 C, and the upper margin at low resistors is about 2 mV of comparator offset (1.5 % of R_T).
+
+## Comparator offset and mismatch
+
+The comparator decides on OUT/3, so an offset V_os at its input moves OUT by 3 V_os at the trim point, where V(OUT) - V(VCM) is 0.4 V. Its share of R_T is 3 V_os / 0.4 V, 0.75 % a millivolt.
+
+The comparator's offset was recorded over 30 mismatch seeds at tt (doc/mismatch.md, schematic). The comparator of this design, resized after the first record, has an offset sigma of 0.68 mV, so its share of R_T after trim is 0.51 % sigma.
+
+| Figure | Comparator | Mean | Sigma | Worst | Unit |
+|---|---|---|---|---|---|
+| Comparator offset at the tap | this design | 0.01 | 0.68 | 1.33 | mV |
+| Its share of R_T after trim (3 V_os / 0.4 V) | this design | 0.01 | 0.51 | 1.0 | % |
+| Comparator offset at the tap | first design | 0.43 | 3.1 | 7.0 | mV |
+| Transimpedance after trim at 4 uA | first design | 99.3 | 2.3 | 95.3 | kOhm |
+| Transimpedance after trim at 1 uA | first design | 99.2 | 2.6 | 93.7 | kOhm |
+| Output offset at zero current, trimmed | first design | -0.28 | 1.2 | 2.8 | mV |
+| Potential error, Rw 100 kOhm | first design | 0.71 | 0.54 | 2.11 | mV |
+| Potential error, Rw 10 MOhm | first design | 0.64 | 0.46 | 1.67 | mV |
+
+The trimmed transimpedance was recorded only with the first comparator (`make mismatch` at 543e812, three trim samples run again by hand, schematic with extracted core). There the comparator's 2.3 % share matched the 2.3 % sigma of R_T at 4 uA, and 11 of the 30 samples read outside 98 to 102 kOhm, so the other contributions are small. With the comparator of this design the spread is expected near its 0.51 % share, but it has not been run again. The specification's transimpedance row is judged without mismatch and is met. The output offset of 1.2 mV sigma (TIA and reference buffer, which did not change) is 0.24 % of full scale, but 24 % of the 5 mV signal at 50 nA. The potential error stays below 3 mV in every sample.
+
+## Temperature coefficient and drift
+
+R_T's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k, 520.0 to 522.5 ppm/K). Trimmed once at 27 C and held at that code, R_T would move by -1.4 % at 0 C and +2.2 % at 70 C. With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 0.91 % of 100 kOhm at every corner, the farthest being 99.09 kOhm at ff_hot (trim_drift, the CI run of 3d12ea9, extracted core).
+
+## Voltammetry limits
+
+CE can only sink. In a scan, the double layer's charging current Cw dV/dt adds to the faradaic and resistive current, and when their sum is negative the control loop opens, the readout rests at zero and RE lags VSET until the cell has discharged. For a triangle of +-0.2 V around VSET 0.5 V with WE at 1.0 V and Cw of 1 uF, the model's record (doc/model.md, `make model_cv` at 233632a) gives:
+
+| Scan rate | Largest Rw without clipping |
+|---|---|
+| 0.01 V/s | 10 MOhm |
+| 0.1 V/s | 1 MOhm (10 MOhm clips half of each cycle) |
+| 1 V/s | 300 kOhm (1 MOhm and 10 MOhm clip half of each cycle) |
+
+In general the faradaic current plus (VWEB - V(RE))/Rw must stay above Cw times the scan rate.
+
+![Voltammetry, transistors](plots/cv_tt.png)
+
+![Voltammetry, model](plots/model_cv.png)
+
+## Noise
+
+![Input-referred current noise](plots/noise_spectrum.png)
+
+The input-referred current noise rises above a few hertz, because the control loop's and the mirror's voltage noise reaches the cell through the 1 uF double layer. Integrated from 1 to 10 Hz it is 73.9 pA rms at 27 C and 72.4 pA at 70 C at 1 uA (noise bench, the CI run of 3d12ea9, schematic with extracted core). The control amplifier contributes 36.6 pA, the mirror 46.3 pA, the WE driver 40.8 pA and the TIA 17.3 pA.
+
+## DC transfer
+
+![DC transfer](plots/dc_transfer.png)
+
+## Layout
+
+The mirror (10,201 um2) and the control amplifier (27,970 um2) are drawn in Magic (layout/core.tcl) and pass DRC and LVS in `signoff run signoff/core.toml`. MA and MB are a common-centroid ABBA array with dummies.
+
+![Drawn core](plots/core_layout.png)
+
+The controller routed through the stock OpenROAD flow on sky130hd fits an 80 x 80 um die with 28 flip-flops. At a 1 MHz clock with a 5 % derate its worst setup slack is 696.5 ns and its worst hold slack 0.157 ns over the slow and fast corners, with no routing or antenna violation (flow bench, the CI run of 3d12ea9).
