@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff runs of the CI of 2026-12-24 (commit 3d12ea9) (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
+Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff runs of the CI of 2026-12-24 (commit a6ca99f) (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -125,9 +125,9 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - medium
      - Faults that clear today's margins: one MB drain strip without its via (layout), MB entered with seven fingers (schematic). The ladder row reads all 64 codes, and the model has its own row on its R_T(code) table, so a ladder slip (RB5 entered 18 um short) is planted twice, once against each row. A logic fault drops the LSB trial of the search.
      - core.toml faults (lvs); empstat.toml faults ladder_leg_length (ladder_dnl), ladder_leg_length_model (model_rt_dnl) and sar_drops_lsb (logic_bench)
-     - caught in the CI run of 3d12ea9
+     - caught in the CI run of a6ca99f
    * - F10: the trim waits are counted in clock cycles. CE charges through the tester's 200 pF and settles in about 44 us, which the 64-cycle wait covers only below about 1.4 MHz. At 10 MHz every bit would be kept, and a DC-only model would not show it.
      - high
      - The clock range is stated as 100 kHz to 1 MHz, with the waits (64 and 32 cycles) sized for 1 MHz. The model carries the trim-mode settling from a block transient (CE charge, copy and tap time constants). The logic bench runs at 100 kHz and 1 MHz and must see the search miss at 10 MHz. The flow's constraints and the datasheet use 1 MHz.
      - logic (row logic_bench), trim at 1 MHz on transistors, flow at 1 MHz
-     - met in the CI run of 3d12ea9
+     - met in the CI run of a6ca99f

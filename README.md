@@ -37,7 +37,7 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 
 ## Results
 
-The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit 3d12ea9 on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv; 17 minutes for the whole CI on 8 cores). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only. The other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
+The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit a6ca99f on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv; 29 minutes for the whole CI on 8 cores, which it shared with the mismatch and datasheet records). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only. The other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
@@ -72,7 +72,7 @@ The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
 
-Every row of the table is met, and no bench's op falls back to ngspice's transient op. The logic, flow and quiescent rows run at tt alone, with the reasons written in the limits. The one item in signoff/pending, crossing_potential_cold, is a crossing outside the sign-off corners that CI does not run (doc/crossings.md). The datasheet (doc/datasheet.md) carries the same figures, with min, typ and max over the corners. Outside the rows, which are judged without mismatch, the first comparator's offset (sigma 3.1 mV over 30 seeds) spread the trimmed transimpedance at 4 uA with a sigma of 2.3 %. The comparator was resized to 0.68 mV sigma (0.51 % of R_T), but the trim's mismatch record has not been run again with it (doc/mismatch.md, doc/failures.md).
+Every row of the table is met, and no bench's op falls back to ngspice's transient op. The logic, flow and quiescent rows run at tt alone, with the reasons written in the limits. The one item in signoff/pending, crossing_potential_cold, is a crossing outside the sign-off corners that CI does not run (doc/crossings.md). The datasheet (doc/datasheet.md) carries the same figures, with min, typ and max over the corners. Outside the rows, which are judged without mismatch, the trimmed transimpedance at 4 uA spreads with a sigma of 1.21 % over 30 mismatch seeds, and 2 of the 30 read outside 98 to 102 kOhm (`make mismatch` at a6ca99f, doc/mismatch.md). The comparator's offset (0.68 mV sigma) is 0.51 % of that; the rest is not separated yet (doc/failures.md).
 
 signoff/empstat.toml plants three faults, each caught in the run above (both configurations ended in SIGNOFF PASS): RB5 of the trim ladder entered 18 um short, once against ladder_dnl and once against the model's model_rt_dnl, and a controller that drops the LSB trial of its search, against logic_bench. The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and core_copy_error of 0.155, 0.027 and 0.285 % at tt, ss_cold and ff_hot on the extracted netlist. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together). Two more planted faults are caught by LVS there: one MB drain strip left without its via in the layout, and MB entered with seven fingers in the schematic.
 

@@ -54,7 +54,7 @@ The figures come from the schematic, except for the mirror and the control ampli
 | vcm | Reference buffer PM (deg) | >= 45 | 66.1 | 66.1 | 67.8 | 67.7 | 66.9 | 67 | 67.8 | 65.7 | 65 | 68.7 | not run | not run |
 | tia_amp | TIA PM (deg) | >= 45 | 66.7 | 67.1 | 63.5 | 63.8 | 65.4 | 65 | 67.2 | 62.7 | 64.3 | 65.9 | not run | not run |
 | tnet | Ladder DNL (LSB) | <= 0.5 | 0.0101 | 0.00272 | 0.00389 | 0.00467 | 0.0117 | 0.00152 | 0.00442 | 0.0014 | 0.00932 | 0.00567 | not run | not run |
-| cmp | Trip point (mV) | <= 0.33 | 0.0625 | 0.117 | 0.0325 | 0.0725 | 0.0275 | 0.0475 | 0.0525 | 0.0825 | 0.0725 | 0.0525 | 0.0475 | 0.107 |
+| cmp | Trip point (mV) | <= 0.33 | 0.0425 | 0.0725 | 0.0325 | 0.0775 | 0.0475 | 0.0875 | 0.0625 | 0.0975 | 0.0825 | 0.0575 | 0.0625 | 0.0725 |
 | empstat | Potential error (mV) | <= 3 | 0.871 | 0.676 | 0.684 | 0.588 | 0.808 | 0.567 | 0.7 | 0.671 | 0.847 | 0.586 | not run | not run |
 | empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | 0.746 | 0.746 | 0.871 | 0.746 | 0.826 | 0.786 | 0.847 | **no working state** | not run | not run |
 
@@ -63,6 +63,14 @@ The two potential lines come from a second run of the potential bench alone, at 
 ```
 signoff sim -j 3 --out build/records/crossings_pot records/crossings.toml potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
 ```
+
+The cmp line comes from a third run, of the comparator bench alone after the comparator was resized (doc/failures.md, Bias and comparator), at commit a6ca99f on 2026-12-24 from 15:45 to 15:57 UTC, by
+
+```
+signoff sim -j 3 --out build/records/crossings_cmp records/crossings.toml cmp_trip --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high,sf,fs
+```
+
+The first comparator's trip points at the crossings were 0.0275 to 0.117 mV. The decision takes at most 20 ns, at ss with 0 C and 1.62 V.
 
 The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and sweeps codes 16, 32, 53 and 63. At a crossing it therefore takes only the process and the passives of that crossing.
 

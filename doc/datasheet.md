@@ -63,7 +63,7 @@ The controller empstat_trim (rtl/empstat_trim.sv) is placed beside the macro in 
 
 ## Electrical characteristics
 
-The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit 3d12ea9 on 2026-12-24, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section.
+The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit a6ca99f on 2026-12-24, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
 |---|---|---|---|---|---|---|
@@ -96,7 +96,7 @@ The trim is done once, at 27 C and 1.8 V, with no sensor attached. The controlle
 1. Hold rst_n low, then release it in step with clk. The code is 100000 and tmode is low.
 2. Force 4.00 uA into CE from the tester, with at most 200 pF on the pin. With tmode low, CE stays near 0 V.
 3. Raise start for one clock. The controller raises tmode and applies code 100000. MA becomes a diode, and the tester charges CE through its pin.
-4. The controller waits 64 cycles. CE reaches MA's VGS (0.66 V at tt) in about 28 us, then the copy settles with a time constant of 4.5 us and the comparator tap with 4.0 us (the model bench's model_trim block run in the CI run of 3d12ea9, schematic with extracted core; 26.0 to 30.2 us, 4.2 to 4.8 us and 3.5 to 4.9 us over the three corners).
+4. The controller waits 64 cycles. CE reaches MA's VGS (0.66 V at tt) in about 28 us, then the copy settles with a time constant of 4.5 us and the comparator tap with 4.0 us (the model bench's model_trim block run in the CI run of a6ca99f, schematic with extracted core; 26.0 to 30.2 us, 4.2 to 4.8 us and 3.5 to 4.9 us over the three corners).
 5. Six decisions follow, MSB first. For each, the controller raises cmp_clk for one cycle, reads cmp_out in the next, and clears the bit under trial if cmp_out is high (OUT/3 above TREF, so R_T too high). It then sets the next bit and waits 32 cycles, which covers the TIA's settling and the tap's time constant.
 6. After the sixth decision the controller drops tmode and raises done. The search truncates, and the half-LSB branch switched on in operation centres the result within half an LSB.
 7. Read trim[5:0] at done and store it with the part.
@@ -108,13 +108,13 @@ R_T rises with temperature, so away from 27 C the host loads the stored code plu
 |---|---|---|---|---|---|---|---|
 | Offset (codes) | +2 | +1 | 0 | -1 | -2 | -3 | -4 |
 
-The search in d_cosim, on the transistor macro at tt, is shown below. The logic bench runs empstat_trim around the model at 1 MHz over three resistor corners, three comparator offsets (0 and +-2 mV added) and 0, 27 and 70 C, and at 100 kHz at 27 C. In every case the search found the best code that the model allows, and after a reset, a load, a reset in the middle of a search and a start while done was high, the outputs were as stated above (logic bench, the CI run of 3d12ea9). At 10 MHz the first decisions are taken before CE has charged and the search ends at code 63 instead of 32. A clock above 1 MHz must not be used.
+The search in d_cosim, on the transistor macro at tt, is shown below. The logic bench runs empstat_trim around the model at 1 MHz over three resistor corners, three comparator offsets (0 and +-2 mV added) and 0, 27 and 70 C, and at 100 kHz at 27 C. In every case the search found the best code that the model allows, and after a reset, a load, a reset in the middle of a search and a start while done was high, the outputs were as stated above (logic bench, the CI run of a6ca99f). At 10 MHz the first decisions are taken before CE has charged and the search ends at code 63 instead of 32. A clock above 1 MHz must not be used.
 
 ![Trim search](plots/trim_search.png)
 
 ## Untrimmed gain error
 
-The transimpedance at mid-scale before the trim, from the T-network alone (ladder bench at the CI run of 3d12ea9, schematic). The trim range is R_T at codes 0 and 63 in operation.
+The transimpedance at mid-scale before the trim, from the T-network alone (ladder bench at the CI run of a6ca99f, schematic). The trim range is R_T at codes 0 and 63 in operation.
 
 | Corner | R_T at code 32 (kOhm) | Gain error | Code 0 (kOhm) | Code 63 (kOhm) | Code found |
 |---|---|---|---|---|---|
@@ -122,34 +122,35 @@ The transimpedance at mid-scale before the trim, from the T-network alone (ladde
 | ss_cold | 111.15 | +11.2 % | 89.16 | 132.45 | 16 |
 | ff_hot | 88.37 | -11.6 % | 70.79 | 105.40 | 54 |
 
-Most of the error is res_high_po's sheet resistance, and the rest is its temperature coefficient between 0 and 70 C. The ladder is centred on typical resistors, so it has less room at the low resistor corner than at the high one. In the logic bench of the CI run of 3d12ea9 (model from block runs at tt, with the T-network also at the kit's high and low resistors), a trim at 27 C needs code 12 at high resistors and code 60 at low resistors. With 2 mV added to the comparator's offset, low resistors need code 62 at 27 C, and at 0 C the target lies beyond code 63, where the search then ends. The trim must therefore be done near 27 C, and the upper margin at low resistors is about 2 mV of comparator offset (1.5 % of R_T).
+Most of the error is res_high_po's sheet resistance, and the rest is its temperature coefficient between 0 and 70 C. The ladder is centred on typical resistors, so it has less room at the low resistor corner than at the high one. In the logic bench of the CI run of a6ca99f (model from block runs at tt, with the T-network also at the kit's high and low resistors), a trim at 27 C needs code 12 at high resistors and code 60 at low resistors. With 2 mV added to the comparator's offset, low resistors need code 62 at 27 C, and at 0 C the target lies beyond code 63, where the search then ends. The trim must therefore be done near 27 C, and the upper margin at low resistors is about 2 mV of comparator offset (1.5 % of R_T).
 
 ## Comparator offset and mismatch
 
 The comparator decides on OUT/3, so an offset V_os at its input moves OUT by 3 V_os at the trim point, where V(OUT) - V(VCM) is 0.4 V. Its share of R_T is 3 V_os / 0.4 V, 0.75 % a millivolt.
 
-The comparator's offset was recorded over 30 mismatch seeds at tt (doc/mismatch.md, schematic). The comparator of this design, resized after the first record, has an offset sigma of 0.68 mV, so its share of R_T after trim is 0.51 % sigma.
+Device mismatch was recorded over 30 seeds at tt (`make mismatch` at a6ca99f, doc/mismatch.md; schematic with extracted core). The comparator's offset sigma is 0.68 mV, so its share of R_T after trim is 0.51 % sigma. The trimmed transimpedance at 4 uA spreads with a sigma of 1.21 %, so the comparator is not the only term. The rest (about 1.1 % in quadrature) is not separated by the record. The trim point's other terms are the OUT/3 divider's ratio and VCM against twice TREF.
 
-| Figure | Comparator | Mean | Sigma | Worst | Unit |
-|---|---|---|---|---|---|
-| Comparator offset at the tap | this design | 0.01 | 0.68 | 1.33 | mV |
-| Its share of R_T after trim (3 V_os / 0.4 V) | this design | 0.01 | 0.51 | 1.0 | % |
-| Comparator offset at the tap | first design | 0.43 | 3.1 | 7.0 | mV |
-| Transimpedance after trim at 4 uA | first design | 99.3 | 2.3 | 95.3 | kOhm |
-| Transimpedance after trim at 1 uA | first design | 99.2 | 2.6 | 93.7 | kOhm |
-| Output offset at zero current, trimmed | first design | -0.28 | 1.2 | 2.8 | mV |
-| Potential error, Rw 100 kOhm | first design | 0.71 | 0.54 | 2.11 | mV |
-| Potential error, Rw 10 MOhm | first design | 0.64 | 0.46 | 1.67 | mV |
+| Figure | Mean | Sigma | Worst | Unit |
+|---|---|---|---|---|
+| Comparator offset at the tap | 0.01 | 0.68 | 1.33 | mV |
+| Its share of R_T after trim (3 V_os / 0.4 V) | 0.01 | 0.51 | 1.0 | % |
+| Trim code found | 32.2 | 1.72 | 35 | |
+| Transimpedance after trim at 4 uA | 100.15 | 1.21 | 102.7 | kOhm |
+| Transimpedance after trim at 1 uA | 100.01 | 1.78 | 103.8 | kOhm |
+| Transimpedance after trim at 50 nA | 94.8 | 24.6 | 159.1 | kOhm |
+| Output offset at zero current, trimmed | -0.28 | 1.22 | 2.98 | mV |
+| Potential error, Rw 100 kOhm | 0.71 | 0.54 | 2.11 | mV |
+| Potential error, Rw 10 MOhm | 0.64 | 0.46 | 1.67 | mV |
 
-The trimmed transimpedance was recorded only with the first comparator (`make mismatch` at 543e812, three trim samples run again by hand, schematic with extracted core). There the comparator's 2.3 % share matched the 2.3 % sigma of R_T at 4 uA, and 11 of the 30 samples read outside 98 to 102 kOhm, so the other contributions are small. With the comparator of this design the spread is expected near its 0.51 % share, but it has not been run again. The specification's transimpedance row is judged without mismatch and is met. The output offset of 1.2 mV sigma (TIA and reference buffer, which did not change) is 0.24 % of full scale, but 24 % of the 5 mV signal at 50 nA. The potential error stays below 3 mV in every sample.
+At 4 uA, 2 of the 30 samples read outside 98 to 102 kOhm (102.7 and 102.3 kOhm), and at 1 uA 8 do, where the output offset adds its share. The specification's transimpedance row is judged without mismatch and is met. The output offset of 1.22 mV sigma (TIA and reference buffer) is 0.24 % of full scale, but 24 % of the 5 mV signal at 50 nA, so a system that reads small currents should subtract a zero-current reading. The potential error stays below 3 mV in every sample. With the first comparator (offset sigma 3.1 mV), the trimmed transimpedance at 4 uA had a sigma of 2.3 %, and 11 of 30 samples fell outside 98 to 102 kOhm (doc/mismatch.md, First comparator).
 
 ## Temperature coefficient and drift
 
-R_T's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k, 520.0 to 522.5 ppm/K). Trimmed once at 27 C and held at that code, R_T would move by -1.4 % at 0 C and +2.2 % at 70 C. With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 0.91 % of 100 kOhm at every corner, the farthest being 99.09 kOhm at ff_hot (trim_drift, the CI run of 3d12ea9, extracted core).
+R_T's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k, 520.0 to 522.5 ppm/K). Trimmed once at 27 C and held at that code, R_T would move by -1.4 % at 0 C and +2.2 % at 70 C. With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 0.91 % of 100 kOhm at every corner, the farthest being 99.09 kOhm at ff_hot (trim_drift, the CI run of a6ca99f, extracted core).
 
 ## Voltammetry limits
 
-CE can only sink. In a scan, the double layer's charging current Cw dV/dt adds to the faradaic and resistive current, and when their sum is negative the control loop opens, the readout rests at zero and RE lags VSET until the cell has discharged. For a triangle of +-0.2 V around VSET 0.5 V with WE at 1.0 V and Cw of 1 uF, the model's record (doc/model.md, `make model_cv` at 233632a) gives:
+CE can only sink. In a scan, the double layer's charging current Cw dV/dt adds to the faradaic and resistive current, and when their sum is negative the control loop opens, the readout rests at zero and RE lags VSET until the cell has discharged. For a triangle of +-0.2 V around VSET 0.5 V with WE at 1.0 V and Cw of 1 uF, the model's record (doc/model.md, `make model_cv` at a6ca99f) gives:
 
 | Scan rate | Largest Rw without clipping |
 |---|---|
@@ -167,7 +168,7 @@ In general the faradaic current plus (VWEB - V(RE))/Rw must stay above Cw times 
 
 ![Input-referred current noise](plots/noise_spectrum.png)
 
-The input-referred current noise rises above a few hertz, because the control loop's and the mirror's voltage noise reaches the cell through the 1 uF double layer. Integrated from 1 to 10 Hz it is 73.9 pA rms at 27 C and 72.4 pA at 70 C at 1 uA (noise bench, the CI run of 3d12ea9, schematic with extracted core). The control amplifier contributes 36.6 pA, the mirror 46.3 pA, the WE driver 40.8 pA and the TIA 17.3 pA.
+The input-referred current noise rises above a few hertz, because the control loop's and the mirror's voltage noise reaches the cell through the 1 uF double layer. Integrated from 1 to 10 Hz it is 73.9 pA rms at 27 C and 72.4 pA at 70 C at 1 uA (noise bench, the CI run of a6ca99f, schematic with extracted core). The control amplifier contributes 36.6 pA, the mirror 46.3 pA, the WE driver 40.8 pA and the TIA 17.3 pA.
 
 ## DC transfer
 
@@ -179,4 +180,4 @@ The mirror (10,201 um2) and the control amplifier (27,970 um2) are drawn in Magi
 
 ![Drawn core](plots/core_layout.png)
 
-The controller routed through the stock OpenROAD flow on sky130hd fits an 80 x 80 um die with 28 flip-flops. At a 1 MHz clock with a 5 % derate its worst setup slack is 696.5 ns and its worst hold slack 0.157 ns over the slow and fast corners, with no routing or antenna violation (flow bench, the CI run of 3d12ea9).
+The controller routed through the stock OpenROAD flow on sky130hd fits an 80 x 80 um die with 28 flip-flops. At a 1 MHz clock with a 5 % derate its worst setup slack is 696.5 ns and its worst hold slack 0.157 ns over the slow and fast corners, with no routing or antenna violation (flow bench, the CI run of a6ca99f).

@@ -42,7 +42,7 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Trip band that depended on the previous decision** (0.38 to 0.47 mV at ff_hot), from residue left between the latch nodes through reset. Fix: equalizers across both internal node pairs, stronger reset and a 32 um2 input pair; 0.1 mV.
 
-**Comparator offset of 3.1 mV sigma under mismatch,** which the OUT/3 divider turns into 2.3 % of the trimmed transimpedance (doc/mismatch.md). The lvt input pair (16/2 um, the kit's mismatch coefficient for lvt pfets is nearly twice that of pfet_01v8) gave most of it, and the small reset devices MR1 and MR2 on the first-stage nodes the largest share of the rest, ahead of the latch devices M5, M6, M3 and M4 (runs with mismatch on one group of devices at a time, worst seed). Fix: a pfet_01v8 pair of 64/4 um in 8 fingers, M3 and M4 at 4/1 um, M5, M6, MR1 and MR2 at 2/0.5 um. The sigma is 0.68 mV over the same 30 seeds (`signoff sim records/mismatch.toml cmp_offset_mc --corner tt --samples 30 -j 3`), and cmp_trip_point is 0.068, 0.018 and 0.138 mV at tt, ss_cold and ff_hot.
+**Comparator offset of 3.1 mV sigma under mismatch,** which the OUT/3 divider turns into 2.3 % of the trimmed transimpedance (doc/mismatch.md). The lvt input pair (16/2 um, the kit's mismatch coefficient for lvt pfets is nearly twice that of pfet_01v8) gave most of it, and the small reset devices MR1 and MR2 on the first-stage nodes the largest share of the rest, ahead of the latch devices M5, M6, M3 and M4 (runs with mismatch on one group of devices at a time, worst seed). Fix: a pfet_01v8 pair of 64/4 um in 8 fingers, M3 and M4 at 4/1 um, M5, M6, MR1 and MR2 at 2/0.5 um. The sigma is 0.68 mV over the same 30 seeds (doc/mismatch.md, `make mismatch` at a6ca99f), and cmp_trip_point is 0.068, 0.018 and 0.138 mV at tt, ss_cold and ff_hot.
 
 **Start-up pull-up would not release:** one pfet of W/L 0.42/20 out-pulled the W = 1 um sense device at 1.8 V, so the injector kept adding current. Fix: a W = 4 um sense device and three pull-up devices in series.
 
@@ -56,7 +56,7 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Macro op failed at a few cold, low-supply points with high codes.** After the TIA fix, Newton converged at the three sign-off corners and at most of the 0 C, 1.62 V points, but which of the rest converged depended on the start. With nodesets on the loop targets only, runs fell back to the transient op at tt and ff between 2.5 and 5 uA at codes 52 to 63. Nodesets on the nodes whose working value follows from the bench (the TIA output from a rough R_T(code), the T-network tap and the copy drain) cleared most of them, and adding the TIA's output-stage gate or the cascode gate cleared one point and broke others. A supply-ramp transient reached the working state at every one of these points, but on the extracted core a run took 20 s to 3 min, because MA charges the 1 uF double layer with 60 to 90 uA at full gate. Continuation in Rw, in the supply and in temperature failed at the first point or took over 10 minutes, and more gmin or source steps did not help. Newton simply ran out of iterations: from those nodesets it needs more than the default 100 (and 50 in each stepping) to settle the macro's five loops. Fix: itl1 and itl2 of 500 in the configuration's ngspice options.
 
-**Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt (doc/mismatch.md, run at 543e812) the transimpedance after trim has a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explains all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. At 50 nA the output offset (sigma 1.2 mV, TIA and reference buffer) adds 24 % of the 5 mV signal. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The trim record has not been run again with it, and the datasheet states both.
+**Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). Still open: the remaining 1.1 % is not separated; the trim point's other terms are the OUT/3 divider's ratio and VCM against twice TREF. At 50 nA the output offset (sigma 1.22 mV, TIA and reference buffer) is 24 % of the 5 mV signal. The datasheet states both.
 
 ## Control amplifier
 
@@ -72,6 +72,6 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 ## Trim controller
 
-**Trim waits counted in clock cycles (review F10).** The 64-cycle wait after tmode rises covers CE's charge through the tester's 200 pF (about 28 us to MA's VGS at tt) and the settling of the copy and the tap (time constants of 4.5 and 4.0 us at tt in the CI run of 3d12ea9) only up to about 1.4 MHz. Above that the first decisions see a tap that has not risen, so every bit is kept. Fix: the waits stay at 64 and 32 cycles and the clock range is stated as 100 kHz to 1 MHz. The model carries the trim-mode settling from a block transient, and the logic bench runs at both ends of the range and must see the search miss at 10 MHz.
+**Trim waits counted in clock cycles (review F10).** The 64-cycle wait after tmode rises covers CE's charge through the tester's 200 pF (about 28 us to MA's VGS at tt) and the settling of the copy and the tap (time constants of 4.5 and 4.0 us at tt in the CI run of a6ca99f) only up to about 1.4 MHz. Above that the first decisions see a tap that has not risen, so every bit is kept. Fix: the waits stay at 64 and 32 cycles and the clock range is stated as 100 kHz to 1 MHz. The model carries the trim-mode settling from a block transient, and the logic bench runs at both ends of the range and must see the search miss at 10 MHz.
 
 **Ladder at its end with low resistors at 0 C.** The first logic bench counted a target beyond code 63 as a failure, and one case hit it: low resistors, 0 C and 2 mV of added comparator offset, where even code 63 leaves OUT/3 below TREF. R_T's +520 ppm/K takes 1.4 % off at 0 C, on top of the low corner's 11.6 %, so the ladder has about three codes left there. The search then ends at 63, which is the best the circuit allows, and the bench now checks exactly that and counts the case as saturated. Not changed in the circuit: the trim is done at 27 C, where low resistors with that offset need code 62, one code from the end. The ladder's upper margin at low resistors is therefore about 1.5 % of R_T, or 2 mV of comparator offset, and the datasheet states it.

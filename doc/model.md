@@ -80,13 +80,13 @@ The model_rt bench runs only model_tnet, leaves the other blocks ideal, and read
 | model_rt.nonmonotonic (model_rt_monotonic) | 0 | 0 | 0 | 0 |
 | model_rt.mid_kohm (model_rt_mid) | 85 to 115 kOhm | 100.11 | 111.16 | 88.37 |
 
-These come from `signoff sim -j 3 signoff/empstat.toml model model_rt --corner tt,ss_cold,ff_hot` at commit ba1a465, with the mirror and the control amplifier as extracted by Magic and every other block from its schematic. The model bench takes about 100 s at tt on one core, most of it in the core's and the comparator's block runs and the macro's sweep.
+These come from `signoff run signoff/empstat.toml` in the CI run of a6ca99f (build/signoff/empstat/spec/values.csv), with the mirror and the control amplifier as extracted by Magic and every other block from its schematic. The model bench takes about 100 s at tt on one core, most of it in the core's and the comparator's block runs and the macro's sweep.
 
-The planted fault tests/faults/ladder_leg_length.patch enters the MSB branch resistor RB5 of the ladder as 202.5 um long instead of 220.5 um. Both the ladder bench and the model's table then read a DNL of 2.65, 2.64 and 2.65 LSB at tt, ss_cold and ff_hot, so ladder_dnl and model_rt_dnl fail at every corner (`signoff sim` of both benches on a patched copy). Unpatched, both rows are met.
+The planted fault tests/faults/ladder_leg_length.patch enters the MSB branch resistor RB5 of the ladder as 202.5 um long instead of 220.5 um. Both the ladder bench and the model's table then read a DNL of 2.653, 2.643 and 2.655 LSB at tt, ss_cold and ff_hot, so ladder_dnl and model_rt_dnl fail at every corner (the faults check of the same CI run, which applies the patch to a copy). Unpatched, both rows are met.
 
 ## Records
 
-The records below were made on 2026-12-24 by `make model_cv` and `make model_linearity` at commit 233632a, which run the model bench once at tt for its parameters and then the model alone (scripts/model_records.py, which also draws the two plots). Every figure in this section comes from the model, not from the transistors.
+The records below were made on 2026-12-24 at 15:13 UTC by `make model_cv` and `make model_linearity` at commit a6ca99f, which run the model bench once at tt for its parameters and then the model alone (scripts/model_records.py, which also draws the two plots). Every figure in this section comes from the model, not from the transistors.
 
 ### Voltammetry
 
