@@ -166,6 +166,15 @@ def crossing(time, wave, level, after):
     return float(time[k - 1] + (level - wave[k - 1]) * (time[k] - time[k - 1]) / (wave[k] - wave[k - 1]))
 
 
+def bisect(rising, target, high):
+    """Where a rising function reaches the target, between 0 and high."""
+    low = 0.0
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if rising(middle) < target else (low, middle)
+    return (low + high) / 2
+
+
 def cascade_time(share, tau_first, tau_second):
     """Time for an exponential step (tau_first) through a first-order lag (tau_second) to reach a share."""
     def response(t):
@@ -174,11 +183,7 @@ def cascade_time(share, tau_first, tau_second):
         if abs(tau_first - tau_second) < 1e-12 * tau_first:
             return 1 - (1 + t / tau_first) * math.exp(-t / tau_first)
         return 1 - (tau_first * math.exp(-t / tau_first) - tau_second * math.exp(-t / tau_second)) / (tau_first - tau_second)
-    low, high = 0.0, 100 * (tau_first + tau_second)
-    for _ in range(200):
-        middle = (low + high) / 2
-        low, high = (middle, high) if response(middle) < share else (low, middle)
-    return (low + high) / 2
+    return bisect(response, share, 100 * (tau_first + tau_second))
 
 
 def trim_params(path, ce_final, copy_final):
@@ -213,11 +218,7 @@ def trim_params(path, ce_final, copy_final):
     if delay <= cascade_time(0.9, tau_copy, 0.0):
         tau_tap = 0.0
     else:
-        low, high = 0.0, 100 * delay
-        for _ in range(200):
-            middle = (low + high) / 2
-            low, high = (middle, high) if cascade_time(0.9, tau_copy, middle) < delay else (low, middle)
-        tau_tap = (low + high) / 2
+        tau_tap = bisect(lambda tau: cascade_time(0.9, tau_copy, tau), delay, 100 * delay)
 
     return {
         "ce_start_v": ce_start,
@@ -282,7 +283,6 @@ def main(argv):
 
     write_params(args.out, params, note)
     print(f"tnet_fit_ohm = {residual:.4g}")
-
 
 
 if __name__ == "__main__":
