@@ -29,9 +29,14 @@ def spice_number(text):
 
 
 def tagged_lines(path, tag, columns):
+    """Rows of numbers from the lines of a log that begin with the tag."""
+    return tagged_rows(Path(path).read_text(errors="replace"), tag, columns, path)
+
+
+def tagged_rows(text, tag, columns, path):
     """Rows of numbers from the lines that begin with the tag; every row must be complete and finite."""
     rows = []
-    for line in Path(path).read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         words = line.split()
         if not words or words[0] != tag:
             continue

@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).parent))
+from model_params import tagged_rows  # noqa: E402
+
 ROOT = Path(__file__).parents[1]
 FULL_SCALE_CURRENT = 5e-6
 VWEB = 1.0
@@ -36,13 +39,6 @@ def simulate(binary, params, vdd, temp, *plusargs):
     return done.stdout
 
 
-def rows(text, tag, columns):
-    found = np.array([[float(word) for word in line.split()[1:]] for line in text.splitlines() if line.startswith(tag + " ")])
-    if found.ndim != 2 or found.shape[1] != columns:
-        raise RuntimeError(f"no complete {tag} lines in the model's output")
-    return found
-
-
 # VOLTAMMETRY
 def voltammetry(binary, params, vdd, temp):
     """Each rate and Rw: the demanded cell current, the share of each cycle clipped and RE's worst lag."""
@@ -54,7 +50,7 @@ def voltammetry(binary, params, vdd, temp):
                             f"+cycles={CYCLES}", f"+print_s={period / PRINTS_PER_CYCLE}",
                             f"+step_s={period / STEPS_PER_CYCLE}",
                             f"+rw={resistance}", f"+cw={CELL_CAPACITANCE}")
-            time, vset, re, readout = rows(text, "model_cv", 4).T
+            time, vset, re, readout = tagged_rows(text, "model_cv", 4, "the model's output").T
             last = time > (CYCLES - 1) * period
             slope = np.gradient(vset, time)
             demanded = (VWEB - vset) / resistance - CELL_CAPACITANCE * slope
@@ -105,7 +101,7 @@ def cv_plot(traces, path):
 def linearity(binary, params, vdd, temp):
     """Each code: the least-squares gain and offset against the nominal current (VWEB - VSET) / Rw,
     and the worst residual in % of full scale."""
-    table = rows(simulate(binary, params, vdd, temp, "+run=linearity"), "model_linearity", 3)
+    table = tagged_rows(simulate(binary, params, vdd, temp, "+run=linearity"), "model_linearity", 3, "the model's output")
     results = []
     for code in range(64):
         points = table[table[:, 0] == code]
