@@ -70,12 +70,14 @@ run_case() {
   shift
   vvp -n logic.vvp "$@" > "$log" 2>&1 || { tail -5 "$log"; fail "$log: the simulation stopped"; }
   if grep -qiE "^(error|fatal)|warning" "$log"; then grep -iE "error|fatal|warning" "$log" | head -5; fail "$log"; fi
-  local count
+  local count beyond
   count=$(awk '$1 == "failures" && $2 == "=" {print $3}' "$log")
+  beyond=$(awk '$1 == "saturated" && $2 == "=" {print $3}' "$log")
   [[ $count =~ ^[0-9]+$ ]] || fail "$log printed no failure count"
+  [[ $beyond =~ ^[0-9]+$ ]] || fail "$log printed no saturated count"
   grep '^FAIL' "$log" || true
   failures=$((failures + count))
-  saturated=$((saturated + $(grep -c '^target beyond the ladder' "$log" || true)))
+  saturated=$((saturated + beyond))
   total=$((total + 1))
 }
 
