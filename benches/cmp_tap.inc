@@ -3,6 +3,7 @@
 .param ramp_start = 40u
 .param ramp_time = 300u
 .param tm_rise = 10n
+.param swap = 0
 
 * SUPPLY AND REFERENCE
 vdd VDD 0 {vdd}
@@ -24,7 +25,8 @@ vclk clk_src 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xclk clk_src 0 0 VDD VDD clk sky130_fd_sc_hd__buf_2
 vtm tm_src 0 pwl(0 0 {tm_rise} 0 {tm_rise + 2n} {vdd})
 xtm tm_src 0 0 VDD VDD tm sky130_fd_sc_hd__buf_2
+vswap swap 0 {vdd*swap}
 
 * COMPARATOR AND ITS LOAD
-xdut tap inn clk q tm VDD 0 cmp
+xdut tap inn swap clk q tm VDD 0 cmp
 xload q 0 0 VDD VDD q_load sky130_fd_sc_hd__buf_1

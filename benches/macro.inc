@@ -3,7 +3,7 @@
 .include ../spice/empstat.spice
 .include ../spice/core.spice
 .include ../spice/tia.spice
-.param vset=0.5 vweb=1.0 tref=0.4 code=32 tm=0
+.param vset=0.5 vweb=1.0 tref=0.4 code=32 half=1 tm=0 swap=0
 .param rw=1e6 cw=1u rc=1k cc=1n
 * powerup 1 ramps the supply from 0 V over 10 us
 .param powerup=0
@@ -34,7 +34,9 @@ vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vt0 trim0 0 {vdd*(code-2*floor(code/2))}
+vhalf half 0 {vdd*half}
 vtm tmode 0 {vdd*tm}
+vswap swap 0 {vdd*swap}
 vclk cmp_clk 0 0
 
 * EXPECTED OPERATING POINT
@@ -44,5 +46,5 @@ vclk cmp_clk 0 0
 .nodeset v(OUT)={2*tref + (vweb-vset)/rw*(80e3+630*code)} v(xdut.xtia.xnet.t)={2*tref + (vweb-vset)/rw*30e3}
 .nodeset v(xdut.xcore.xmirror.x)={vset} v(xdut.xcore.xmirror.mid)={vset+0.05} v(xdut.xvcm.fb)={tref} v(xdut.xvcm.z)={2*tref}
 
-xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 tmode cmp_clk cmp_out empstat
+xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat
 ccmp cmp_out VSS 5f

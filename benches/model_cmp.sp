@@ -23,7 +23,7 @@ xtm tm_src 0 0 VDD VDD tm sky130_fd_sc_hd__buf_2
 vtmb tmb 0 0
 
 * COMPARATOR AND ITS LOAD
-xdut tap tref clk q tm VDD 0 cmp
+xdut tap tref 0 clk q tm VDD 0 cmp
 xload q 0 0 VDD VDD q_load sky130_fd_sc_hd__buf_1
 
 .control

@@ -31,7 +31,7 @@ xdut vset re ce copy tmode tmb ib_ota ib_mir VDD VSS core
 xvcm tref vcm ib_vcm VDD VSS vcm
 xtia sum out vcm third VDD VSS VSS VSS VSS VSS tmode tmb ib_tia VDD VSS tia
 vcopy sum copy 0
-xcmp third tref VSS cmp_out tmode VDD VSS cmp
+xcmp third tref VSS VSS cmp_out tmode VDD VSS cmp
 
 .control
 set num_threads=1

@@ -46,8 +46,10 @@ xb1 t1_a VSS VSS VDD VDD trim1 sky130_fd_sc_hd__buf_2
 xb0 t0_a VSS VSS VDD VDD trim0 sky130_fd_sc_hd__buf_2
 xbtm tm_a VSS VSS VDD VDD tmode sky130_fd_sc_hd__buf_2
 xbcc cc_a VSS VSS VDD VDD cmp_clk sky130_fd_sc_hd__buf_2
+vhalf half 0 0
+vswap swap 0 0
 
-xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 tmode cmp_clk cmp_out empstat
+xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat
 
 .control
 set num_threads=1

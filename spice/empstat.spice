@@ -1,4 +1,4 @@
-.subckt empstat VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 tmode cmp_clk cmp_out
+.subckt empstat VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out
 
 * BIAS
 xbias VDD VSS ib_ota ib_mir ib_we ib_vcm ib_tia bias
@@ -12,10 +12,10 @@ xwe VWEB WE ib_we VDD VSS wedrv
 
 * READOUT
 xvcm TREF VCM ib_vcm VDD VSS vcm
-xtia copy OUT VCM third trim5 trim4 trim3 trim2 trim1 trim0 tmode tmb ib_tia VDD VSS tia
+xtia copy OUT VCM third trim5 trim4 trim3 trim2 trim1 trim0 tmode half ib_tia VDD VSS tia
 
 * TRIM COMPARATOR
-xcmp third TREF cmp_clk cmp_out tmode VDD VSS cmp
+xcmp third TREF swap cmp_clk cmp_out tmode VDD VSS cmp
 
 * WIRE LOAD ESTIMATES
 cw_copy copy VSS 60f

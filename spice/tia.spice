@@ -1,4 +1,4 @@
-.subckt tia in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb ib VDD VSS
+.subckt tia in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm half ib VDD VSS
 xamp vcm in out ib VDD VSS tia_amp
-xnet in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb VDD VSS tnet
+xnet in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm half VDD VSS tnet
 .ends

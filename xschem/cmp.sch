@@ -26,8 +26,14 @@ T {the T-network's three 0.9 MOhm units, 1.8 MOhm in parallel with 0.9 MOhm,
 so inn recovers from each kick as slowly as the 0.6 MOhm tap} 40 100 0 0 0.2 0.2 {}
 T {equalizers: the latch state left a few uV
 between a and b through reset} 240 -280 0 0 0.2 0.2 {}
+T {INPUT SWAP} -300 160 0 0 0.3 0.3 {}
+T {behind the input networks, so the tap and TREF keep their own source and MIM
+in both positions and only the gates change places; L 0.5 for low leakage hot} -300 190 0 0 0.2 0.2 {}
+T {gates held at VDD while tm is low, so the idle pair is off and no gate floats} -300 460 0 0 0.2 0.2 {}
+T {sa = tm and not swap, sb = tm and swap: every switch is open while tm is low} 260 120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} -400 -570 0 0 {name=p2 lab=inn}
+C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=swap}
 C {devices/ipin.sym} -400 -540 0 0 {name=p3 lab=clk}
 C {devices/opin.sym} -400 -510 0 0 {name=p4 lab=q}
 C {devices/ipin.sym} -400 -480 0 0 {name=p5 lab=tm}
@@ -78,7 +84,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 100 -470 0 0 {name=l21 lab=tail}
-C {devices/lab_pin.sym} 60 -440 0 0 {name=l22 lab=inp}
+C {devices/lab_pin.sym} 60 -440 0 0 {name=l22 lab=g1}
 C {devices/lab_pin.sym} 100 -410 0 0 {name=l23 lab=p1}
 C {devices/lab_pin.sym} 100 -440 0 0 {name=l24 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -440 0 0 {name=M2 L=4 W=64 nf=8 mult=1 model=pfet_01v8 spiceprefix=X
@@ -86,7 +92,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 340 -470 0 0 {name=l25 lab=tail}
-C {devices/lab_pin.sym} 300 -440 0 0 {name=l26 lab=innf}
+C {devices/lab_pin.sym} 300 -440 0 0 {name=l26 lab=g2}
 C {devices/lab_pin.sym} 340 -410 0 0 {name=l27 lab=p2}
 C {devices/lab_pin.sym} 340 -440 0 0 {name=l28 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 80 -320 0 0 {name=M3 L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
@@ -315,3 +321,147 @@ C {devices/lab_pin.sym} 220 -410 0 0 {name=MEQ2d lab=p1}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=MEQ2g lab=rst}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=MEQ2s lab=p2}
 C {devices/lab_pin.sym} 220 -380 0 0 {name=MEQ2b lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -280 260 0 0 {name=MSA1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -260 230 0 0 {name=ls1 lab=inp}
+C {devices/lab_pin.sym} -300 260 0 0 {name=ls2 lab=sa}
+C {devices/lab_pin.sym} -260 290 0 0 {name=ls3 lab=g1}
+C {devices/lab_pin.sym} -260 260 0 0 {name=ls4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -160 260 0 0 {name=MSA2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -140 230 0 0 {name=ls5 lab=innf}
+C {devices/lab_pin.sym} -180 260 0 0 {name=ls6 lab=sa}
+C {devices/lab_pin.sym} -140 290 0 0 {name=ls7 lab=g2}
+C {devices/lab_pin.sym} -140 260 0 0 {name=ls8 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} -40 260 0 0 {name=MSB1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -20 230 0 0 {name=ls9 lab=inp}
+C {devices/lab_pin.sym} -60 260 0 0 {name=ls10 lab=sb}
+C {devices/lab_pin.sym} -20 290 0 0 {name=ls11 lab=g2}
+C {devices/lab_pin.sym} -20 260 0 0 {name=ls12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 260 0 0 {name=MSB2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 100 230 0 0 {name=ls13 lab=innf}
+C {devices/lab_pin.sym} 60 260 0 0 {name=ls14 lab=sb}
+C {devices/lab_pin.sym} 100 290 0 0 {name=ls15 lab=g1}
+C {devices/lab_pin.sym} 100 260 0 0 {name=ls16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 260 220 0 0 {name=MI1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 190 0 0 {name=ls17 lab=VDD}
+C {devices/lab_pin.sym} 240 220 0 0 {name=ls18 lab=tm}
+C {devices/lab_pin.sym} 280 250 0 0 {name=ls19 lab=tmn}
+C {devices/lab_pin.sym} 280 220 0 0 {name=ls20 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 260 320 0 0 {name=MI2 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 280 290 0 0 {name=ls21 lab=tmn}
+C {devices/lab_pin.sym} 240 320 0 0 {name=ls22 lab=tm}
+C {devices/lab_pin.sym} 280 350 0 0 {name=ls23 lab=VSS}
+C {devices/lab_pin.sym} 280 320 0 0 {name=ls24 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 380 220 0 0 {name=MI3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 400 190 0 0 {name=ls25 lab=VDD}
+C {devices/lab_pin.sym} 360 220 0 0 {name=ls26 lab=swap}
+C {devices/lab_pin.sym} 400 250 0 0 {name=ls27 lab=swapn}
+C {devices/lab_pin.sym} 400 220 0 0 {name=ls28 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 380 320 0 0 {name=MI4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 400 290 0 0 {name=ls29 lab=swapn}
+C {devices/lab_pin.sym} 360 320 0 0 {name=ls30 lab=swap}
+C {devices/lab_pin.sym} 400 350 0 0 {name=ls31 lab=VSS}
+C {devices/lab_pin.sym} 400 320 0 0 {name=ls32 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 520 160 0 0 {name=MNA1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 540 130 0 0 {name=ls33 lab=VDD}
+C {devices/lab_pin.sym} 500 160 0 0 {name=ls34 lab=tmn}
+C {devices/lab_pin.sym} 540 190 0 0 {name=ls35 lab=na}
+C {devices/lab_pin.sym} 540 160 0 0 {name=ls36 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 520 260 0 0 {name=MNA2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 540 230 0 0 {name=ls37 lab=na}
+C {devices/lab_pin.sym} 500 260 0 0 {name=ls38 lab=swap}
+C {devices/lab_pin.sym} 540 290 0 0 {name=ls39 lab=sa}
+C {devices/lab_pin.sym} 540 260 0 0 {name=ls40 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 360 0 0 {name=MNA3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 520 330 0 0 {name=ls41 lab=sa}
+C {devices/lab_pin.sym} 480 360 0 0 {name=ls42 lab=tmn}
+C {devices/lab_pin.sym} 520 390 0 0 {name=ls43 lab=VSS}
+C {devices/lab_pin.sym} 520 360 0 0 {name=ls44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 620 360 0 0 {name=MNA4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 640 330 0 0 {name=ls45 lab=sa}
+C {devices/lab_pin.sym} 600 360 0 0 {name=ls46 lab=swap}
+C {devices/lab_pin.sym} 640 390 0 0 {name=ls47 lab=VSS}
+C {devices/lab_pin.sym} 640 360 0 0 {name=ls48 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 760 160 0 0 {name=MNB1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 780 130 0 0 {name=ls49 lab=VDD}
+C {devices/lab_pin.sym} 740 160 0 0 {name=ls50 lab=tmn}
+C {devices/lab_pin.sym} 780 190 0 0 {name=ls51 lab=nb}
+C {devices/lab_pin.sym} 780 160 0 0 {name=ls52 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 760 260 0 0 {name=MNB2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 780 230 0 0 {name=ls53 lab=nb}
+C {devices/lab_pin.sym} 740 260 0 0 {name=ls54 lab=swapn}
+C {devices/lab_pin.sym} 780 290 0 0 {name=ls55 lab=sb}
+C {devices/lab_pin.sym} 780 260 0 0 {name=ls56 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 740 360 0 0 {name=MNB3 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 760 330 0 0 {name=ls57 lab=sb}
+C {devices/lab_pin.sym} 720 360 0 0 {name=ls58 lab=tmn}
+C {devices/lab_pin.sym} 760 390 0 0 {name=ls59 lab=VSS}
+C {devices/lab_pin.sym} 760 360 0 0 {name=ls60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 860 360 0 0 {name=MNB4 L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 880 330 0 0 {name=ls61 lab=sb}
+C {devices/lab_pin.sym} 840 360 0 0 {name=ls62 lab=swapn}
+C {devices/lab_pin.sym} 880 390 0 0 {name=ls63 lab=VSS}
+C {devices/lab_pin.sym} 880 360 0 0 {name=ls64 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -280 400 0 0 {name=MPG1 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -260 370 0 0 {name=ls101 lab=VDD}
+C {devices/lab_pin.sym} -300 400 0 0 {name=ls102 lab=tm}
+C {devices/lab_pin.sym} -260 430 0 0 {name=ls103 lab=g1}
+C {devices/lab_pin.sym} -260 400 0 0 {name=ls104 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -160 400 0 0 {name=MPG2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} -140 370 0 0 {name=ls105 lab=VDD}
+C {devices/lab_pin.sym} -180 400 0 0 {name=ls106 lab=tm}
+C {devices/lab_pin.sym} -140 430 0 0 {name=ls107 lab=g2}
+C {devices/lab_pin.sym} -140 400 0 0 {name=ls108 lab=VDD}

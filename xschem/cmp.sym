@@ -5,13 +5,16 @@ template="name=x1"
 }
 T {@symname} -31.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -52 0 0 0.2 0.2 {}
-P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+P 4 5 130 -40 -130 -40 -130 60 130 60 130 -40 {}
 B 5 -152.5 -32.5 -147.5 -27.5 {name=inp dir=in}
 L 4 -150 -30 -130 -30 {}
 T {inp} -125 -34 0 0 0.2 0.2 {}
 B 5 -152.5 -12.5 -147.5 -7.5 {name=inn dir=in}
 L 4 -150 -10 -130 -10 {}
 T {inn} -125 -14 0 0 0.2 0.2 {}
+B 5 -152.5 47.5 -147.5 52.5 {name=swap dir=in}
+L 4 -150 50 -130 50 {}
+T {swap} -125 46 0 0 0.2 0.2 {}
 B 5 -152.5 7.5 -147.5 12.5 {name=clk dir=in}
 L 4 -150 10 -130 10 {}
 T {clk} -125 6 0 0 0.2 0.2 {}

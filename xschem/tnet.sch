@@ -13,7 +13,7 @@ T {48 kOhm} -220 -150 0 0 0.2 0.2 {}
 T {fixed G2, 764 kOhm, sets code 32 to 100 kOhm} -60 -40 0 0 0.2 0.2 {}
 T {branch k is 2.304 MOhm / 2^k, one LSB is 620 Ohm of R_T} 100 -300 0 0 0.2 0.2 {}
 T {switches at the VCM end, W/L scaled with the branch so Ron stays near 0.5% of it} 100 120 0 0 0.2 0.2 {}
-T {half-LSB branch, on in operation only, so the truncating search ends within half an LSB} 820 -40 0 0 0.2 0.2 {}
+T {half-LSB branch, off during the searches; in use it carries the lowest bit of the mean of the two searches} 820 -40 0 0 0.2 0.2 {}
 T {three matched 0.9 MOhm units, 0.6 MOhm at the tap} 1040 -300 0 0 0.2 0.2 {}
 T {Ron near 130 Ohm, 0.01% of the ratio} 1080 200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -260 0 0 {name=p1 lab=in}
@@ -27,7 +27,7 @@ C {devices/ipin.sym} -560 -50 0 0 {name=p8 lab=trim2}
 C {devices/ipin.sym} -560 -20 0 0 {name=p9 lab=trim1}
 C {devices/ipin.sym} -560 10 0 0 {name=p10 lab=trim0}
 C {devices/ipin.sym} -560 40 0 0 {name=p11 lab=tm}
-C {devices/ipin.sym} -560 70 0 0 {name=p12 lab=tmb}
+C {devices/ipin.sym} -560 70 0 0 {name=p12 lab=half}
 C {devices/iopin.sym} -560 100 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} -560 130 0 0 {name=p14 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} -340 -200 0 0 {name=R1 W=1 L=91.19 model=res_high_po spiceprefix=X mult=1}
@@ -123,7 +123,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 960 10 0 0 {name=l55 lab=nh}
-C {devices/lab_pin.sym} 920 40 0 0 {name=l56 lab=tmb}
+C {devices/lab_pin.sym} 920 40 0 0 {name=l56 lab=half}
 C {devices/lab_pin.sym} 960 70 0 0 {name=l57 lab=vcm}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l58 lab=VSS}
 C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RD1 W=1 L=2769.9 model=res_high_po spiceprefix=X mult=1}

@@ -39,9 +39,9 @@ T {trim0} -125 26 0 0 0.2 0.2 {}
 B 5 -152.5 47.5 -147.5 52.5 {name=tm dir=in}
 L 4 -150 50 -130 50 {}
 T {tm} -125 46 0 0 0.2 0.2 {}
-B 5 -152.5 67.5 -147.5 72.5 {name=tmb dir=in}
+B 5 -152.5 67.5 -147.5 72.5 {name=half dir=in}
 L 4 -150 70 -130 70 {}
-T {tmb} -125 66 0 0 0.2 0.2 {}
+T {half} -125 66 0 0 0.2 0.2 {}
 B 5 147.5 7.5 152.5 12.5 {name=VDD dir=inout}
 L 7 130 10 150 10 {}
 T {VDD} 125 6 0 1 0.2 0.2 {}
