@@ -2,6 +2,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+
+# Debian's python3 is externally managed, so the packages go into a venv, and every recipe and
+# signoff's post scripts find its python3 first.
+VENV := $(CURDIR)/build/venv
+export PATH := $(VENV)/bin:$(PATH)
 CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
@@ -44,12 +49,16 @@ symbols:
 	done
 
 # THE TWO SET-UP COMMANDS
-deps:
-	python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+deps: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv --clear $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	@touch $@
 
 main: deps netlists
 	signoff sim signoff/empstat.toml dcsweep cv --corner tt
-	python3 scripts/plot_main.py build/signoff/empstat.sim.dcsweep+cv/spec doc/plots
+	python3 scripts/plot_main.py build/signoff/empstat.sim.dcsweep+cv/spec build/plots
 
 test: deps netlists layout
 	python3 -m pytest -q tests
@@ -81,8 +90,9 @@ mismatch: netlists layout
 
 # DATASHEET PLOTS
 datasheet_plots: deps netlists layout
-	signoff sim -j 3 --out build/records/datasheet signoff/empstat.toml dcsweep noise trim --corner tt
+	signoff sim -j 3 --out build/records/datasheet signoff/empstat.toml dcsweep cv noise trim --corner tt
 	python3 scripts/plot_datasheet.py build/records/datasheet/spec doc/plots "$$(git rev-parse --short HEAD)"
+	python3 scripts/plot_main.py build/records/datasheet/spec doc/plots
 
 # The model's records take their parameters from one model bench run at tt.
 MODEL_PARAMS := build/records/model/spec/model/tt/model.params
