@@ -5,6 +5,8 @@
 .include ../spice/tia.spice
 .param vset=0.5 vweb=1.0 tref=0.4 code=32 half=1 tm=0 swap=0
 .param rw=1e6 cw=1u rc=1k cc=1n
+* strobe 1 clocks the comparator once, at 1 us for 1 us
+.param strobe=0
 * powerup 1 ramps the supply from 0 V over 10 us
 .param powerup=0
 
@@ -37,7 +39,7 @@ vt0 trim0 0 {vdd*(code-2*floor(code/2))}
 vhalf half 0 {vdd*half}
 vtm tmode 0 {vdd*tm}
 vswap swap 0 {vdd*swap}
-vclk cmp_clk 0 0
+vclk cmp_clk 0 pulse(0 {vdd*strobe} 1u 2n 2n 1u 10u)
 
 * EXPECTED OPERATING POINT
 * Only nodes whose working value follows from the bench are set: the loop targets, the

@@ -58,24 +58,30 @@ def noise_spectrum(runs, out, label):
 
 
 def trim_search(runs, out, label):
-    time, (ce, output, tap, tref, tmode, strobe, decision, done, code) = columns(
-        runs / "trim" / "tt" / "search_wave.txt", 9)
-    time_us = time * 1e6
+    """Search A from its own run, and search B from the run that raced through A on a fast clock."""
+    folder = runs / "trim" / "tt"
+    time_a, (ce, output, tap_a, tref_a, tmode, strobe, _, done_a, code_a, _) = columns(folder / "search_wave_a.txt", 10)
+    time_b, (_, _, tap_b, tref_b, _, _, _, done_b, code_b, swap_b) = columns(folder / "search_wave_b.txt", 10)
+    supply = max(tmode.max(), 1e-9)
+    swapped = swap_b > supply / 2
+    time_a, time_b = time_a * 1e6, time_b * 1e6
     figure, (upper, middle, lower) = plt.subplots(3, 1, figsize=(6, 5.5), dpi=100, sharex=True)
-    upper.plot(time_us, ce, label="CE")
-    upper.plot(time_us, output, label="OUT")
+    upper.plot(time_a, ce, label="CE")
+    upper.plot(time_a, output, label="OUT")
     upper.set_ylabel("V")
     upper.legend(loc="lower right")
     upper.grid(True, alpha=0.3)
-    upper.set_title(f"Trim search, tester 4 uA, 1 MHz clock, tt, core extracted, run {label}", fontsize="medium")
-    middle.plot(time_us, (tap - tref) * 1e3)
+    upper.set_title(f"Trim searches, tester 4 uA, 1 MHz clock, tt, core extracted, run {label}", fontsize="medium")
+    middle.plot(time_a, (tap_a - tref_a) * 1e3, label="search A")
+    middle.plot(time_b[swapped], (tap_b - tref_b)[swapped] * 1e3, label="search B")
     middle.set_ylim(-25, 25)
     middle.set_ylabel("tap - TREF (mV)")
+    middle.legend(loc="lower right", fontsize="small")
     middle.grid(True, alpha=0.3)
-    lower.step(time_us, code, where="post", label="trim code")
-    supply = max(tmode.max(), 1e-9)
-    lower.plot(time_us, 66 + 8 * strobe / supply, label="cmp_clk")
-    lower.plot(time_us, 78 + 8 * done / supply, label="done")
+    lower.step(time_a, code_a, where="post", label="code, search A")
+    lower.step(time_b[swapped], code_b[swapped], where="post", label="code, search B")
+    lower.plot(time_a, 66 + 8 * strobe / supply, label="cmp_clk")
+    lower.plot(time_b, 78 + 8 * done_b / supply, label="done")
     lower.set_ylabel("code")
     lower.set_xlabel("time (us)")
     lower.legend(loc="center right", fontsize="small")

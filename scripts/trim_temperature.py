@@ -1,4 +1,8 @@
-"""Trim code to load at a temperature: the stored production code plus the offset of its temperature band."""
+"""Trim code to load at a temperature: the stored production code plus the offset of its temperature band.
+
+Codes are the controller's 7-bit codes in half-LSB units (trim5..trim0 and the half bit), and the
+band offsets are whole LSB.
+"""
 
 import math
 import sys
@@ -23,7 +27,7 @@ BANDS = (
     (69.0, -4),
 )
 TEMP_MAX_C = 70.0
-CODE_MAX = 63
+CODE_MAX = 127
 
 
 def offset(temp_c):
@@ -35,7 +39,7 @@ def offset(temp_c):
 
 
 def parse_code(text):
-    """A stored 6-bit code, given as a whole number."""
+    """A stored 7-bit code, given as a whole number."""
     code = int(str(text).strip(), 10)
     if not 0 <= code <= CODE_MAX:
         raise ValueError(f"code {code} is outside 0 to {CODE_MAX}")
@@ -43,8 +47,8 @@ def parse_code(text):
 
 
 def code_in(stored_code, temp_c):
-    """Code for code_in at this temperature. The ladder ends at 0 and 63, so the sum is held there."""
-    return min(CODE_MAX, max(0, parse_code(stored_code) + offset(temp_c)))
+    """Code for code_in at this temperature. The ladder ends at 0 and 127, so the sum is held there."""
+    return min(CODE_MAX, max(0, parse_code(stored_code) + 2 * offset(temp_c)))
 
 
 def main(argv):

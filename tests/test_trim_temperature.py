@@ -36,15 +36,15 @@ def test_table_follows_the_coefficient_and_lsb():
 
 
 def test_both_signs_on_the_stored_code():
-    assert trim_temperature.code_in(40, 2.5) == 42
-    assert trim_temperature.code_in(40, 68.9) == 37
-    assert trim_temperature.code_in(40, 69.0) == 36
-    assert trim_temperature.code_in("16", "27") == 16
+    assert trim_temperature.code_in(81, 2.5) == 85
+    assert trim_temperature.code_in(81, 68.9) == 75
+    assert trim_temperature.code_in(81, 69.0) == 73
+    assert trim_temperature.code_in("33", "27") == 33
 
 
 def test_code_is_held_at_the_ladder_ends():
-    assert trim_temperature.code_in(62, 0) == 63
-    assert trim_temperature.code_in(2, 70) == 0
+    assert trim_temperature.code_in(125, 0) == 127
+    assert trim_temperature.code_in(5, 70) == 0
 
 
 @pytest.mark.parametrize("temp_c", [-0.1, 70.1, float("nan"), "", "warm", None])
@@ -53,7 +53,7 @@ def test_bad_temperature_fails(temp_c):
         trim_temperature.offset(temp_c)
 
 
-@pytest.mark.parametrize("code", ["", "abc", "31.5", "-1", "64", None])
+@pytest.mark.parametrize("code", ["", "abc", "31.5", "-1", "128", None])
 def test_bad_code_fails(code):
     with pytest.raises((ValueError, TypeError)):
         trim_temperature.code_in(code, 27)
@@ -61,7 +61,7 @@ def test_bad_code_fails(code):
 
 def test_command_line():
     script = str(SCRIPTS / "trim_temperature.py")
-    done = subprocess.run([sys.executable, script, "32", "0"], capture_output=True, text=True, check=True)
-    assert done.stdout == "34\n"
+    done = subprocess.run([sys.executable, script, "65", "0"], capture_output=True, text=True, check=True)
+    assert done.stdout == "69\n"
     for args in (["32"], ["32", "hot"], ["x", "27"]):
         assert subprocess.run([sys.executable, script, *args], capture_output=True).returncode != 0
