@@ -6,7 +6,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch datasheet_plots flow model_params model_cv model_linearity clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_blocks datasheet_plots flow model_params model_cv model_linearity clean
 
 all: netlists
 
@@ -78,6 +78,10 @@ crossings: netlists layout
 
 mismatch: netlists layout
 	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch trim_mismatch cmp_offset_mc --samples 30
+
+# reference buffer, OUT/3 divider and TIA offset against their trim budgets
+mismatch_blocks: netlists
+	signoff sim -j 2 --out build/records/blocks records/blocks.toml blocks_mc --corner tt --samples 30
 
 # DATASHEET PLOTS
 datasheet_plots: deps netlists layout
