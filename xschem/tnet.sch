@@ -14,7 +14,8 @@ T {fixed G2, 764 kOhm, sets code 32 to 100 kOhm} -60 -40 0 0 0.2 0.2 {}
 T {branch k is 2.304 MOhm / 2^k, one LSB is 620 Ohm of R_T} 100 -300 0 0 0.2 0.2 {}
 T {switches at the VCM end, W/L scaled with the branch so Ron stays near 0.5% of it} 100 120 0 0 0.2 0.2 {}
 T {half-LSB branch, off during the searches; in use it carries the lowest bit of the mean of the two searches} 820 -40 0 0 0.2 0.2 {}
-T {three matched 0.9 MOhm units, 0.6 MOhm at the tap} 1040 -300 0 0 0.2 0.2 {}
+T {three matched 0.9 MOhm units, 0.6 MOhm at the tap, 2770 um2 a unit for 0.03 % sigma of the ratio;
+each unit is four segments placed A B C A B C A B C A B C between end dummies, so gradients cancel} 1040 -300 0 0 0.2 0.2 {}
 T {Ron near 130 Ohm, 0.01% of the ratio} 1080 200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -260 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} -560 -230 0 0 {name=p2 lab=out}
@@ -126,18 +127,6 @@ C {devices/lab_pin.sym} 960 10 0 0 {name=l55 lab=nh}
 C {devices/lab_pin.sym} 920 40 0 0 {name=l56 lab=half}
 C {devices/lab_pin.sym} 960 70 0 0 {name=l57 lab=vcm}
 C {devices/lab_pin.sym} 960 40 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -200 0 0 {name=RD1 W=1 L=2769.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 -230 0 0 {name=l70 lab=out}
-C {devices/lab_pin.sym} 1100 -170 0 0 {name=l71 lab=d2}
-C {devices/lab_pin.sym} 1080 -200 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 -100 0 0 {name=RD2 W=1 L=2769.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 -130 0 0 {name=l73 lab=d2}
-C {devices/lab_pin.sym} 1100 -70 0 0 {name=l74 lab=third}
-C {devices/lab_pin.sym} 1080 -100 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=RD3 W=1 L=2769.9 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l76 lab=third}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l77 lab=d0}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 140 0 0 {name=MD L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,3 +135,51 @@ C {devices/lab_pin.sym} 1100 110 0 0 {name=l79 lab=d0}
 C {devices/lab_pin.sym} 1060 140 0 0 {name=l80 lab=tm}
 C {devices/lab_pin.sym} 1100 170 0 0 {name=l81 lab=VSS}
 C {devices/lab_pin.sym} 1100 140 0 0 {name=l82 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1040 -200 0 0 {name=RD1A W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -230 0 0 {name=l200 lab=out}
+C {devices/lab_pin.sym} 1040 -170 0 0 {name=l201 lab=upper_1}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l202 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1120 -200 0 0 {name=RD1B W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 -230 0 0 {name=l203 lab=upper_1}
+C {devices/lab_pin.sym} 1120 -170 0 0 {name=l204 lab=upper_2}
+C {devices/lab_pin.sym} 1100 -200 0 0 {name=l205 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 -200 0 0 {name=RD1C W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -230 0 0 {name=l206 lab=upper_2}
+C {devices/lab_pin.sym} 1200 -170 0 0 {name=l207 lab=upper_3}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l208 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1280 -200 0 0 {name=RD1D W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 -230 0 0 {name=l209 lab=upper_3}
+C {devices/lab_pin.sym} 1280 -170 0 0 {name=l210 lab=d2}
+C {devices/lab_pin.sym} 1260 -200 0 0 {name=l211 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1040 -100 0 0 {name=RD2A W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -130 0 0 {name=l212 lab=d2}
+C {devices/lab_pin.sym} 1040 -70 0 0 {name=l213 lab=middle_1}
+C {devices/lab_pin.sym} 1020 -100 0 0 {name=l214 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1120 -100 0 0 {name=RD2B W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 -130 0 0 {name=l215 lab=middle_1}
+C {devices/lab_pin.sym} 1120 -70 0 0 {name=l216 lab=middle_2}
+C {devices/lab_pin.sym} 1100 -100 0 0 {name=l217 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 -100 0 0 {name=RD2C W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -130 0 0 {name=l218 lab=middle_2}
+C {devices/lab_pin.sym} 1200 -70 0 0 {name=l219 lab=middle_3}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1280 -100 0 0 {name=RD2D W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 -130 0 0 {name=l221 lab=middle_3}
+C {devices/lab_pin.sym} 1280 -70 0 0 {name=l222 lab=third}
+C {devices/lab_pin.sym} 1260 -100 0 0 {name=l223 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1040 0 0 0 {name=RD3A W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1040 -30 0 0 {name=l224 lab=third}
+C {devices/lab_pin.sym} 1040 30 0 0 {name=l225 lab=lower_1}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l226 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1120 0 0 0 {name=RD3B W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 -30 0 0 {name=l227 lab=lower_1}
+C {devices/lab_pin.sym} 1120 30 0 0 {name=l228 lab=lower_2}
+C {devices/lab_pin.sym} 1100 0 0 0 {name=l229 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RD3C W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l230 lab=lower_2}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l231 lab=lower_3}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1280 0 0 0 {name=RD3D W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1280 -30 0 0 {name=l233 lab=lower_3}
+C {devices/lab_pin.sym} 1280 30 0 0 {name=l234 lab=d0}
+C {devices/lab_pin.sym} 1260 0 0 0 {name=l235 lab=VSS}
