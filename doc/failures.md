@@ -34,6 +34,16 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Input pair of L = 25 um would not simulate** ("could not find a valid modelname"): the models cover L up to 20.2 um. Fix: 50/20 um.
 
+**Reference buffer error of 2.9 mV sigma under mismatch** (V(VCM) less twice TREF, 30 seeds at tt), against 1 mV in the trim budget. The lvt input pair of 16/8 um gave about 1.4 mV of offset, because lvt pfets carry the kit's largest mismatch coefficient, and the NMOS loads of 8/8 um added about 0.8 mV, because they ran at a higher gm/ID (17 /V) than the pair (12 /V). VCM carries twice the offset. Fix: a pair of 256/10 um (gm/ID 19 /V), loads of 20/20 um and the sink at 40/20 um to keep the 2:1 ratio; 0.78 mV (doc/mismatch.md, Blocks at the trim point). A standard pfet pair would match twice as well for its area, but its source would sit near 1.5 V at ss_cold and leave the tail no room.
+
+**Reference buffer margin of 9 to 15 degrees with the larger pair.** Its 4.6 pF gate behind the string's 200 kOhm made a pole near the 190 kHz crossover, and the larger pair's gm raised the crossover. Loads of 40/20 um, tried first, also put the mirror pole near 500 kHz. Fix: a 4.6 pF MIM across the upper string unit, which cancels that pole, a 7.2 pF Miller capacitor, and a 65 kOhm zero-nulling resistor whose zero leads the phase at crossover; vcm_pm is at least 67.7 degrees.
+
+**TIA zero-current output of 1.0 mV sigma under mismatch,** against 0.5 mV. The load mirror (lvt pfets of 16/8 um at gm/ID 11 /V, against the pair's 26 /V) gave most of it, about 0.6 mV at the input, and the pair of 960 um2 a side about 0.25 mV. Loads in strong inversion would need so much gate area that the mirror pole would fall near the loop's crossover. Fix: 220 kOhm in each load source, which cuts the loads' gm about 3.5 times, and a pair of 288/8 um; 0.42 mV.
+
+**Source resistors alone left a systematic TIA offset of 1.5 mV.** They lowered the mirror node by I R (0.26 V) while the output node stayed at M6's VSG, and the pair's low output resistance (gm/gds about 180) turned that drain difference into offset. M6 can take no source resistor, because OUT reaches 1.46 V at ss_cold, 0 C and code 63 (dcsweep, 132 kOhm at 5 uA). Fix: equal resistors in the drains of M3 and M4, with the mirror gate below M3's resistor and M6's gate above M4's, so both pair drains and both load VSD stay equal, and the loads' bulk at their sources so that their VSG matches M6's; -8 uV at tt.
+
+**TIA phase margin of 49.5 degrees at ff_hot** with the larger pair, whose 9 pF gate lowered the summing-node pole, and with the degenerated mirror's pole near 600 kHz. Fix: the zero-nulling resistor from 6.5 to 26 kOhm, whose zero leads the phase at crossover; tia_pm is at least 69.7 degrees.
+
 ## Bias and comparator
 
 **Comparator kickback left about 5 mV of offset with equal input capacitors alone.** The tap recovers through 0.6 MOhm x 4 pF (2.4 us) and TREF through 10 kOhm (40 ns), so the tap kept about half of each 8 mV kick as a shift that TREF did not have. Fix: a matched 0.6 MOhm res_high_po network in series with the inverting input inside the comparator, so that both inputs recover alike.
@@ -43,6 +53,10 @@ Each entry is a failure met while building the first transistor-level macro, wit
 **Trip band that depended on the previous decision** (0.38 to 0.47 mV at ff_hot), from residue left between the latch nodes through reset. Fix: equalizers across both internal node pairs, stronger reset and a 32 um2 input pair; 0.1 mV.
 
 **Comparator offset of 3.1 mV sigma under mismatch,** which the OUT/3 divider turns into 2.3 % of the trimmed transimpedance (doc/mismatch.md). The lvt input pair (16/2 um, the kit's mismatch coefficient for lvt pfets is nearly twice that of pfet_01v8) gave most of it, and the small reset devices MR1 and MR2 on the first-stage nodes the largest share of the rest, ahead of the latch devices M5, M6, M3 and M4 (runs with mismatch on one group of devices at a time, worst seed). Fix: a pfet_01v8 pair of 64/4 um in 8 fingers, M3 and M4 at 4/1 um, M5, M6, MR1 and MR2 at 2/0.5 um. The sigma is 0.68 mV over the same 30 seeds (doc/mismatch.md, `make mismatch` at a6ca99f), and cmp_trip_point is 0.068, 0.018 and 0.138 mV at tt, ss_cold and ff_hot.
+
+**Trip point of -0.12 mV in both swap positions** once the bench's tap came from the T-network's own divider (0.9 MOhm units) while the comparator's TREF network still had units 2.2 % longer. The two inputs recovered from each kick at different rates, and such an input-path asymmetry stays in the mean of the two searches, which cancels only the comparator's own offset. Fix: the comparator's network in the T-network's unit segments; cmp_trip_point is 0.0375 mV at tt in both positions, 0.0375 and 0.0525 mV at ss_cold and 0.1125 mV at ff_hot.
+
+**Wrong first decision in the swapped position after tm rose.** The gates, held at VDD while tm is low, share their charge with the input capacitors when the swap switches close, and the tap recovers through 0.6 MOhm x 4 pF. The bench's decision-time test strobed 0.5 us later. Fix: the bench starts the clock 10 us after tm; the controller's wait before its first strobe must cover the same settling.
 
 **Start-up pull-up would not release:** one pfet of W/L 0.42/20 out-pulled the W = 1 um sense device at 1.8 V, so the injector kept adding current. Fix: a W = 4 um sense device and three pull-up devices in series.
 
@@ -56,7 +70,7 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Macro op failed at a few cold, low-supply points with high codes.** After the TIA fix, Newton converged at the three sign-off corners and at most of the 0 C, 1.62 V points, but which of the rest converged depended on the start. With nodesets on the loop targets only, runs fell back to the transient op at tt and ff between 2.5 and 5 uA at codes 52 to 63. Nodesets on the nodes whose working value follows from the bench (the TIA output from a rough R_T(code), the T-network tap and the copy drain) cleared most of them, and adding the TIA's output-stage gate or the cascode gate cleared one point and broke others. A supply-ramp transient reached the working state at every one of these points, but on the extracted core a run took 20 s to 3 min, because MA charges the 1 uF double layer with 60 to 90 uA at full gate. Continuation in Rw, in the supply and in temperature failed at the first point or took over 10 minutes, and more gmin or source steps did not help. Newton simply ran out of iterations: from those nodesets it needs more than the default 100 (and 50 in each stepping) to settle the macro's five loops. Fix: itl1 and itl2 of 500 in the configuration's ngspice options.
 
-**Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). Still open: the remaining 1.1 % is not separated; the trim point's other terms are the OUT/3 divider's ratio and VCM against twice TREF. At 50 nA the output offset (sigma 1.22 mV, TIA and reference buffer) is 24 % of the 5 mV signal. The datasheet states both.
+**Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). The block record (doc/mismatch.md, Blocks at the trim point) splits the rest: e was 2.9 mV sigma (0.73 % of R_T), the zero-current output 1.0 mV (0.26 %) and the divider's ratio 0.033 % (0.10 %). The buffer and the TIA were resized for their budgets (Readout, above); the trim record has not been run again since. At 50 nA the output offset (sigma 1.22 mV, TIA and reference buffer) is 24 % of the 5 mV signal. The datasheet states both.
 
 ## Control amplifier
 

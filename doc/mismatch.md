@@ -86,3 +86,48 @@ Every potential sample was in the working state, and no reading of a trim sample
 ## First comparator
 
 The first comparator (an lvt input pair of 16/2 um) was recorded by the same command on 2026-12-24 from 07:02 to 08:22 UTC, in an earlier tree with the same circuit apart from the comparator (commit 25f8283 holds that comparator). Three of its trim samples were run again by hand, because benches/trim.sh was edited while they ran. Its offset had a sigma of 3.1 mV at the tap, 2.3 % of R_T. The trimmed transimpedance at 4 uA had a sigma of 2.32 %, and 11 of the 30 samples read outside 98 to 102 kOhm there. The trim codes spread from 25 to 37 (sigma 3.76), against 29 to 35 (sigma 1.72) now. The potential figures were the same as above, and the zero-current output had a sigma of 1.2 mV.
+
+## Blocks at the trim point
+
+The search ends where the comparator's two inputs meet, so R_T I = TREF + 3 V_c - 3 eps TREF - e - V_o at the trim point (the plan, "Trim under mismatch"). Besides the comparator's V_c, three block errors enter it, and each is held by design to a sigma in the plan's budget:
+
+- e, V(VCM) less twice TREF, from the reference buffer's pair, loads and string;
+- eps, the OUT/3 divider's ratio error against one third;
+- V_o, the TIA's output V(OUT) - V(VCM) at zero current, its input offset times the noise gain of about 1.74 at code 32.
+
+The bench (benches/blocks_mc.sp) holds the bias cell, the reference buffer with TREF through 10 kOhm, the TIA (tia_amp and tnet) at code 32 and the comparator on the tap. At zero current in operation it reads e and V_o, and in trim mode at 4 uA it reads the ratio of the tap to OUT. It checks the working state first and prints 1000 when the summing node or VCM is off its target; no sample needed that. Each figure is a stretch row of records/blocks.toml with statistic sigma over the seeds 1 to 30 at tt. Every block of this bench is simulated from its schematic.
+
+### Runs
+
+Both runs are `make mismatch_blocks`, which runs
+
+```
+signoff sim -j 2 --out build/records/blocks records/blocks.toml blocks_mc --corner tt --samples 30
+```
+
+- Before: commit ebc5e48, which adds the bench to the sizes of 06d5044, on 2026-12-24 at 22:24 UTC.
+- After: commit 14f2696, on 2026-12-24 at 23:21 UTC.
+
+Mean, sigma and worst (the value farthest from zero) are taken over the 30 samples from each run's logs. A millivolt of e or V_o costs 0.25 % of R_T, and 0.1 % of ratio error 0.3 %.
+
+| Figure | Budget, sigma | Before: mean, sigma, worst | After: mean, sigma, worst | Unit | After, share of R_T |
+|---|---|---|---|---|---|
+| e, VCM less twice TREF | 1 | 0.29, 2.92, -5.72 | 0.02, 0.78, -1.44 | mV | 0.19 % |
+| eps, OUT/3 ratio error | 0.05 | 0.000, 0.033, -0.064 | 0.008, 0.027, 0.064 | % | 0.08 % |
+| V_o, output at zero current | 0.5 | 0.27, 1.02, 2.57 | -0.07, 0.42, -1.14 | mV | 0.10 % |
+
+Before, e alone was 0.73 % of R_T, V_o 0.26 % and eps 0.10 %. With the comparator's 0.51 %, these add to 0.93 % in quadrature, which accounts for most of the 1.21 % of the trimmed transimpedance at 4 uA in the record above.
+
+### Sizes
+
+| Block | Before | After |
+|---|---|---|
+| Reference buffer pair (pfet_01v8_lvt) | 16/8 um | 256/10 um |
+| Reference buffer loads, sink (nfet_01v8) | 8/8, 16/8 um | 20/20, 40/20 um |
+| Reference buffer compensation | 3.6 pF, 19.5 kOhm | 7.2 pF, 65 kOhm, 4.6 pF across the upper string unit |
+| TIA pair (nfet_01v8_lvt) | 120/8 um | 288/8 um |
+| TIA loads (pfet_01v8_lvt, 16/8 um) | plain | 220 kOhm in each source and each drain, bulk at the source |
+| TIA zero-nulling resistor | 6.5 kOhm | 26 kOhm |
+| OUT/3 divider | three 0.9 MOhm strips | three 0.9 MOhm units of four interleaved segments, 2770 um2 a unit |
+
+The string of the reference buffer (two 400 kOhm units of 1230 um2) is unchanged and gives about 0.33 mV of e. The divider keeps its area, which already gives a ratio sigma near 0.03 %. Its segments are for the layout, where they are placed A B C A B C with end dummies.
