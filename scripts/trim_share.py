@@ -12,10 +12,11 @@ WITH_COMPARATOR = ("all", "cmp")
 
 
 def comparator_offset(text):
-    """Trip point of the tap against TREF (V), the mean of both ramps."""
-    found = re.findall(r"^offset_mv = (\S+)$", text, re.M)
+    """The comparator's term of the trim point (V): the mean of its trips in both swap positions,
+    since the two searches cancel the rest."""
+    found = re.findall(r"^offset_mean_mv = (\S+)$", text, re.M)
     if len(found) != 1:
-        raise ValueError(f"expected one offset_mv line, found {len(found)}")
+        raise ValueError(f"expected one offset_mean_mv line, found {len(found)}")
     return float(found[0]) * 1e-3
 
 

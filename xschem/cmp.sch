@@ -28,7 +28,8 @@ T {equalizers: the latch state left a few uV
 between a and b through reset} 240 -280 0 0 0.2 0.2 {}
 T {INPUT SWAP} -300 160 0 0 0.3 0.3 {}
 T {behind the input networks, so the tap and TREF keep their own source and MIM
-in both positions and only the gates change places; L 0.5 for low leakage hot} -300 190 0 0 0.2 0.2 {}
+in both positions and only the gates change places; 10/0.15 so that the gates'
+kick passes well inside the decision, since the switches do not swap with the pair} -300 190 0 0 0.2 0.2 {}
 T {gates held at VDD while tm is low, so the idle pair is off and no gate floats} -300 460 0 0 0.2 0.2 {}
 T {sa = tm and not swap, sb = tm and swap: every switch is open while tm is low} 260 120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
@@ -357,7 +358,7 @@ C {devices/lab_pin.sym} 220 -410 0 0 {name=MEQ2d lab=p1}
 C {devices/lab_pin.sym} 180 -380 0 0 {name=MEQ2g lab=rst}
 C {devices/lab_pin.sym} 220 -350 0 0 {name=MEQ2s lab=p2}
 C {devices/lab_pin.sym} 220 -380 0 0 {name=MEQ2b lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -280 260 0 0 {name=MSA1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -280 260 0 0 {name=MSA1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -365,7 +366,7 @@ C {devices/lab_pin.sym} -260 230 0 0 {name=ls1 lab=inp}
 C {devices/lab_pin.sym} -300 260 0 0 {name=ls2 lab=sa}
 C {devices/lab_pin.sym} -260 290 0 0 {name=ls3 lab=g1}
 C {devices/lab_pin.sym} -260 260 0 0 {name=ls4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -160 260 0 0 {name=MSA2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -160 260 0 0 {name=MSA2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -373,7 +374,7 @@ C {devices/lab_pin.sym} -140 230 0 0 {name=ls5 lab=innf}
 C {devices/lab_pin.sym} -180 260 0 0 {name=ls6 lab=sa}
 C {devices/lab_pin.sym} -140 290 0 0 {name=ls7 lab=g2}
 C {devices/lab_pin.sym} -140 260 0 0 {name=ls8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -40 260 0 0 {name=MSB1 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} -40 260 0 0 {name=MSB1 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -381,7 +382,7 @@ C {devices/lab_pin.sym} -20 230 0 0 {name=ls9 lab=inp}
 C {devices/lab_pin.sym} -60 260 0 0 {name=ls10 lab=sb}
 C {devices/lab_pin.sym} -20 290 0 0 {name=ls11 lab=g2}
 C {devices/lab_pin.sym} -20 260 0 0 {name=ls12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 80 260 0 0 {name=MSB2 L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 80 260 0 0 {name=MSB2 L=0.15 W=10 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
