@@ -6,7 +6,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch datasheet_plots flow model_params model_cv model_linearity clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_model datasheet_plots flow model_params model_cv model_linearity clean
 
 all: netlists
 
@@ -78,6 +78,14 @@ crossings: netlists layout
 
 mismatch: netlists layout
 	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch trim_mismatch cmp_offset_mc --samples 30
+
+# The model's two swapped searches, with every block run of the model bench at each sample.
+# The table is printed even when signoff reports a failed sample, which it lists.
+mismatch_model: netlists layout
+	status=0; \
+	signoff sim -j 2 --out build/records/model_mm records/mismatch.toml model_mismatch --samples 30 || status=1; \
+	python3 scripts/mismatch_table.py model build/records/model_mm/spec || status=1; \
+	exit $$status
 
 # DATASHEET PLOTS
 datasheet_plots: deps netlists layout

@@ -48,15 +48,38 @@ for corner in typical high low; do
 done
 
 # COMPARATOR OFFSETS
-# 2 mV at the tap moves the trimmed code by several LSB either way.
+# offset_case NAME SOURCE SHIFT SWAPPED_SHIFT: the trip point of each swap position moved at the tap
+offset_case() {
+  awk -v shift="$3" -v swapped="$4" '
+    $1 == "cmp_offset_v" {$2 = $2 + shift; found++}
+    $1 == "cmp_offset_swap_v" {$2 = $2 + swapped; found++}
+    {print}
+    END {exit found != 2}' "$2.params" > "$1.params" || fail "$2.params lacks the comparator's offsets"
+}
+
+# A shift common to both positions moves the trip point: 2 mV at the tap moves the trimmed
+# code by several LSB either way.
 cases=()
 for corner in typical high low; do
   for shift in -2e-3 0 2e-3; do
-    name=${corner}_cmp_${shift}
-    awk -v shift="$shift" '$1 == "cmp_offset_v" {$2 = $2 + shift} {print}' "res_$corner.params" > "$name.params"
-    cases+=("$name")
+    offset_case "${corner}_cmp_${shift}" "res_$corner" "$shift" "$shift"
+    cases+=("${corner}_cmp_${shift}")
   done
 done
+
+# Input-pair mismatch moves the two positions in opposite directions, and their mean must
+# stay put: 5 mV at the tap moves each search by about six codes.
+split_cases=()
+for corner in typical high low; do
+  for split in "-5e-3 5e-3" "5e-3 -5e-3"; do
+    set -- $split
+    offset_case "${corner}_split_$1" "res_$corner" "$1" "$2"
+    split_cases+=("${corner}_split_$1")
+  done
+done
+
+# 30 mV in one position alone drives that search to the top of the ladder.
+offset_case typical_end res_typical 30e-3 0
 
 # CONTROLLER AROUND THE MODEL
 iverilog -g2012 -o logic.vvp "$root/rtl/empstat_trim.sv" "$root/rtl/empstat_model.sv" "$root/benches/logic_tb.sv"
@@ -65,6 +88,7 @@ iverilog -g2012 -o reset.vvp "$root/rtl/empstat_trim.sv" "$root/benches/logic_re
 total=0
 failures=0
 saturated=0
+declare -A results
 run_case() {
   local log=$1
   shift
@@ -79,7 +103,22 @@ run_case() {
   failures=$((failures + count))
   saturated=$((saturated + beyond))
   total=$((total + 1))
+  # A failing case may end with unknown results, which then fail every comparison below.
+  local result
+  result=$(awk '$1 == "result" && NF == 5 {print $2, $3, $4, $5}' "$log")
+  if [[ $result =~ ^[0-9]+\ [0-9]+\ [0-9]+\ [01]$ ]]; then
+    results[$log]=$result
+  elif [ "$count" -gt 0 ]; then
+    results[$log]=unknown
+  else
+    fail "$log printed no result line"
+  fi
 }
+
+# code_n and flag of one case
+known() { [ "${results[$1]}" != unknown ]; }
+code_n() { set -- ${results[$1]}; echo "$3"; }
+flagged() { set -- ${results[$1]}; echo "$4"; }
 
 for name in "${cases[@]}"; do
   for temp in 0 27 70; do
@@ -88,6 +127,41 @@ for name in "${cases[@]}"; do
   run_case "case_${name}_27c_${slow_clock_ns}ns.log" +params="$name.params" +temp=27 +clock_ns="$slow_clock_ns"
 done
 run_case "case_beyond_range_${beyond_clock_ns}ns.log" +params=res_typical.params +temp=27 +clock_ns="$beyond_clock_ns" +expect_miss=1
+
+# MEAN AGAINST THE UNSPLIT CASE
+# Each search truncates, so the mean may move by one half LSB. A case whose search ended at
+# an end code is flagged, and its mean can't be compared.
+for name in "${split_cases[@]}"; do
+  base=${name%_split_*}_cmp_0
+  for temp in 0 27 70; do
+    log=case_${name}_${temp}c_${fast_clock_ns}ns.log
+    base_log=case_${base}_${temp}c_${fast_clock_ns}ns.log
+    run_case "$log" +params="$name.params" +temp="$temp" +clock_ns="$fast_clock_ns"
+    if ! known "$log" || ! known "$base_log"; then
+      echo "FAIL $log: unknown result, mean not compared"
+      failures=$((failures + 1))
+      continue
+    fi
+    if [ "$(flagged "$log")" = 1 ] || [ "$(flagged "$base_log")" = 1 ]; then
+      echo "$log: flagged, mean not compared"
+      continue
+    fi
+    moved=$(( $(code_n "$log") - $(code_n "$base_log") ))
+    if [ "${moved#-}" -gt 1 ]; then
+      echo "FAIL $log: code_n $(code_n "$log"), $(code_n "$base_log") without the split"
+      failures=$((failures + 1))
+    fi
+  done
+done
+
+# ONE SEARCH AT THE END OF THE LADDER
+log=case_typical_end_27c_${fast_clock_ns}ns.log
+run_case "$log" +params=typical_end.params +temp=27 +clock_ns="$fast_clock_ns"
+set -- ${results[$log]} x x x x
+if [ "$1" != 63 ] || [ "$4" != 1 ]; then
+  echo "FAIL $log: first search ended at $1 with flag $4, expected 63 and a flag"
+  failures=$((failures + 1))
+fi
 
 # RESET TEST
 vvp -n reset.vvp > reset.log 2>&1 || { tail -5 reset.log; fail "the reset test stopped"; }

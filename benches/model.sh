@@ -1,14 +1,20 @@
 #!/usr/bin/env bash
-# usage: model.sh [agreement|rt|params|tnet]
+# usage: model.sh [agreement|rt|params|tnet|mismatch]
 # params and tnet stop at the parameter file, for the logic bench's own block runs
 set -euo pipefail
 root=$PWD
 mode=${1:-agreement}
 case $mode in
-  agreement | rt | params | tnet) ;;
+  agreement | rt | params | tnet | mismatch) ;;
   *) echo "Error: unknown mode $mode"; exit 1 ;;
 esac
 cd "$SIGNOFF_DIR"
+
+# A mismatch record without the kit's mismatch would only repeat the nominal sample.
+if [ "$mode" = mismatch ] && ! grep -qiE '^\.param +mc_mm_switch *= *1\b' "$SIGNOFF_HEADER"; then
+  echo "Error: $SIGNOFF_HEADER does not switch mismatch on; run with --samples"
+  exit 1
+fi
 
 source "$root/benches/deck.sh"
 
@@ -19,7 +25,7 @@ second_temp=$(awk -v t="$SIGNOFF_TEMP" 'BEGIN { print (t <= 35 ? 70 : 0) }')
 deck model_tnet ".param second_temp=$second_temp"
 run model_tnet.sp
 blocks=()
-if [ "$mode" = agreement ] || [ "$mode" = params ]; then
+if [ "$mode" != rt ] && [ "$mode" != tnet ]; then
   for block in model_core model_readout model_cmp model_trim; do
     deck $block ""
     run $block.sp
@@ -43,6 +49,16 @@ model() {
 if [ "$mode" = rt ]; then
   model +run=rt
   python3 "$root/scripts/model_figures.py" rt model_run.log
+  exit 0
+fi
+
+# ONE TRIM OF THIS SAMPLE, AS IN SILICON
+if [ "$mode" = mismatch ]; then
+  iverilog -g2012 -o mismatch.vvp "$root/rtl/empstat_trim.sv" "$root/rtl/empstat_model.sv" "$root/benches/model_mismatch_tb.sv"
+  vvp -n mismatch.vvp +params=model.params +vdd="$SIGNOFF_VDD" +temp_c="$SIGNOFF_TEMP" +settle_s=100e-6 > mismatch_run.log 2>&1
+  grep -q '^model_done' mismatch_run.log || { tail -5 mismatch_run.log; exit 1; }
+  if grep -qiE "error|fatal|warning" mismatch_run.log; then grep -iE "error|fatal|warning" mismatch_run.log | head -5; exit 1; fi
+  python3 "$root/scripts/model_figures.py" mismatch mismatch_run.log "$SIGNOFF_TEMP"
   exit 0
 fi
 

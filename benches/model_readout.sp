@@ -1,4 +1,4 @@
-model_readout: TIA offset and gain at mid-scale, reference-buffer offset and load
+model_readout: TIA offset and gain at mid-scale and its drift, reference-buffer offset and load
 
 .include ../spice/tia.spice
 
@@ -47,5 +47,16 @@ foreach reference 0.4 0.38
   alter vtref dc = $reference
   op
   echo "vcm_point $&v(tref_src) $&v(vcm)"
+end
+
+* TIA OFFSET AT 0 AND 70 C
+* Each line gives the temperature and V(sum) - V(VCM) at zero current. Run last, since the
+* corner's own temperature can't be restored from here.
+alter vtref dc = 0.4
+foreach temperature 0 70
+  option temp=$temperature
+  op
+  let error = v(sum) - v(vcm)
+  echo "readout_temp $temperature $&error"
 end
 .endc

@@ -6,6 +6,7 @@ module model_tb;
   real vdd = 1.8, vset = 0.5, vweb = 1.0, tref = 0.4;
   real we, re, ce, out, vcm;
   logic [5:0] trim = 6'd32;
+  logic half = 1'b1, swap = 1'b0;
   logic tmode = 1'b0, cmp_clk = 1'b0, cmp_out;
   real temp_c = 27.0;
   real rw = 1e6, cw = 1e-6, i_far = 0.0, i_test = 0.0;

@@ -10,7 +10,9 @@ vvcm vcm 0 0.8
 vin in vcm 0
 vout out 0 1.2
 
-* CODE AND MODE
+* CODE, MODE AND HALF-LSB BRANCH
+* The half-LSB branch is off in trim mode, as in a search, and on in operation, which
+* gives the fit one column for it.
 vt5 trim5 0 0
 vt4 trim4 0 0
 vt3 trim3 0 0
@@ -18,12 +20,12 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 vtm tm 0 0
-vtmb tmb 0 {vdd}
+vhalf half 0 {vdd}
 
 * second temperature, given by the bench as .param second_temp
 vsecond second 0 {second_temp}
 
-xdut in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb VDD VSS tnet
+xdut in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm half VDD VSS tnet
 
 .control
 set num_threads=1
@@ -40,7 +42,7 @@ let second_temp = v(second)
 * operation only, where the divider draws nothing from OUT.
 while mode ge 0
   alter @vtm[dc] = mode * supply
-  alter @vtmb[dc] = (1 - mode) * supply
+  alter @vhalf[dc] = (1 - mode) * supply
   let k = 0
   while k lt 64
     alter @vt5[dc] = supply * (floor(k/32) - 2*floor(k/64))

@@ -19,9 +19,9 @@ export SLOW_LIB_FILES = $(PDK_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(PDK_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-# The 28 flip-flops and their logic take about 1,400 um2 after synthesis. A fixed core of
-# 70 um a side holds them at about a third of its area, leaves room for the 20 pins, and
-# keeps the whole flow near a minute and a half.
+# The 37 flip-flops and their logic take about 2,200 um2 after synthesis. A fixed core of
+# 70 um a side holds them at about half of its area, leaves room for the 24 pins, and
+# keeps the whole flow near two minutes.
 export DIE_AREA = 0 0 80 80
 export CORE_AREA = 5.06 5.44 74.98 73.44
 

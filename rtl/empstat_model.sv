@@ -9,7 +9,9 @@ module empstat_model #(
     output real        we, re, ce,
     output real        out, vcm,
     input  logic [5:0] trim,
+    input  logic       half,               // half-LSB branch
     input  logic       tmode,
+    input  logic       swap,               // comparator inputs exchanged
     input  logic       cmp_clk,
     output logic       cmp_out,
     input  real        temp_c,             // die temperature
@@ -34,8 +36,9 @@ module empstat_model #(
   real g_fixed_s, g_half_s;
   real g_branch_s[6];
   real tia_offset_v, tia_error_per_v;
+  real tia_offset_cold_v, tia_offset_hot_v;   // at 0 and 70 C
   real vcm_gain, vcm_offset_v, vcm_load_ohm;  // VCM against TREF
-  real tap_ratio, cmp_offset_v;
+  real tap_ratio, cmp_offset_v, cmp_offset_swap_v;
   real ce_start_v, ce_diode_v, ce_charge_f;
   real tau_copy_s, tau_tap_s;
 
@@ -87,11 +90,14 @@ module empstat_model #(
     else if (name == "g_branch" && index >= 0 && index < 6) g_branch_s[index] = value;
     else if (key == "tia_offset_v") tia_offset_v = value;
     else if (key == "tia_error_per_v") tia_error_per_v = value;
+    else if (key == "tia_offset_0c_v") tia_offset_cold_v = value;
+    else if (key == "tia_offset_70c_v") tia_offset_hot_v = value;
     else if (key == "vcm_gain") vcm_gain = value;
     else if (key == "vcm_offset_v") vcm_offset_v = value;
     else if (key == "vcm_load_ohm") vcm_load_ohm = value;
     else if (key == "tap_ratio") tap_ratio = value;
     else if (key == "cmp_offset_v") cmp_offset_v = value;
+    else if (key == "cmp_offset_swap_v") cmp_offset_swap_v = value;
     else if (key == "ce_start_v") ce_start_v = value;
     else if (key == "ce_diode_v") ce_diode_v = value;
     else if (key == "ce_charge_f") ce_charge_f = value;
@@ -113,8 +119,10 @@ module empstat_model #(
     nan = 0.0 / 0.0;
     step_s = nan; temp_ref_c = nan; rt_tc_per_k = nan; cell_rc_ohm = nan; cell_cc_f = nan;
     copy_error_trim = nan; r1_ohm = nan; r3_ohm = nan; g_fixed_s = nan; g_half_s = nan;
-    tia_offset_v = nan; tia_error_per_v = nan; vcm_gain = nan; vcm_offset_v = nan; vcm_load_ohm = nan;
-    tap_ratio = nan; cmp_offset_v = nan; ce_start_v = nan; ce_diode_v = nan; ce_charge_f = nan;
+    tia_offset_v = nan; tia_error_per_v = nan; tia_offset_cold_v = nan; tia_offset_hot_v = nan;
+    vcm_gain = nan; vcm_offset_v = nan; vcm_load_ohm = nan;
+    tap_ratio = nan; cmp_offset_v = nan; cmp_offset_swap_v = nan;
+    ce_start_v = nan; ce_diode_v = nan; ce_charge_f = nan;
     tau_copy_s = nan; tau_tap_s = nan;
     loop_points = 0;
     for (int k = 0; k < 6; k++) g_branch_s[k] = nan;
@@ -143,8 +151,9 @@ module empstat_model #(
     need("copy_error_trim", copy_error_trim); need("r1_ohm", r1_ohm); need("r3_ohm", r3_ohm);
     need("g_fixed_s", g_fixed_s); need("g_half_s", g_half_s);
     need("tia_offset_v", tia_offset_v); need("tia_error_per_v", tia_error_per_v);
+    need("tia_offset_0c_v", tia_offset_cold_v); need("tia_offset_70c_v", tia_offset_hot_v);
     need("vcm_gain", vcm_gain); need("vcm_offset_v", vcm_offset_v); need("vcm_load_ohm", vcm_load_ohm);
-    need("tap_ratio", tap_ratio); need("cmp_offset_v", cmp_offset_v);
+    need("tap_ratio", tap_ratio); need("cmp_offset_v", cmp_offset_v); need("cmp_offset_swap_v", cmp_offset_swap_v);
     need("ce_start_v", ce_start_v); need("ce_diode_v", ce_diode_v); need("ce_charge_f", ce_charge_f);
     need("tau_copy_s", tau_copy_s); need("tau_tap_s", tau_tap_s);
     for (int k = 0; k < 6; k++) need($sformatf("g_branch_%0d", k), g_branch_s[k]);
@@ -176,16 +185,27 @@ module empstat_model #(
   endfunction
 
   // T-NETWORK
-  // The half-LSB branch is off in trim mode.
-  function automatic real shunt_conductance(input logic [5:0] code, input logic trim_mode);
+  function automatic real shunt_conductance(input logic [5:0] code, input logic half_on);
     real conductance;
-    conductance = g_fixed_s + (trim_mode ? 0.0 : g_half_s);
+    conductance = g_fixed_s + (half_on ? g_half_s : 0.0);
     for (int k = 0; k < 6; k++) if (code[k]) conductance += g_branch_s[k];
     return conductance;
   endfunction
 
   function automatic real transimpedance(input real conductance, input real temperature);
     return (r1_ohm + r3_ohm + r1_ohm * r3_ohm * conductance) * (1.0 + rt_tc_per_k * (temperature - temp_ref_c));
+  endfunction
+
+  // TIA OFFSET OVER TEMPERATURE
+  // Straight lines through 0 C, the block runs' temperature and 70 C, extended beyond the ends.
+  function automatic real line(input real t0, input real v0, input real t1, input real v1, input real t);
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+  endfunction
+
+  function automatic real tia_offset(input real temperature);
+    if (temp_ref_c <= 0.0 || temp_ref_c >= 70.0) return line(0.0, tia_offset_cold_v, 70.0, tia_offset_hot_v, temperature);
+    if (temperature < temp_ref_c) return line(0.0, tia_offset_cold_v, temp_ref_c, tia_offset_v, temperature);
+    return line(temp_ref_c, tia_offset_v, 70.0, tia_offset_hot_v, temperature);
   endfunction
 
   function automatic real follow(input real state, input real target, input real tau, input real dt);
@@ -196,7 +216,7 @@ module empstat_model #(
   // ONE STEP
   task automatic advance(input real dt);
     real v_target, i_demand, i_resistive, re_target;
-    real conductance, noise_gain, rt, copy_target, i_shunt, tap_target;
+    real conductance, noise_gain, rt, copy_target, i_shunt, tap_target, offset;
     bit sensor, conducting;
 
     sensor = rw > 0;
@@ -257,13 +277,14 @@ module empstat_model #(
 
     // COPY AND TIA
     i_copy = settled ? follow(i_copy, copy_target, tau_copy_s, dt) : copy_target;
-    conductance = shunt_conductance(trim, tmode);
+    conductance = shunt_conductance(trim, half);
     noise_gain  = 1.0 + r3_ohm * conductance;
     rt          = transimpedance(conductance, temp_c);
-    readout     = (noise_gain * tia_offset_v + rt * i_copy) / (1.0 - noise_gain * tia_error_per_v);
+    offset      = tia_offset(temp_c);
+    readout     = (noise_gain * offset + rt * i_copy) / (1.0 - noise_gain * tia_error_per_v);
 
     // REFERENCE BUFFER AND OUTPUT
-    i_shunt = (tia_offset_v + i_copy * r1_ohm) * conductance;
+    i_shunt = (offset + i_copy * r1_ohm) * conductance;
     vcm = vcm_gain * tref + vcm_offset_v + vcm_load_ohm * i_shunt;
     out = vcm + readout;
     if (out > vdd) out = vdd;
@@ -289,9 +310,11 @@ module empstat_model #(
   end
 
   // COMPARATOR
-  // The latch is held reset while tmode is low.
+  // The latch is held reset while tmode is low. Each swap position has its own trip point
+  // at the tap, and the swapped one decides the other way round.
   always @(posedge cmp_clk or negedge tmode) begin
     if (!tmode) cmp_out <= 1'b0;
+    else if (swap) cmp_out <= !(tap > tref + cmp_offset_swap_v);
     else cmp_out <= tap > tref + cmp_offset_v;
   end
 

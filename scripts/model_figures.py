@@ -1,4 +1,5 @@
-"""Figures of the model bench: agreement with the transistor macro, and the model's own R_T table."""
+"""Figures of the model bench: agreement with the transistor macro, the model's own R_T table, and
+one mismatch sample trimmed by the controller."""
 
 import sys
 from pathlib import Path
@@ -7,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
 import ladder_dnl  # noqa: E402
-from model_params import tagged_lines  # noqa: E402
+from model_params import tagged_lines, tagged_rows  # noqa: E402
 
 FULL_SCALE = 0.5  # V, 5 uA at 100 kOhm
 CODES = 64
@@ -53,6 +54,54 @@ def rt_figures(resistance):
     }
 
 
+# ONE TRIMMED MISMATCH SAMPLE
+READ_CURRENTS = {"50n": 50e-9, "1u": 1e-6, "4u": 4e-6, "5u": 5e-6}
+DRIFT_TEMPERATURES = (0.0, 70.0)
+
+
+def mismatch_figures(text, temperature, path="the model's output"):
+    """Codes and flag of the trim, the comparator's trip point at the tap in both positions and
+    their mean, which the swap does not cancel, R_T at each current, the zero-current output and its
+    drift, and R_T at 50 nA with that zero reading subtracted, from the lines of model_mismatch_tb."""
+    code = tagged_rows(text, "model_code", 4, path)
+    if len(code) != 1:
+        raise ValueError(f"{path}: expected one model_code line")
+    code_a, code_b, code_n, flag = code[0]
+    if not all(value == int(value) for value in code[0]) or flag not in (0, 1) or not 0 <= code_n <= 127:
+        raise ValueError(f"{path}: model_code needs two codes, a 7-bit code and a 0 or 1 flag")
+
+    trip = tagged_rows(text, "model_trip", 2, path)
+    if len(trip) != 1:
+        raise ValueError(f"{path}: expected one model_trip line")
+
+    readings = {}
+    for temp, nominal, current, readout in tagged_rows(text, "model_reading", 4, path):
+        key = (temp, nominal)
+        if key in readings:
+            raise ValueError(f"{path}: two readings at {temp:g} C, {nominal:g} A")
+        readings[key] = (current, readout)
+    wanted = {(temperature, 0.0)} | {(temperature, value) for value in READ_CURRENTS.values()}
+    wanted |= {(temp, 0.0) for temp in DRIFT_TEMPERATURES}
+    if set(readings) != wanted:
+        raise ValueError(f"{path}: readings at {sorted(readings)}, expected {sorted(wanted)}")
+
+    zero = readings[(temperature, 0.0)][1]
+    figures = {"code_a": int(code_a), "code_b": int(code_b), "code_n": int(code_n), "flag": int(flag),
+               "cmp_trip_mv": trip[0, 0] * 1e3, "cmp_trip_swap_mv": trip[0, 1] * 1e3,
+               "cmp_trip_mean_mv": trip[0].mean() * 1e3}
+    for name, nominal in READ_CURRENTS.items():
+        current, readout = readings[(temperature, nominal)]
+        if not current > 0:
+            raise ValueError(f"{path}: no cell current at {nominal:g} A")
+        figures[f"rt_{name}_kohm"] = readout / current / 1e3
+    figures["zero_mv"] = zero * 1e3
+    for temp in DRIFT_TEMPERATURES:
+        figures[f"zero_drift_{temp:.0f}c_mv"] = (readings[(temp, 0.0)][1] - zero) * 1e3
+    current, readout = readings[(temperature, READ_CURRENTS["50n"])]
+    figures["rt_50n_sub_kohm"] = (readout - zero) / current / 1e3
+    return figures
+
+
 def main(argv):
     if len(argv) == 4 and argv[1] == "agreement":
         macro_rw, current, macro_readout = read_macro(argv[2])
@@ -64,8 +113,12 @@ def main(argv):
     elif len(argv) == 3 and argv[1] == "rt":
         for name, value in rt_figures(read_rt(argv[2])).items():
             print(f"{name} = {value:.6g}")
+    elif len(argv) == 4 and argv[1] == "mismatch":
+        figures = mismatch_figures(Path(argv[2]).read_text(errors="replace"), float(argv[3]), argv[2])
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
     else:
-        raise SystemExit("usage: model_figures.py agreement MACRO_LOG MODEL_LOG | rt MODEL_LOG")
+        raise SystemExit("usage: model_figures.py agreement MACRO_LOG MODEL_LOG | rt MODEL_LOG | mismatch MODEL_LOG TEMP")
 
 
 if __name__ == "__main__":

@@ -131,9 +131,12 @@ def core_params(path):
 
 
 # TIA AND REFERENCE BUFFER
+DRIFT_TEMPERATURES = (0.0, 70.0)
+
+
 def readout_params(path):
-    """TIA offset at zero current and the least-squares slope of its summing-node error, and the
-    reference buffer's gain, offset and load regulation."""
+    """TIA offset at zero current, at the corner and at 0 and 70 C, the least-squares slope of its
+    summing-node error, and the reference buffer's gain, offset and load regulation."""
     rows = tagged_lines(path, "readout", 5)
     current, error, readout, vcm_error, shunt = rows.T
     if len(rows) < 2 or current[0] != 0:
@@ -143,8 +146,13 @@ def readout_params(path):
         raise ValueError(f"{path}: expected two vcm_point lines at different TREF")
     (tref, vcm), (tref_second, vcm_second) = points
     gain = (vcm_second - vcm) / (tref_second - tref)
+    drift = tagged_lines(path, "readout_temp", 2)
+    if len(drift) != len(DRIFT_TEMPERATURES) or tuple(drift[:, 0]) != DRIFT_TEMPERATURES:
+        raise ValueError(f"{path}: expected readout_temp lines at 0 and 70 C, in that order")
     return {
         "tia_offset_v": error[0],
+        "tia_offset_0c_v": drift[0, 1],
+        "tia_offset_70c_v": drift[1, 1],
         "tia_error_per_v": float(np.polyfit(readout, error, 1)[0]),
         "vcm_gain": gain,
         "vcm_offset_v": vcm - gain * tref,
@@ -154,9 +162,13 @@ def readout_params(path):
 
 # COMPARATOR
 def cmp_params(path):
+    """Tap ratio and the trip point at the tap against TREF, inputs in place and swapped."""
     ratio = tagged_lines(path, "cmp_ratio", 1)
     trip = tagged_lines(path, "cmp_trip", 2)
-    return {"tap_ratio": ratio[0, 0], "cmp_offset_v": trip[0, 0]}
+    trip_swap = tagged_lines(path, "cmp_trip_swap", 2)
+    if len(ratio) != 1 or len(trip) != 1 or len(trip_swap) != 1:
+        raise ValueError(f"{path}: expected one cmp_ratio, cmp_trip and cmp_trip_swap line each")
+    return {"tap_ratio": ratio[0, 0], "cmp_offset_v": trip[0, 0], "cmp_offset_swap_v": trip_swap[0, 0]}
 
 
 # TRIM-MODE TRANSIENT
@@ -242,8 +254,9 @@ def ideal_params():
         "loop_current_0": 50e-9, "copy_error_0": 0.0, "re_error_0": 0.0, "we_error_0": 0.0,
         "loop_current_1": 5e-6, "copy_error_1": 0.0, "re_error_1": 0.0, "we_error_1": 0.0,
         "copy_error_trim": 0.0,
-        "tia_offset_v": 0.0, "tia_error_per_v": 0.0, "vcm_gain": 2.0, "vcm_offset_v": 0.0, "vcm_load_ohm": 0.0,
-        "tap_ratio": 1 / 3, "cmp_offset_v": 0.0,
+        "tia_offset_v": 0.0, "tia_offset_0c_v": 0.0, "tia_offset_70c_v": 0.0, "tia_error_per_v": 0.0,
+        "vcm_gain": 2.0, "vcm_offset_v": 0.0, "vcm_load_ohm": 0.0,
+        "tap_ratio": 1 / 3, "cmp_offset_v": 0.0, "cmp_offset_swap_v": 0.0,
         "ce_start_v": 0.0, "ce_diode_v": 0.0, "ce_charge_f": 1e-12, "tau_copy_s": 0.0, "tau_tap_s": 0.0,
     }
 

@@ -102,17 +102,44 @@ def test_core_tables():
 def test_readout_offsets_and_slopes():
     params = model_params.readout_params(CASES / "model_readout.log")
     assert params["tia_offset_v"] == pytest.approx(-1e-5)
+    assert params["tia_offset_0c_v"] == pytest.approx(-1.3e-5)
+    assert params["tia_offset_70c_v"] == pytest.approx(-8e-6)
     assert params["tia_error_per_v"] == pytest.approx(-1e-3, rel=1e-3)
     assert params["vcm_gain"] == pytest.approx(1.9995)
     assert params["vcm_offset_v"] == pytest.approx(0.79998 - 1.9995 * 0.4)
     assert params["vcm_load_ohm"] == pytest.approx(307.5, rel=1e-3)
 
 
-def test_comparator():
+def test_readout_needs_both_drift_temperatures(tmp_path):
+    with pytest.raises(ValueError):
+        model_params.readout_params(CASES / "model_readout_no_drift.log")
+    text = (CASES / "model_readout.log").read_text()
+    swapped = tmp_path / "swapped.log"
+    swapped.write_text(text.replace("readout_temp 0 ", "readout_temp 27 "))
+    with pytest.raises(ValueError):
+        model_params.readout_params(swapped)
+    garbled = tmp_path / "garbled.log"
+    garbled.write_text(text.replace("readout_temp 70 -8.0E-06", "readout_temp 70 -8.0E-06 1"))
+    with pytest.raises(ValueError):
+        model_params.readout_params(garbled)
+
+
+def test_comparator_in_both_positions():
     params = model_params.cmp_params(CASES / "model_cmp.log")
-    assert params == {"tap_ratio": pytest.approx(0.3334), "cmp_offset_v": pytest.approx(-2e-5)}
+    assert params == {"tap_ratio": pytest.approx(0.3334), "cmp_offset_v": pytest.approx(-2e-5),
+                      "cmp_offset_swap_v": pytest.approx(3e-5)}
     with pytest.raises(ValueError):
         model_params.cmp_params(CASES / "model_cmp_failed.log")
+    with pytest.raises(ValueError):
+        model_params.cmp_params(CASES / "model_cmp_no_swap.log")
+
+
+def test_comparator_positions_not_exchanged(tmp_path):
+    text = (CASES / "model_cmp.log").read_text()
+    doubled = tmp_path / "doubled.log"
+    doubled.write_text(text + "cmp_trip_swap 4.0E-05 0.0001895\n")
+    with pytest.raises(ValueError):
+        model_params.cmp_params(doubled)
 
 
 def write_trim(path, charge_f, tau_copy, tau_tap, ce_start=0.01, ce_diode=0.65, copy_final=4e-6, tap_low=0.267, tap_high=0.4):
@@ -177,6 +204,57 @@ def test_rt_figures():
     figures = model_figures.rt_figures(dip)
     assert figures["nonmonotonic"] == 1
     assert figures["dnl_lsb"] > 1
+
+
+# ONE TRIMMED MISMATCH SAMPLE
+def mismatch_log(zero=1e-3, gain=100e3, cold=0.4e-3, hot=1.5e-3, code="31 35 67 0", drop=None):
+    """The model's lines at 27 C with a known zero-current output and R_T, and zero readings at 0 and 70 C."""
+    lines = ["VCD info: nothing", f"model_code {code}", "model_trip -1.0e-03 6.0e-04"]
+    for temp, current, readout in [(27, 0.0, zero), (27, 50e-9, zero + gain * 50e-9), (27, 1e-6, zero + gain * 1e-6),
+                                   (27, 4e-6, zero + gain * 4e-6), (27, 5e-6, zero + gain * 5e-6),
+                                   (0, 0.0, zero + cold), (70, 0.0, zero + hot)]:
+        if (temp, current) != drop:
+            lines.append(f"model_reading {temp} {current:.6e} {current + 5e-13:.9e} {readout:.9e}")
+    lines.append("model_done")
+    return "\n".join(lines) + "\n"
+
+
+def test_mismatch_figures():
+    figures = model_figures.mismatch_figures(mismatch_log(), 27.0)
+    assert (figures["code_a"], figures["code_b"], figures["code_n"], figures["flag"]) == (31, 35, 67, 0)
+    assert figures["cmp_trip_mv"] == pytest.approx(-1.0)
+    assert figures["cmp_trip_swap_mv"] == pytest.approx(0.6)
+    assert figures["cmp_trip_mean_mv"] == pytest.approx(-0.2)
+    assert figures["zero_mv"] == pytest.approx(1.0)
+    assert figures["zero_drift_0c_mv"] == pytest.approx(0.4)
+    assert figures["zero_drift_70c_mv"] == pytest.approx(1.5)
+    assert figures["rt_50n_sub_kohm"] == pytest.approx(100.0, rel=1e-4)
+    # 1 mV of zero-current output on 5 mV of signal
+    assert figures["rt_50n_kohm"] == pytest.approx(120.0, rel=1e-4)
+    assert figures["rt_4u_kohm"] == pytest.approx(100.25, rel=1e-4)
+    assert figures["rt_5u_kohm"] == pytest.approx(100.2, rel=1e-4)
+
+
+def test_mismatch_figures_reject_missing_and_garbled_lines():
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log(drop=(70, 0.0)), 27.0)
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log(drop=(27, 4e-6)), 27.0)
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log(), 70.0)
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log(code="31 35 67 x"), 27.0)
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log(code="31 35 67 2"), 27.0)
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log(code="31 35 67"), 27.0)
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log().replace("model_code", "model_cod"), 27.0)
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(mismatch_log().replace("model_trip -1.0e-03 6.0e-04", "model_trip -1.0e-03"), 27.0)
+    doubled = mismatch_log().replace("model_done", "model_reading 0 0.000000e+00 5e-13 1e-3\nmodel_done")
+    with pytest.raises(ValueError):
+        model_figures.mismatch_figures(doubled, 27.0)
 
 
 def test_main_prints_the_agreement(tmp_path, capsys):
