@@ -43,7 +43,8 @@ MODEL_FIGURES = [
 
 def model_samples(runs):
     """Each sample's figures by seed, and the seeds whose run printed none. A run that printed
-    some figures but not all is garbled and stops the table."""
+    some figures but not all, or others than the bench's and the T-network's fit residual, is
+    garbled and stops the table."""
     folders = sorted(Path(runs).glob("model_mismatch/tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
     if not folders:
         raise ValueError(f"{runs}: no model_mismatch samples")
@@ -55,8 +56,8 @@ def model_samples(runs):
         names = {name for name, *_ in MODEL_FIGURES}
         if not found:
             failed.append(seed)
-        elif set(found) != names:
-            raise ValueError(f"{log}: figures {sorted(found)}, expected {sorted(names)}")
+        elif set(found) - {"tnet_fit_ohm"} != names:
+            raise ValueError(f"{log}: figures {sorted(found)}, expected {sorted(names)} and tnet_fit_ohm")
         else:
             samples[seed] = found
     return samples, failed

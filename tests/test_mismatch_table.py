@@ -14,7 +14,7 @@ def write_sample(runs, seed, rt_4u, flag=0, drop=None, text=None):
     folder.mkdir(parents=True)
     values = {name: 100.0 if name.startswith("rt_") else 0.5 for name in NAMES}
     values.update({"code_a": 31, "code_b": 33, "code_n": 65, "flag": flag, "rt_4u_kohm": rt_4u})
-    lines = ["Note: block runs done"] + [f"{name} = {value}" for name, value in values.items() if name != drop]
+    lines = ["tnet_fit_ohm = 0.4"] + [f"{name} = {value}" for name, value in values.items() if name != drop]
     (folder / "command.log").write_text(text if text is not None else "\n".join(lines) + "\n")
 
 
@@ -56,5 +56,9 @@ def test_model_table_rejects_partial_and_garbled_logs(tmp_path):
     write_sample(tmp_path / "garbled", 2, 100.0, text="code_a = 31\nrt_4u_kohm = nearly\n")
     with pytest.raises(ValueError):
         mismatch_table.model_samples(tmp_path / "garbled")
+    write_sample(tmp_path / "extra", 1, 100.0)
+    write_sample(tmp_path / "extra", 2, 100.0, text="".join(f"{name} = 1\n" for name in NAMES + ["rt_kohm"]))
+    with pytest.raises(ValueError):
+        mismatch_table.model_samples(tmp_path / "extra")
     with pytest.raises(ValueError):
         mismatch_table.model_samples(tmp_path / "empty")

@@ -1,6 +1,6 @@
 # empstat datasheet
 
-empstat is a three-electrode potentiostat front end for amperometric glucose and lactate sensors in wearable patches. It is a SKY130 hard macro. It holds the reference electrode (RE) 0.5 V below the working electrode (WE), sinks the sensor current of 50 nA to 5 uA at the counter electrode (CE), and returns it as V(OUT) - V(VCM) = R_T x I with R_T trimmed to 100 kOhm. A 6-bit ladder in the TIA's T-network sets R_T, and a successive-approximation controller (empstat_trim) finds its code once at production test.
+empstat is a three-electrode potentiostat front end for amperometric glucose and lactate sensors in wearable patches. It is a SKY130 hard macro. It holds the reference electrode (RE) 0.5 V below the working electrode (WE), sinks the sensor current of 50 nA to 5 uA at the counter electrode (CE), and returns it as V(OUT) - V(VCM) = R_T x I with R_T trimmed to 100 kOhm. A 6-bit ladder in the TIA's T-network and a half-LSB branch set R_T, and a successive-approximation controller (empstat_trim) finds their 7-bit code once at production test, with two searches that cancel the comparator's offset.
 
 The signal path is a split-length regulated-cascode current mirror. A folded-cascode control amplifier drives the gate of the mirror's input device MA at CE, so the cell current flows through MA and is copied by MB into a two-stage Miller TIA. The TIA's feedback is a res_high_po T-network whose shunt leg is the trim ladder. A reference buffer sets VCM at twice TREF, a beta multiplier biases every block, and a StrongARM comparator compares the OUT/3 tap with TREF during the trim.
 
@@ -13,9 +13,9 @@ The signal path is a split-length regulated-cascode current mirror. A folded-cas
            [mirror]  CE <-----------------+
                | copy (sinks I)
                v
- TREF -> [vcm] -> VCM -> [tia_amp + tnet] -> OUT      trim5..trim0 from empstat_trim
+ TREF -> [vcm] -> VCM -> [tia_amp + tnet] -> OUT      trim5..trim0, half from empstat_trim
                                | OUT/3 (trim mode)
-                         [cmp] <- TREF    -> cmp_out -> empstat_trim
+                         [cmp] <- TREF    -> cmp_out -> empstat_trim (swap from empstat_trim)
  [bias]: beta multiplier with start-up
 ```
 
@@ -32,21 +32,24 @@ The signal path is a split-length regulated-cascode current mirror. A folded-cas
 | TREF | input | 0.4 V trim reference, from a source behind 10 kOhm |
 | OUT, VCM | output | readout, V(OUT) - V(VCM) = R_T x I, VCM = 2 x TREF |
 | trim5 .. trim0 | input | ladder code, 100000 (mid-scale) when untrimmed |
-| tmode | input | production-test mode: MA as a diode, divider and comparator on, half-LSB branch off |
+| half | input | half-LSB branch of the ladder, high when untrimmed |
+| tmode | input | production-test mode: MA as a diode, divider and comparator on |
+| swap | input | comparator inputs exchanged behind their input networks |
 | cmp_clk | input | comparator strobe |
-| cmp_out | output | comparator decision, high when OUT/3 is above TREF |
+| cmp_out | output | comparator decision, high when OUT/3 is above TREF with swap low, and below it with swap high |
 
 The controller empstat_trim (rtl/empstat_trim.sv) is placed beside the macro in the digital domain.
 
 | Pin | Direction | Description |
 |---|---|---|
 | clk | input | 100 kHz to 1 MHz |
-| rst_n | input | asynchronous reset, released in step with clk; sets the code to 100000 |
-| start | input | one clock high starts a search |
+| rst_n | input | asynchronous reset, released in step with clk; sets N to 65 (trim 100000, half high) |
+| start | input | one clock high starts the trim |
 | cmp | input | from cmp_out |
-| code_in[5:0], load | input | stored code, applied while load is high |
-| trim[5:0], tmode, cmp_clk | output | to the macro |
-| done | output | high once a search has ended, until the next start or load |
+| code_in[6:0], load | input | stored code N, applied as trim = N[6:1] and half = N[0] while load is high |
+| trim[5:0], half, swap, tmode, cmp_clk | output | to the macro |
+| done | output | high once both searches have ended, until the next start or load |
+| flag | output | high at done when either search ended at code 0 or 63, until the next start or load |
 
 ## Operating conditions
 
@@ -91,24 +94,41 @@ The noise is 72.4 pA at 70 C. The other loops of the macro (TIA, WE driver, refe
 
 ## Trim at production test
 
-The trim is done once, at 27 C and 1.8 V, with no sensor attached. The controller's waits are counted in clock cycles and sized for a clock of at most 1 MHz. done rises 236 cycles after the clock edge that takes start, 236 us at 1 MHz.
+The trim is done once, at 27 C and 1.8 V, with no sensor attached. The controller runs two successive-approximation searches of six decisions each, the second with the comparator's inputs swapped, and stores the mean of the two codes as a 7-bit code N in half-LSB units. N drives the ladder as trim[5:0] = N[6:1] and half = N[0]. The swap cancels the comparator's own offset (its input pair and latch), because that offset moves the two searches in opposite directions. Each search truncates, so the mean is (c_A + c_B + 1)/2 codes, and N = c_A + c_B + 1.
 
-1. Hold rst_n low, then release it in step with clk. The code is 100000 and tmode is low.
+The controller's waits are counted in clock cycles and sized for a clock of at most 1 MHz. Cycles below are counted from the clock edge that takes start.
+
+| Cycle | Time at 1 MHz | Event |
+|---|---|---|
+| 0 | 0 | tmode high, swap low, half low, trim 100000 |
+| 64 | 64 us | first strobe of search A, after CE has charged and settled |
+| 64 + 34 k | | strobe k of search A (k = 0 to 5): cmp_clk high for one cycle, cmp_out read one cycle later |
+| 236 | 236 us | last decision of A: c_A held, swap high, trim 100000 |
+| 268 + 34 k | | strobe k of search B, each after a wait of 32 cycles |
+| 440 | 440 us | last decision of B: N applied, swap and tmode low, done high, flag set if needed |
+
+1. Hold rst_n low, then release it in step with clk. N is 65 (trim 100000, half high), the untrimmed mid-scale, and tmode is low.
 2. Force 4.00 uA into CE from the tester, with at most 200 pF on the pin. With tmode low, CE stays near 0 V.
-3. Raise start for one clock. The controller raises tmode and applies code 100000. MA becomes a diode, and the tester charges CE through its pin.
+3. Raise start for one clock. The controller raises tmode, applies trim 100000 with half and swap low, and clears done and flag. MA becomes a diode, and the tester charges CE through its pin.
 4. The controller waits 64 cycles. CE reaches MA's VGS (0.66 V at tt) in about 28 us, then the copy settles with a time constant of 4.5 us and the comparator tap with 4.0 us (the model bench's model_trim block run in the CI run of a6ca99f, schematic with extracted core; 26.0 to 30.2 us, 4.2 to 4.8 us and 3.5 to 4.9 us over the three corners).
-5. Six decisions follow, MSB first. For each, the controller raises cmp_clk for one cycle, reads cmp_out in the next, and clears the bit under trial if cmp_out is high (OUT/3 above TREF, so R_T too high). It then sets the next bit and waits 32 cycles, which covers the TIA's settling and the tap's time constant.
-6. After the sixth decision the controller drops tmode and raises done. The search truncates, and the half-LSB branch switched on in operation centres the result within half an LSB.
-7. Read trim[5:0] at done and store it with the part.
-8. At every power-up the host applies the stored code through code_in with one clock of load, and again whenever its temperature band changes (below).
+5. Search A takes six decisions, MSB first. For each, the controller raises cmp_clk for one cycle, reads cmp_out in the next, and clears the bit under trial if cmp_out is high (OUT/3 above TREF, so R_T too high). It then sets the next bit and waits 32 cycles, which covers the TIA's settling and the tap's time constant.
+6. The controller holds c_A, raises swap and applies trim 100000 again. After 32 cycles search B takes six decisions in the same way, but clears the bit when cmp_out is low, since the swapped comparator decides the other way round.
+7. The controller applies N, drops swap and tmode, and raises done. flag rises when either search ended at code 0 or 63, where the target may lie beyond the ladder and the mean is not centred. flag clears at the next start or load.
+8. Read trim[5:0] and half at done and store them with the part as N = 2 trim + half, together with flag.
+9. Switch the 4.00 uA off, keep the code applied, and bring the cell current to zero. Read V(OUT) - V(VCM) and store it with N as the part's zero reading V_0.
+10. At every power-up the host applies the stored code through code_in[6:0] with one clock of load, and again whenever its temperature band changes (below).
 
-R_T rises with temperature, so away from 27 C the host loads the stored code plus the offset of the temperature band (scripts/trim_temperature.py). The code is clamped to 0 and 63.
+In use the host takes the current as I = (V(OUT) - V(VCM) - V_0) / 100 kOhm. V_0 is the TIA's offset times its noise gain, about 1.7. It is 0.24 % of full scale at 1 mV but 20 % of the 5 mV signal at 50 nA, so without the subtraction small currents read far from their value (Comparator offset and mismatch, below).
+
+R_T rises with temperature, so away from 27 C the host loads the stored code plus the offset of the temperature band. The offsets below are in codes of the ladder, which are two units of N. N is clamped to 0 and 127.
 
 | Temperature (C) | 0 to 8 | 9 to 20 | 21 to 32 | 33 to 44 | 45 to 56 | 57 to 68 | 69 to 70 |
 |---|---|---|---|---|---|---|---|
 | Offset (codes) | +2 | +1 | 0 | -1 | -2 | -3 | -4 |
 
-The search in d_cosim, on the transistor macro at tt, is shown below. The logic bench runs empstat_trim around the model at 1 MHz over three resistor corners, three comparator offsets (0 and +-2 mV added) and 0, 27 and 70 C, and at 100 kHz at 27 C. In every case the search found the best code that the model allows, and after a reset, a load, a reset in the middle of a search and a start while done was high, the outputs were as stated above (logic bench, the CI run of a6ca99f). At 10 MHz the first decisions are taken before CE has charged and the search ends at code 63 instead of 32. A clock above 1 MHz must not be used.
+LOGIC_BENCH_PARAGRAPH
+
+The plot below shows the single search of the earlier controller (one search, the half-LSB branch fixed on in operation) in d_cosim on the transistor macro at tt, in the CI run of a6ca99f. The two searches have not been run on the transistor macro yet.
 
 ![Trim search](plots/trim_search.png)
 

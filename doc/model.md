@@ -16,11 +16,13 @@ The copy is I (1 + e(I)), with the copy error e(I) a table over current from the
 
     R_T = (R1 + R3 + R1 R3 (G_F + sum of the switched branches + G_H)) (1 + a (T - T_ref))
 
-where G_H is the half-LSB branch, on in operation only, a is R_T's temperature coefficient at code 32 and T_ref is the temperature of the block runs. With the TIA's offset V_os and its summing-node error per volt of output k, the readout is
+where G_H is the half-LSB branch, switched by the half input, a is R_T's temperature coefficient at code 32 and T_ref is the temperature of the block runs. With the TIA's offset V_os and its summing-node error per volt of output k, the readout is
 
     V(OUT) - V(VCM) = (N V_os + R_T I_copy) / (1 - N k),   N = 1 + R3 G2
 
-VCM is the reference buffer's gain times TREF, plus its offset and its load regulation on the shunt current. In trim mode the comparator tap is OUT times the divider's ratio, through the tap's time constant, and in operation the tap follows OUT. cmp_out is the decision taken at each rising edge of cmp_clk, high when the tap is above TREF plus the comparator's offset, and low while tmode is low.
+V_os follows the die temperature on straight lines through its readings at 0 C, T_ref and 70 C, so the zero-current output drifts as the TIA's offset does. VCM is the reference buffer's gain times TREF, plus its offset and its load regulation on the shunt current. In trim mode the comparator tap is OUT times the divider's ratio, through the tap's time constant, and in operation the tap follows OUT.
+
+cmp_out is the decision taken at each rising edge of cmp_clk, and low while tmode is low. Each swap position has its own trip point at the tap, measured on the comparator with its inputs in place and swapped. With swap low cmp_out is high when the tap is above TREF plus the first, and with swap high it is high when the tap is below TREF plus the second. The comparator's own offset enters the two trip points with opposite signs, so the controller's mean cancels it, and whatever the two share is left.
 
 In trim mode with no sensor, CE starts near 0 V and the tester charges it through the effective capacitance at CE until MA conducts as a diode at its VGS. The copy then settles to the tester's current times the trim-mode copy error, and the tap follows with its own time constant. The tester's 200 pF pin is part of the effective capacitance.
 
@@ -33,7 +35,9 @@ In trim mode with no sensor, CE starts near 0 V and the tester charges it throug
 | we, re, ce | output real | electrode voltages |
 | out, vcm | output real | readout pair |
 | trim[5:0] | input | ladder code |
+| half | input | half-LSB branch |
 | tmode | input | trim mode |
+| swap | input | comparator inputs exchanged |
 | cmp_clk, cmp_out | input, output | comparator strobe and decision |
 | temp_c | input real | die temperature (C) |
 | rw, cw | input real | working-electrode cell, rw <= 0 for no sensor |
@@ -52,7 +56,7 @@ Every key is a plain `key value` line. A table has a point count and one key a p
 | temp_ref_c | C | corner |
 | cell_rc_ohm, cell_cc_f | Ohm, F | the macro benches' cell (benches/macro.inc) |
 | r1_ohm, r3_ohm | Ohm | model_tnet, from the T node |
-| g_fixed_s, g_branch_0 to g_branch_5, g_half_s | S | model_tnet, least-squares fit of all 64 codes in both modes |
+| g_fixed_s, g_branch_0 to g_branch_5, g_half_s | S | model_tnet, least-squares fit of all 64 codes in trim mode (half off) and in operation (half on) |
 | rt_tc_per_k | 1/K | model_tnet, code 32 at the far end of 0 to 70 C |
 | loop_points | | model_core |
 | loop_current_N | A | model_core, 50 nA to 5 uA |
@@ -60,8 +64,9 @@ Every key is a plain `key value` line. A table has a point count and one key a p
 | re_error_N, we_error_N | V | model_core, RE - VSET and WE - VWEB |
 | copy_error_trim | | model_core, trim mode at 4 uA |
 | tia_offset_v, tia_error_per_v | V, V/V | model_readout, summing node against VCM at 0, 2.5 and 5 uA |
+| tia_offset_0c_v, tia_offset_70c_v | V | model_readout, summing node against VCM at zero current at 0 and 70 C |
 | vcm_gain, vcm_offset_v, vcm_load_ohm | V/V, V, Ohm | model_readout, TREF at 0.4 and 0.38 V, shunt current up to 5 uA |
-| tap_ratio, cmp_offset_v | V/V, V | model_cmp, through the T-network's own divider |
+| tap_ratio, cmp_offset_v, cmp_offset_swap_v | V/V, V, V | model_cmp, through the T-network's own divider, trip point with the inputs in place and swapped |
 | ce_start_v, ce_diode_v, ce_charge_f | V, V, F | model_trim and model_core's trim-mode op |
 | tau_copy_s, tau_tap_s | s | model_trim |
 
@@ -70,6 +75,8 @@ model_trim is one 100 us transient of the core, the reference buffer, the TIA an
 ## Benches
 
 The model bench (benches/model.sh) builds its decks from the corner's header and netlist, runs the five block decks and scripts/model_params.py, runs the model over the DC sweep of the dcsweep bench (code 32, Rw from 10 MOhm to 100 kOhm, VWEB 1.0 V and VSET 0.5 V behind 10 kOhm), and runs the transistor macro over the same points. It prints err_pct_fs, the worst difference of the readouts in % of 0.5 V. Any ngspice error, any op that converged only by the transient fallback, and any macro point outside the working state of benches/state.inc fail the bench. The model starts each DC point from the cell's DC solution, because a 1 uF double layer would otherwise take milliseconds to follow a small step of the target through the clipped loop.
+
+model_cmp ramps the tap by 10 mV in 300 strobes (33 uV a decision) after a 40 us hold, once with the inputs in place and once swapped, where the decision falls at the trip point instead of rising.
 
 The model_rt bench runs only model_tnet, leaves the other blocks ideal, and reads the model's R_T at all 64 codes in operation with 4 uA of faradaic current and Rw at 1 TOhm. It prints dnl_lsb, nonmonotonic and mid_kohm.
 
@@ -83,6 +90,10 @@ The model_rt bench runs only model_tnet, leaves the other blocks ideal, and read
 These come from `signoff run signoff/empstat.toml` in the CI run of a6ca99f (build/signoff/empstat/spec/values.csv), with the mirror and the control amplifier as extracted by Magic and every other block from its schematic. The model bench takes about 100 s at tt on one core, most of it in the core's and the comparator's block runs and the macro's sweep.
 
 The planted fault tests/faults/ladder_leg_length.patch enters the MSB branch resistor RB5 of the ladder as 202.5 um long instead of 220.5 um. Both the ladder bench and the model's table then read a DNL of 2.653, 2.643 and 2.655 LSB at tt, ss_cold and ff_hot, so ladder_dnl and model_rt_dnl fail at every corner (the faults check of the same CI run, which applies the patch to a copy). Unpatched, both rows are met.
+
+### Mismatch mode
+
+`benches/model.sh mismatch` is the command of the model_mismatch bench in records/mismatch.toml, which signoff runs once for each mismatch sample (`make mismatch_model`). It refuses a header without the kit's mismatch switched on. Each sample runs the five block decks with that sample's mismatch and writes its own parameter file. benches/model_mismatch_tb.sv then trims the model with empstat_trim at 1 MHz as at production test (4.00 uA from the tester, both searches), and reads the trimmed model in operation with Rw at 1 TOhm and the faradaic current at 0, 50 nA, 1 uA, 4 uA and 5 uA, and at zero current at 0 and 70 C. scripts/model_figures.py turns those lines into the sample's figures: code_a, code_b, code_n, flag, the trip points cmp_trip_mv and cmp_trip_swap_mv and their mean cmp_trip_mean_mv, rt_50n_kohm to rt_5u_kohm, zero_mv, zero_drift_0c_mv, zero_drift_70c_mv and rt_50n_sub_kohm (the 50 nA reading less the zero reading). The codes are taken at the controller's pins, from the trial code and the decision of each search's last strobe. The record is in doc/mismatch.md.
 
 ## Records
 
@@ -135,4 +146,6 @@ The residual has the same shape at every code, because it comes from the copy er
 - The copy's time constant, taken in trim mode, is applied in operation too.
 - With no sensor and tmode low, the model holds CE at its start value and the copy at zero. The transistors' copy is then large, since MA's gate is driven high, but no reading is taken in that state.
 - The summing-node error of the TIA is one slope from 0 to 5 uA, and the T-network's resistors are read with OUT 0.4 V above VCM.
-- Noise and mismatch are not modelled.
+- Noise is not modelled, and mismatch enters only through a parameter file for each sample.
+- Each block deck draws its mismatch from the sample's seed in the order of its own netlist. The blocks of one model sample are therefore a valid sample each, but they are not the devices that the transistor macro draws at the same seed, and a model sample can't be compared with the transistor trim of that seed.
+- The zero-current output is the TIA's offset times its noise gain. Leakage into the summing node and the copy of a cell current near zero are not in it.
