@@ -115,10 +115,10 @@ The controller's waits are counted in clock cycles and sized for a clock of at m
 6. The controller holds c_A, raises swap and applies trim 100000 again. After 32 cycles search B takes six decisions in the same way, but clears the bit when cmp_out is low, since the swapped comparator decides the other way round.
 7. The controller applies N, drops swap and tmode, and raises done. flag rises when either search ended at code 0 or 63, where the target may lie beyond the ladder and the mean is not centred. flag clears at the next start or load.
 8. Read trim[5:0] and half at done and store them with the part as N = 2 trim + half, together with flag.
-9. Switch the 4.00 uA off, keep the code applied, and bring the cell current to zero. Read V(OUT) - V(VCM) and store it with N as the part's zero reading V_0.
+9. Switch the 4.00 uA off, keep the code applied, and bring the cell current to zero. Read V(OUT) - V(VCM) and store it with N as the part's zero reading V_0. The model reads V_0 with tmode low and a cell that carries no current. No transistor bench reads it yet. Note that with no sensor and tmode low the control amplifier drives MA's gate high and the mirror copies a large current, so the tester must close the cell path at zero current for this reading.
 10. At every power-up the host applies the stored code through code_in[6:0] with one clock of load, and again whenever its temperature band changes (below).
 
-In use the host takes the current as I = (V(OUT) - V(VCM) - V_0) / 100 kOhm. V_0 is the TIA's offset times its noise gain, about 1.7. It is 0.24 % of full scale at 1 mV but 20 % of the 5 mV signal at 50 nA, so without the subtraction small currents read far from their value (Comparator offset and mismatch, below).
+In use the host takes the current as I = (V(OUT) - V(VCM) - V_0) / 100 kOhm. V_0 is the TIA's offset times its noise gain, about 1.7. Its sigma of 1.0 mV under mismatch (model) is 0.2 % of full scale but 20 % of the 5 mV signal at 50 nA, so without the subtraction small currents read far from their value (Comparator offset and mismatch, below).
 
 R_T rises with temperature, so away from 27 C the host loads the stored code plus the offset of the temperature band. The offsets below are in codes of the ladder, which are two units of N. N is clamped to 0 and 127.
 
@@ -126,7 +126,14 @@ R_T rises with temperature, so away from 27 C the host loads the stored code plu
 |---|---|---|---|---|---|---|---|
 | Offset (codes) | +2 | +1 | 0 | -1 | -2 | -3 | -4 |
 
-LOGIC_BENCH_PARAGRAPH
+The logic bench runs empstat_trim around the model (`signoff sim signoff/empstat.toml logic --corner tt` at commit 1fb35c0, model from block runs at tt, with the T-network also at the kit's high and low resistors). It covers 56 cases:
+
+- three resistor corners at 0, 27 and 70 C and 1 MHz, with both trip points shifted by 0 and +-2 mV alike, and the same at 100 kHz and 27 C
+- offsets of +-5 mV of opposite sign in the two positions, as the input pair's mismatch gives, which move each search by about six codes
+- 30 mV in one position alone, which drives search A to code 63 while B ends at 32
+- a clock of 10 MHz, above the range
+
+In every case within the clock range both searches ended at the best codes that the model allows, N and flag were as stated, and every strobe came at its cycle with the expected trial code, swap and half. With the opposite offsets, N stayed within one unit of the unshifted case in all 14 cases where neither search reached an end. The four at low resistors and 0 or 27 C end at code 63 and are flagged, and the 30 mV case is flagged and applies N = 96. After a reset, a load, a reset in either search and a start while done was high, the outputs were as stated. At 10 MHz the first decisions are taken before CE has charged and the searches end at 63 and 62 instead of 32 and 32. A clock above 1 MHz must not be used.
 
 The plot below shows the single search of the earlier controller (one search, the half-LSB branch fixed on in operation) in d_cosim on the transistor macro at tt, in the CI run of a6ca99f. The two searches have not been run on the transistor macro yet.
 
@@ -164,6 +171,21 @@ Device mismatch was recorded over 30 seeds at tt (`make mismatch` at a6ca99f, do
 
 At 4 uA, 2 of the 30 samples read outside 98 to 102 kOhm (102.7 and 102.3 kOhm), and at 1 uA 8 do, where the output offset adds its share. The specification's transimpedance row is judged without mismatch and is met. The output offset of 1.22 mV sigma (TIA and reference buffer) is 0.24 % of full scale, but 24 % of the 5 mV signal at 50 nA, so a system that reads small currents should subtract a zero-current reading. The potential error stays below 3 mV in every sample. With the first comparator (offset sigma 3.1 mV), the trimmed transimpedance at 4 uA had a sigma of 2.3 %, and 11 of 30 samples fell outside 98 to 102 kOhm (doc/mismatch.md, First comparator).
 
+The figures above are of the earlier comparator without swap switches and of the single search. With the two swapped searches, a model record over 30 samples at tt (`make mismatch_model` at 1fb35c0, doc/mismatch.md; model figures, with parameters from block decks on the schematic with extracted core) gives:
+
+| Figure, model | Mean | Sigma | Worst | Unit |
+|---|---|---|---|---|
+| Comparator trip at the tap, inputs in place | -0.79 | 2.52 | 6.09 | mV |
+| Comparator trip at the tap, swapped | -0.52 | 1.75 | -3.75 | mV |
+| Mean of both, kept by the trim | -0.66 | 1.64 | -4.39 | mV |
+| Stored code N | 62.8 | 5.39 | 55 | |
+| Transimpedance after trim at 4 uA | 99.36 | 1.50 | 96.0 | kOhm |
+| Output offset at zero current, trimmed | 0.26 | 1.00 | 2.44 | mV |
+| Its drift, 27 to 0 C and 27 to 70 C | 0.005, -0.002 | 0.027, 0.022 | 0.056, -0.044 | mV |
+| Transimpedance at 50 nA, zero reading subtracted | 99.44 | 1.59 | 96.4 | kOhm |
+
+At 4 uA 5 of the 30 samples read outside 98 to 102 kOhm. The swap switches, which differ between the two positions, leave most of the comparator's offset in the mean, and the reference buffer's error (2.9 mV sigma in VCM) adds 0.73 % of R_T. Both are open design items (doc/failures.md), and the plan's budgets (0.5 % at 4 uA, 0.5 mV at zero current, 1 % at 50 nA after the subtraction) are not met in the model.
+
 ## Temperature coefficient and drift
 
 R_T's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k, 520.0 to 522.5 ppm/K). Trimmed once at 27 C and held at that code, R_T would move by -1.4 % at 0 C and +2.2 % at 70 C. With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 0.91 % of 100 kOhm at every corner, the farthest being 99.09 kOhm at ff_hot (trim_drift, the CI run of a6ca99f, extracted core).
@@ -200,4 +222,4 @@ The mirror (10,201 um2) and the control amplifier (27,970 um2) are drawn in Magi
 
 ![Drawn core](plots/core_layout.png)
 
-The controller routed through the stock OpenROAD flow on sky130hd fits an 80 x 80 um die with 28 flip-flops. At a 1 MHz clock with a 5 % derate its worst setup slack is 696.5 ns and its worst hold slack 0.157 ns over the slow and fast corners, with no routing or antenna violation (flow bench, the CI run of a6ca99f).
+The controller routed through the stock OpenROAD flow on sky130hd fits an 80 x 80 um die with 37 flip-flops (2,163 um2 after synthesis). At a 1 MHz clock with a 5 % derate its worst setup slack is 693.7 ns and its worst hold slack 0.180 ns over the slow and fast corners, with no routing or antenna violation (`make flow` at 1fb35c0, 125 s).

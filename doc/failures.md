@@ -75,3 +75,9 @@ Each entry is a failure met while building the first transistor-level macro, wit
 **Trim waits counted in clock cycles (review F10).** The 64-cycle wait after tmode rises covers CE's charge through the tester's 200 pF (about 28 us to MA's VGS at tt) and the settling of the copy and the tap (time constants of 4.5 and 4.0 us at tt in the CI run of a6ca99f) only up to about 1.4 MHz. Above that the first decisions see a tap that has not risen, so every bit is kept. Fix: the waits stay at 64 and 32 cycles and the clock range is stated as 100 kHz to 1 MHz. The model carries the trim-mode settling from a block transient, and the logic bench runs at both ends of the range and must see the search miss at 10 MHz.
 
 **Ladder at its end with low resistors at 0 C.** The first logic bench counted a target beyond code 63 as a failure, and one case hit it: low resistors, 0 C and 2 mV of added comparator offset, where even code 63 leaves OUT/3 below TREF. R_T's +520 ppm/K takes 1.4 % off at 0 C, on top of the low corner's 11.6 %, so the ladder has about three codes left there. The search then ends at 63, which is the best the circuit allows, and the bench now checks exactly that and counts the case as saturated. Not changed in the circuit: the trim is done at 27 C, where low resistors with that offset need code 62, one code from the end. The ladder's upper margin at low resistors is therefore about 1.5 % of R_T, or 2 mV of comparator offset, and the datasheet states it.
+
+**Comparator trip points read from a clocked ramp.** The model bench first took each swap position's trip point from a ramp of the tap with a strobe every 1 us, as the trip-point bench does. The kickback residue of each decision (0.6 MOhm with the 4 pF MIM, 2.4 us) was still on the inputs at the next strobe, so the trip point moved with the ramp's direction. In scratch runs of three mismatch samples (the model bench's deck at seeds 1 to 3 with the ramp reversed, not kept) a rising and a falling ramp differed by 0.24 to 3.0 mV. The search strobes once after 32 idle cycles and sees none of this. Fix: model_cmp finds each trip point by bisection with single strobes from the settled operating point. A second strobe 34 us after the first gave the same trip points within 0.04 mV (seed 1, scratch run).
+
+**Swap switches set the comparator's offset under mismatch.** Over 30 model samples the comparator's trip point at the tap has a sigma of 2.52 mV with the inputs in place and 1.75 mV swapped, and the mean of the two, which the trim keeps, 1.64 mV (doc/mismatch.md, Model trim with two swapped searches). That mean alone spreads the trimmed R_T at 4 uA by 1.24 % sigma. Each position reaches the input pair's gates through its own two switches (nfet_01v8, 1/0.5 um), and their mismatch makes an offset of its own in each position, which the mean only averages. With the four switches 8 um wide in scratch copies of the netlists of seeds 1, 2, 23 and 28, both trip points fell below 0.5 mV, and their mean went from -1.66, -1.61, -3.53 and -4.39 mV to -0.12, -0.13, -0.20 and -0.23 mV. Still open: the comparator's schematic is not changed here. Wider, longer switches matched as a quad are the candidate, with the trip-point and mismatch records taken again.
+
+**Reference buffer's error of 2.9 mV sigma.** Over the same 30 model samples, VCM less twice TREF has a sigma of 2.92 mV, against the 1 mV that the plan gives the buffer ("Trim under mismatch"). It reaches the trim point at a quarter, so it spreads the trimmed R_T at 4 uA by 0.73 % sigma by itself, and with every block but the comparator in mismatch the spread is 0.81 %. Still open: the buffer's pair and string are not resized here.

@@ -86,3 +86,135 @@ Every potential sample was in the working state, and no reading of a trim sample
 ## First comparator
 
 The first comparator (an lvt input pair of 16/2 um) was recorded by the same command on 2026-12-24 from 07:02 to 08:22 UTC, in an earlier tree with the same circuit apart from the comparator (commit 25f8283 holds that comparator). Three of its trim samples were run again by hand, because benches/trim.sh was edited while they ran. Its offset had a sigma of 3.1 mV at the tap, 2.3 % of R_T. The trimmed transimpedance at 4 uA had a sigma of 2.32 %, and 11 of the 30 samples read outside 98 to 102 kOhm there. The trim codes spread from 25 to 37 (sigma 3.76), against 29 to 35 (sigma 1.72) now. The potential figures were the same as above, and the zero-current output had a sigma of 1.2 mV.
+
+## Model trim with two swapped searches
+
+The controller now searches twice, the second time with the comparator's inputs swapped behind their networks, and stores N = c_A + c_B + 1 in half-LSB units. The plan ("Trim under mismatch") budgets the result at 0.5 % sigma for R_T at 4 uA, 0.5 mV sigma for the zero-current output, and 1 % sigma for R_T at 50 nA with the production zero reading subtracted. A transistor search takes minutes, so this record runs on the model.
+
+- Each sample runs the model bench's five block decks (model_tnet, model_core, model_readout, model_cmp, model_trim) with that sample's mismatch and writes its own parameter file (doc/model.md, Mismatch mode).
+- empstat_trim then trims the model at 1 MHz with the tester's 4.00 uA, both searches as in silicon.
+- The trimmed model is read in operation at 27 C with the faradaic current at 0, 50 nA, 1 uA, 4 uA and 5 uA, and at zero current at 0 and 70 C.
+
+The bench is model_mismatch in records/mismatch.toml, and its rows are stretch rows (statistic sigma, the flag's with statistic mean). Every figure below is a model figure. The model's parameters come from block decks on the schematic, with the mirror and the control amplifier from their layout as extracted by Magic. Each block deck draws its own mismatch from the seed in the order of its own netlist, so seed N here is not seed N of the transistor records above.
+
+### Run
+
+The record was made on 2026-12-24 from 23:25 to 23:40 UTC by `make mismatch_model` at commit 1fb35c0, which runs
+
+```
+signoff sim -j 2 --out build/records/model_mm records/mismatch.toml model_mismatch --samples 30
+python3 scripts/mismatch_table.py model build/records/model_mm/spec
+```
+
+Each sample takes about 55 s on one core. signoff printed:
+
+```
+row model_code_a_sigma, measured on the schematic: 3.585411 (no limit) at tt, sigma of 30 samples
+row model_code_b_sigma, measured on the schematic: 2.747831 (no limit) at tt, sigma of 30 samples
+row model_code_n_sigma, measured on the schematic: 5.388899 (no limit) at tt, sigma of 30 samples
+row model_flag_share, measured on the schematic: 0 (no limit) at tt, mean of 30 samples
+row model_cmp_trip_sigma, measured on the schematic: 2.519482 mV (no limit) at tt, sigma of 30 samples
+row model_cmp_trip_mean_sigma, measured on the schematic: 1.639669 mV (no limit) at tt, sigma of 30 samples
+row model_rt_50n_sigma, measured on the schematic: 19.32388 kOhm (no limit) at tt, sigma of 30 samples
+row model_rt_1u_sigma, measured on the schematic: 1.512795 kOhm (no limit) at tt, sigma of 30 samples
+row model_rt_4u_sigma, missed on the schematic: 1.50178 kOhm (at most 0.5) at tt, sigma of 30 samples
+row model_rt_5u_sigma, measured on the schematic: 1.514826 kOhm (no limit) at tt, sigma of 30 samples
+row model_zero_sigma, missed on the schematic: 0.9952206 mV (at most 0.5) at tt, sigma of 30 samples
+row model_zero_drift_0c_sigma, measured on the schematic: 0.027209 mV (no limit) at tt, sigma of 30 samples
+row model_zero_drift_70c_sigma, measured on the schematic: 0.02238489 mV (no limit) at tt, sigma of 30 samples
+row model_rt_50n_sub_sigma, missed on the schematic: 1.592575 kOhm (at most 1) at tt, sigma of 30 samples
+```
+
+The three missed rows are the plan's budgets, written as limits on stretch rows, so they gate nothing.
+
+### Results
+
+Mean and sigma are taken over the samples. The worst is the value farthest from 32, 65, 0 mV or 100 kOhm. The last column counts samples outside the specification's 98 to 102 kOhm.
+
+| Figure | Samples | Mean | Sigma | Worst | Outside 98 to 102 kOhm | Unit |
+|---|---|---|---|---|---|---|
+| Code of the first search | 30 | 30.8 | 3.59 | 24 |  |  |
+| Code of the second search, swapped | 30 | 31.03 | 2.75 | 37 |  |  |
+| Stored code, half-LSB units | 30 | 62.83 | 5.39 | 55 |  |  |
+| Flag (a search at code 0 or 63) | 30 | 0 | 0 | 0 |  |  |
+| Comparator trip at the tap, inputs in place | 30 | -0.7884 | 2.52 | 6.091 |  | mV |
+| Comparator trip at the tap, swapped | 30 | -0.5249 | 1.75 | -3.749 |  | mV |
+| Mean of both trip points | 30 | -0.6567 | 1.64 | -4.391 |  | mV |
+| R_T after trim at 50 nA | 30 | 104.7 | 19.3 | 147.9 | 28 | kOhm |
+| R_T after trim at 1 uA | 30 | 99.59 | 1.51 | 94.94 | 5 | kOhm |
+| R_T after trim at 4 uA | 30 | 99.36 | 1.5 | 96 | 5 | kOhm |
+| R_T after trim at 5 uA | 30 | 99.34 | 1.51 | 96.07 | 5 | kOhm |
+| V(OUT) - V(VCM) at zero current, trimmed | 30 | 0.2612 | 0.995 | 2.442 |  | mV |
+| Zero-current output, 0 C less 27 C | 30 | 0.004543 | 0.0272 | 0.0563 |  | mV |
+| Zero-current output, 70 C less 27 C | 30 | -0.002354 | 0.0224 | -0.04384 |  | mV |
+| R_T at 50 nA, zero reading subtracted | 30 | 99.44 | 1.59 | 96.36 | 5 | kOhm |
+
+Samples without figures: 0
+
+| Seed | Codes A, B, N | Flag | R_T at 50 nA / 1 uA / 4 uA / 5 uA (kOhm) | Zero (mV) | Drift to 0 / 70 C (mV) | 50 nA less zero (kOhm) |
+|---|---|---|---|---|---|---|
+| 1 | 31, 30, 62 | 0 | 85.4 / 98.14 / 98.72 / 98.77 | -0.675 | -0.023 / 0.020 | 98.85 |
+| 2 | 29, 29, 59 | 0 | 115.1 / 99.33 / 98.60 / 98.53 | 0.821 | 0.018 / -0.014 | 98.66 |
+| 3 | 33, 37, 71 | 0 | 93.9 / 101.54 / 101.74 / 101.74 | -0.408 | 0.002 / -0.001 | 102.09 |
+| 4 | 36, 31, 68 | 0 | 79.2 / 100.40 / 101.05 / 101.07 | -1.128 | -0.016 / 0.013 | 101.74 |
+| 5 | 33, 36, 70 | 0 | 83.7 / 100.57 / 101.12 / 101.14 | -0.898 | -0.020 / 0.018 | 101.64 |
+| 6 | 32, 28, 61 | 0 | 114.8 / 99.12 / 98.65 / 98.64 | 0.827 | 0.003 / 0.000 | 98.26 |
+| 7 | 31, 32, 64 | 0 | 104.7 / 99.20 / 99.24 / 99.28 | 0.295 | 0.005 / -0.003 | 98.79 |
+| 8 | 34, 35, 70 | 0 | 144.5 / 102.04 / 100.78 / 100.75 | 2.250 | 0.053 / -0.042 | 99.53 |
+| 9 | 31, 31, 63 | 0 | 121.2 / 99.83 / 99.13 / 99.11 | 1.127 | 0.052 / -0.042 | 98.68 |
+| 10 | 24, 32, 57 | 0 | 101.2 / 98.56 / 98.18 / 98.13 | 0.125 | -0.005 / 0.006 | 98.73 |
+| 11 | 33, 27, 61 | 0 | 87.2 / 98.37 / 98.72 / 98.73 | -0.593 | -0.011 / 0.010 | 99.10 |
+| 12 | 31, 31, 63 | 0 | 118.4 / 100.27 / 99.60 / 99.56 | 0.951 | 0.015 / -0.010 | 99.36 |
+| 13 | 31, 27, 59 | 0 | 121.7 / 99.32 / 98.41 / 98.34 | 1.175 | 0.019 / -0.013 | 98.24 |
+| 14 | 26, 30, 57 | 0 | 147.9 / 101.14 / 98.99 / 98.81 | 2.442 | 0.056 / -0.044 | 99.02 |
+| 15 | 26, 31, 58 | 0 | 136.4 / 99.94 / 98.48 / 98.38 | 1.915 | 0.051 / -0.040 | 98.11 |
+| 16 | 28, 29, 58 | 0 | 84.4 / 98.11 / 98.27 / 98.24 | -0.742 | -0.002 / 0.002 | 99.24 |
+| 17 | 32, 32, 65 | 0 | 120.0 / 100.51 / 99.78 / 99.74 | 1.025 | 0.038 / -0.030 | 99.53 |
+| 18 | 28, 27, 56 | 0 | 95.3 / 97.89 / 97.65 / 97.60 | -0.155 | -0.016 / 0.015 | 98.40 |
+| 19 | 34, 33, 68 | 0 | 88.6 / 100.55 / 100.85 / 100.85 | -0.639 | 0.007 / -0.006 | 101.39 |
+| 20 | 34, 29, 64 | 0 | 104.9 / 100.56 / 100.19 / 100.15 | 0.214 | 0.002 / -0.000 | 100.58 |
+| 21 | 26, 28, 55 | 0 | 113.0 / 97.42 / 96.85 / 96.82 | 0.819 | 0.013 / -0.009 | 96.63 |
+| 22 | 31, 33, 65 | 0 | 98.4 / 99.61 / 99.73 / 99.74 | -0.065 | -0.029 / 0.026 | 99.69 |
+| 23 | 25, 29, 55 | 0 | 110.6 / 97.64 / 97.12 / 97.09 | 0.678 | 0.026 / -0.021 | 97.04 |
+| 24 | 38, 32, 71 | 0 | 103.2 / 101.55 / 101.55 / 101.56 | 0.087 | -0.025 / 0.024 | 101.49 |
+| 25 | 35, 34, 70 | 0 | 92.9 / 100.76 / 101.10 / 101.13 | -0.415 | -0.028 / 0.025 | 101.22 |
+| 26 | 33, 33, 67 | 0 | 96.2 / 99.77 / 100.05 / 100.09 | -0.183 | -0.006 / 0.006 | 99.90 |
+| 27 | 35, 33, 69 | 0 | 91.6 / 101.23 / 101.49 / 101.50 | -0.516 | 0.001 / -0.001 | 101.92 |
+| 28 | 26, 28, 55 | 0 | 69.0 / 94.94 / 96.00 / 96.07 | -1.370 | -0.048 / 0.041 | 96.36 |
+| 29 | 27, 29, 57 | 0 | 126.8 / 99.07 / 97.94 / 97.86 | 1.451 | 0.028 / -0.021 | 97.74 |
+| 30 | 31, 35, 67 | 0 | 89.6 / 100.39 / 100.67 / 100.67 | -0.580 | -0.024 / 0.021 | 101.16 |
+
+| Budget, sigma over 30 samples | Plan | Model record |
+|---|---|---|
+| R_T at 4 uA after trim | 0.5 % | 1.50 % |
+| Output at zero current | 0.5 mV | 1.00 mV |
+| R_T at 50 nA, zero reading subtracted | 1 % | 1.59 % |
+
+None of the three is met. No search ended at code 0 or 63, so no sample was flagged.
+
+- The swap cancels little of the comparator's offset. Its trip point at the tap has a sigma of 2.52 mV with the inputs in place and 1.75 mV swapped, and their mean, which stays in the trimmed code, 1.64 mV. The cause is the swap switches, which differ between the positions (doc/failures.md, Swap switches set the comparator's offset under mismatch).
+- We split the spread by running the model's trim again on the 30 parameter files, with one group of keys at its sample value and every other key at its nominal value from the model bench at tt (`signoff sim signoff/empstat.toml model --corner tt` at 1fb35c0). R_T at 4 uA then has a sigma of 1.24 % from the comparator's trip points alone, 0.73 % from the reference buffer alone (VCM less twice TREF, 2.92 mV sigma), 0.16 % from the mirror's copy, 0.16 % from the ladder, 0.11 % from the TIA's offset and 0.00 % from the divider's ratio (0.034 % sigma, below the half-LSB step), and 0.81 % from every group but the comparator. These are scratch runs of the model, not kept.
+- The zero-current output (sigma 1.00 mV) is the TIA's offset (0.59 mV sigma) times its noise gain. Its drift from 27 C to 0 and 70 C has a sigma of 0.027 and 0.022 mV, so a zero reading taken at production holds over the temperature range in the model.
+- With the zero reading subtracted, R_T at 50 nA spreads as the gain does (1.59 % against 1.50 % at 4 uA), against 19.3 kOhm sigma without it.
+
+### First record with a clocked comparator ramp
+
+The same command at commit 2fdfeca, where model_cmp still read each trip point from a ramp with a strobe every 1 us, gave R_T at 4 uA with a sigma of 1.23 % and a mean of the two trip points with 1.21 mV sigma. Those trip points carried the residue of the previous decisions and moved with the ramp's direction, so they are not the search's (doc/failures.md, Comparator trip points read from a clocked ramp). Its table, for reference:
+
+| Figure | Samples | Mean | Sigma | Worst | Outside 98 to 102 kOhm | Unit |
+|---|---|---|---|---|---|---|
+| Code of the first search | 30 | 31.1 | 2.95 | 26 |  |  |
+| Code of the second search, swapped | 30 | 31.1 | 2.34 | 36 |  |  |
+| Stored code, half-LSB units | 30 | 63.2 | 4.57 | 56 |  |  |
+| Flag (a search at code 0 or 63) | 30 | 0 | 0 | 0 |  |  |
+| Comparator trip at the tap, inputs in place | 30 | -0.7548 | 1.93 | 4.554 |  | mV |
+| Comparator trip at the tap, swapped | 30 | -0.6149 | 1.3 | -3.14 |  | mV |
+| Mean of both trip points | 30 | -0.6848 | 1.21 | -3.529 |  | mV |
+| R_T after trim at 50 nA | 30 | 104.8 | 19.4 | 148.5 | 28 | kOhm |
+| R_T after trim at 1 uA | 30 | 99.71 | 1.26 | 96.14 | 3 | kOhm |
+| R_T after trim at 4 uA | 30 | 99.47 | 1.23 | 97.17 | 3 | kOhm |
+| R_T after trim at 5 uA | 30 | 99.45 | 1.25 | 97.13 | 3 | kOhm |
+| V(OUT) - V(VCM) at zero current, trimmed | 30 | 0.2619 | 0.999 | 2.457 |  | mV |
+| Zero-current output, 0 C less 27 C | 30 | 0.004549 | 0.0273 | 0.05665 |  | mV |
+| Zero-current output, 70 C less 27 C | 30 | -0.002356 | 0.0225 | -0.04411 |  | mV |
+| R_T at 50 nA, zero reading subtracted | 30 | 99.55 | 1.35 | 96.95 | 3 | kOhm |
