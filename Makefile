@@ -11,7 +11,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_blocks datasheet_plots flow model_params model_cv model_linearity clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_blocks mismatch_model datasheet_plots flow model_params model_cv model_linearity clean
 
 all: netlists
 
@@ -91,6 +91,14 @@ mismatch: netlists layout
 # reference buffer, OUT/3 divider and TIA offset against their trim budgets
 mismatch_blocks: netlists
 	signoff sim -j 2 --out build/records/blocks records/blocks.toml blocks_mc --corner tt --samples 30
+
+# The model's two swapped searches, with every block run of the model bench at each sample.
+# The table is printed even when signoff reports a failed sample, which it lists.
+mismatch_model: netlists layout
+	status=0; \
+	signoff sim -j 2 --out build/records/model_mm records/mismatch.toml model_mismatch --samples 30 || status=1; \
+	python3 scripts/mismatch_table.py model build/records/model_mm/spec || status=1; \
+	exit $$status
 
 # DATASHEET PLOTS
 datasheet_plots: deps netlists layout
