@@ -53,9 +53,14 @@ if [ "$mode" = rt ]; then
 fi
 
 # ONE TRIM OF THIS SAMPLE, AS IN SILICON
+# The block decks draw this seed's mismatch in their own device order, so the parameters that
+# mismatch moves are measured again in the whole macro, which draws as the transistor trim does.
 if [ "$mode" = mismatch ]; then
+  deck model_seed ""
+  run model_seed.sp
+  python3 "$root/scripts/model_seed.py" model.params model_seed.log seed.params
   iverilog -g2012 -o mismatch.vvp "$root/rtl/empstat_trim.sv" "$root/rtl/empstat_model.sv" "$root/benches/model_mismatch_tb.sv"
-  vvp -n mismatch.vvp +params=model.params +vdd="$SIGNOFF_VDD" +temp_c="$SIGNOFF_TEMP" +settle_s=100e-6 > mismatch_run.log 2>&1
+  vvp -n mismatch.vvp +params=seed.params +vdd="$SIGNOFF_VDD" +temp_c="$SIGNOFF_TEMP" +settle_s=100e-6 > mismatch_run.log 2>&1
   grep -q '^model_done' mismatch_run.log || { tail -5 mismatch_run.log; exit 1; }
   if grep -qiE "error|fatal|warning" mismatch_run.log; then grep -iE "error|fatal|warning" mismatch_run.log | head -5; exit 1; fi
   python3 "$root/scripts/model_figures.py" mismatch mismatch_run.log "$SIGNOFF_TEMP"

@@ -8,6 +8,7 @@ import numpy as np
 
 TARGET_KOHM = 100.0
 ZERO_A = 1e-9  # below the 50 nA range: the open-cell reading
+TRIM_A = 4e-6
 
 
 def read_readings(path):
@@ -40,6 +41,8 @@ def main(argv):
     for amps, kohm in zip(signal, values):
         print(f"rt_{amps * 1e9:.0f}n_kohm = {kohm:.6g}")
     print(f"rt_kohm = {farthest(values):.6g}")
+    # the trim point's own current, whatever the cell's potential error makes of it
+    print(f"rt_4u_kohm = {values[np.argmin(np.abs(signal - TRIM_A))]:.6g}")
     zero = np.abs(current) <= ZERO_A
     if np.any(zero):
         print(f"zero_mv = {voltage[zero][0] * 1e3:.6g}")

@@ -32,6 +32,7 @@ def test_main_reads_case(capsys):
     out = capsys.readouterr().out
     assert "rt_kohm = 103\n" in out
     assert "rt_4000n_kohm = 100.5\n" in out
+    assert "rt_4u_kohm = 100.5\n" in out
     assert "zero_mv = 0.15\n" in out
 
 
