@@ -28,15 +28,16 @@ cce re_cell ce_cell {cc}
 vsense ce_cell CE 0
 
 * STATIC CODE AND MODE
-vt5 trim5 0 {vdd*(floor(code/32)-2*floor(code/64))}
-vt4 trim4 0 {vdd*(floor(code/16)-2*floor(code/32))}
-vt3 trim3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vt2 trim2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vt1 trim1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vt0 trim0 0 {vdd*(code-2*floor(code/2))}
-vhalf half 0 {vdd*half}
-vtm tmode 0 {vdd*tm}
-vswap swap 0 {vdd*swap}
+* The controller's outputs swing to the supply, so they follow VDD through ramps and steps.
+et5 trim5 0 VDD 0 {floor(code/32)-2*floor(code/64)}
+et4 trim4 0 VDD 0 {floor(code/16)-2*floor(code/32)}
+et3 trim3 0 VDD 0 {floor(code/8)-2*floor(code/16)}
+et2 trim2 0 VDD 0 {floor(code/4)-2*floor(code/8)}
+et1 trim1 0 VDD 0 {floor(code/2)-2*floor(code/4)}
+et0 trim0 0 VDD 0 {code-2*floor(code/2)}
+ehalf half 0 VDD 0 {half}
+etm tmode 0 VDD 0 {tm}
+eswap swap 0 VDD 0 {swap}
 vclk cmp_clk 0 0
 
 * EXPECTED OPERATING POINT
