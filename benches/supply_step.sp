@@ -90,5 +90,18 @@ end
 if state_ok = 0
   echo "not in the working state before the first step, so every figure is printed as 1000"
 end
+set working = $&state_ok
+
+* FAST SWING AFTER THE FIRST EDGE
+* The run above steps at up to 5 us and cannot see a swing of the WE driver's own loop near
+* 1 MHz, so the first edge is repeated at 2 ns steps.
+alter @vvdd[pwl] = [ 0 $&v0 1e-6 $&v0 11e-6 $&v1 ]
+tran 1n 40u 0 2n
+let window = time ge 30e-6
+let we_fast_pp_mv = (vecmax(window * v(WE) - (1 - window) * 10) - vecmin(window * v(WE) + (1 - window) * 10)) * 1e3
+if $working = 0
+  let we_fast_pp_mv = 1000
+end
+echo "we_fast_pp_mv = $&we_fast_pp_mv"
 .endc
 .end
