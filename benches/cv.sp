@@ -6,7 +6,10 @@ empstat one triangular voltammetry cycle
 * VSET 0.5 -> 0.7 -> 0.3 -> 0.5 V at 1 V/s after 20 ms at rest
 vset vset_src 0 pwl(0 0.5 20m 0.5 220m 0.7 620m 0.3 820m 0.5)
 
+.option method=gear
+
 .control
+set num_threads=1
 tran 100u 820m 0 200u
 
 * STATE AT REST, before the cycle starts

@@ -4,7 +4,10 @@ empstat supply current at zero sensor current
 vset vset_src 0 {vset}
 .param rw=1e15
 
+.option method=gear
+
 .control
+set num_threads=1
 tran 1u 400u
 meas tran idd_a avg i(vvdd) from=300u to=400u
 let idd_ua = -idd_a * 1e6

@@ -1,20 +1,21 @@
-empstat RE through falling setpoint steps
+empstat RE through setpoint steps
 
 .include macro.inc
 .param vset_step=-10m
 vset vset_src 0 pwl(0 {vset} 0.5m {vset} 0.51m {vset+vset_step})
 .option method=gear
 
-* A falling VSET needs more sink current at CE, which the mirror gives; a rising step would need
-* reverse current, so RE would relax through Rw Cw instead.
+* A falling VSET needs more sink current at CE, which the mirror gives. A rising step needs reverse
+* current, so the loop lets go and RE relaxes through Rw Cw at the cell current over Cw.
 .control
 set num_threads=1
 save v(RE) v(VCM) v(xdut.copy) v(tref_src) v(vset_src) vsense#branch
 
 * CASES: Rw, step, run length
-let cases_rw = vector(3)
-let cases_step = vector(3)
-let cases_length = vector(3)
+* The last case rises, and only its settling time is printed.
+let cases_rw = vector(4)
+let cases_step = vector(4)
+let cases_length = vector(4)
 let cases_rw[0] = 100e3
 let cases_step[0] = -10e-3
 let cases_length[0] = 5e-3
@@ -24,9 +25,12 @@ let cases_length[1] = 15e-3
 let cases_rw[2] = 200e3
 let cases_step[2] = -0.2
 let cases_length[2] = 10e-3
+let cases_rw[3] = 100e3
+let cases_step[3] = 10e-3
+let cases_length[3] = 10e-3
 let step_start = 0.5e-3
 
-foreach case 0 1 2
+foreach case 0 1 2 3
   let rw_case = cases_rw[$case]
   let step_case = cases_step[$case]
   let run_length = cases_length[$case]
@@ -66,17 +70,25 @@ foreach case 0 1 2
   let icell_before_ua = i(vsense)[0] * 1e6
   let icell_after_ua = i(vsense)[last_index] * 1e6
   let step_mv = step_case * 1e3
-  if state_ok = 0
-    echo "not in the working state before the step, so overshoot and swing are printed as 1000 %"
-    let overshoot_pct = 1000
-    let swing_pct = 1000
-  end
   echo "case Rw $&rw_case Ohm, step $&step_mv mV, cell current $&icell_before_ua uA before and $&icell_after_ua uA after"
   echo "state_ok = $&state_ok"
-  echo "settle_ms = $&settle_ms"
-  echo "overshoot_pct = $&overshoot_pct"
-  echo "swing_pct = $&swing_pct"
-  echo "settled = $&settled"
+  if direction > 0
+    let rise_settle_ms = settle_ms
+    if state_ok = 0
+      let rise_settle_ms = 1000
+    end
+    echo "rise_settle_ms = $&rise_settle_ms"
+  else
+    if state_ok = 0
+      echo "not in the working state before the step, so overshoot and swing are printed as 1000 %"
+      let overshoot_pct = 1000
+      let swing_pct = 1000
+    end
+    echo "settle_ms = $&settle_ms"
+    echo "overshoot_pct = $&overshoot_pct"
+    echo "swing_pct = $&swing_pct"
+    echo "settled = $&settled"
+  end
 end
 .endc
 .end

@@ -4,6 +4,8 @@ bias start-up from a 10 us supply ramp, loaded by the whole macro at zero sensor
 vset vset_src 0 {vset}
 .param rw=1e15 powerup=1
 
+.option method=gear
+
 * The bias cell stays a schematic, so its output devices can be probed by name.
 .control
 set num_threads=1
