@@ -46,23 +46,26 @@ The figures come from the schematic, except for the mirror and the control ampli
 
 | Block | Row | Limit | ss_0c_1v62 | ss_0c_1v98 | ff_70c_1v62 | ff_70c_1v98 | ss_70c_1v62 | ff_0c_1v98 | tt_rc_high | tt_rc_low | ss_0c_1v62_rc_low | ff_70c_1v98_rc_high | sf | fs |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| bias | Start-up (us) | <= 20 | 11.7 | 10.8 | 10.7 | 10.5 | 10.9 | 10.6 | 10.9 | 10.6 | 11.3 | 10.6 | not run | not run |
+| bias | Start-up (us) | <= 20 | 11.7 | 10.8 | 10.7 | 10.5 | 10.9 | 10.7 | 10.9 | 10.6 | 11.3 | 10.6 | not run | not run |
 | mirror | Copy error (%) | <= 1 | 0.024 | 0.147 | 0.19 | 0.288 | 0.102 | 0.228 | 0.158 | 0.151 | 0.0244 | 0.291 | 0.131 | 0.176 |
 | ota | Control-loop PM (deg) | >= 45 | 74.7 | 73.5 | 75.7 | 74.2 | 75.1 | 73.2 | 72.1 | 76.1 | 76.8 | 72.6 | not run | not run |
-| wedrv | WE driver PM (deg) | >= 45 | 81.7 | 81.1 | 70.8 | 72.1 | 76.6 | 78.1 | 81.3 | 74.8 | 78.7 | 74.9 | not run | not run |
+| wedrv | WE driver PM (deg) | >= 45 | 79.2 | 78.8 | 68.2 | 69.6 | 74.1 | 75.7 | 78.9 | 72.2 | 76 | 72.4 | not run | not run |
 | wedrv | WE driver output impedance at 2.5 kHz (Ohm) | <= 13 | 1.35 | 1.1 | 3.78 | 2.86 | 1.95 | 1.39 | 1.58 | 1.29 | 1.26 | 3.47 | not run | not run |
+| wedrv | WE ring after a 0.1 mV kick (mV) | <= 0.01 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run | not run |
 | vcm | Reference buffer PM (deg) | >= 45 | 66.1 | 66.1 | 67.8 | 67.7 | 66.9 | 67 | 67.8 | 65.7 | 65 | 68.7 | not run | not run |
 | tia_amp | TIA PM (deg) | >= 45 | 66.7 | 67.1 | 63.5 | 63.8 | 65.4 | 65 | 67.2 | 62.7 | 64.3 | 65.9 | not run | not run |
 | tnet | Ladder DNL (LSB) | <= 0.5 | 0.0101 | 0.00272 | 0.00389 | 0.00467 | 0.0117 | 0.00152 | 0.00442 | 0.0014 | 0.00932 | 0.00567 | not run | not run |
 | cmp | Trip point (mV) | <= 0.33 | 0.0425 | 0.0725 | 0.0325 | 0.0775 | 0.0475 | 0.0875 | 0.0625 | 0.0975 | 0.0825 | 0.0575 | 0.0625 | 0.0725 |
 | empstat | Potential error (mV) | <= 3 | 0.871 | 0.676 | 0.684 | 0.588 | 0.808 | 0.567 | 0.7 | 0.671 | 0.847 | 0.586 | not run | not run |
-| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | 0.746 | 0.746 | 0.871 | 0.746 | 0.826 | 0.786 | 0.847 | **no working state** | not run | not run |
+| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | 0.746 | 0.746 | 0.871 | 0.746 | 0.826 | 0.786 | 0.847 | 0.762 | not run | not run |
 
-The two potential lines come from a second run of the potential bench alone, at commit 3ee5420 on 2026-12-24 from 05:59 to 06:08 UTC, after Newton was given 500 iterations (doc/failures.md, Macro), by
+The bias, ota, wedrv and empstat lines come from a run of the four benches that hold the WE driver, after it got its RC load at WE (doc/failures.md, WE driver), at commit 9bdb0a1 on 2026-12-25 from 00:15 to 00:22 UTC, by
 
 ```
-signoff sim -j 3 --out build/records/crossings_pot records/crossings.toml potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
+signoff sim -j 2 --out build/records/crossings_steps records/crossings.toml startup loop we_loop potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
 ```
+
+Against the earlier runs, start-up moved by at most 0.1 us, the control-loop margin and the potential error did not move within the table's digits, and the WE driver's margin fell by 2.3 to 2.7 degrees. The ring line is the loop bench's kick at 2 ns steps, at 0, 50 nA and 5 uA of load.
 
 The cmp line comes from a third run, of the comparator bench alone after the comparator was resized (doc/failures.md, Bias and comparator), at commit a6ca99f on 2026-12-24 from 15:45 to 15:57 UTC, by
 
@@ -78,6 +81,8 @@ The bench potential also answers to the row potential_cold, which fixes 0 C and 
 
 The block rows and potential_error are met at every crossing where they were run. The bias started everywhere, and none of their runs took its operating point from ngspice's transient fallback.
 
-In the first run, with ngspice's default 100 Newton iterations, potential_cold fell back to the transient op at seven points at codes 52 and 63 (ff with typical passives, tt with passives high and low, ff with passives high). With 500 iterations one point is left: ff_70c_1v98_rc_high (ff transistors with high resistors and capacitors) at 0 C, 1.62 V, code 63 and Rw 100 kOhm, where the op still converges only by the transient fallback into a false state (VCM 220 mV low, 44 uA in the sensor) and the bench prints 1000 mV. 1000 iterations do not clear it either. A longer pseudo-transient for the fallback (`optran 0 0 0 1u 30m 0` before the op, so that MA could charge the 1 uF double layer) had not finished after 15 minutes of one core on that point and was stopped (hand run of the crossing's deck, 2026-12-24). The other 119 values of potential_cold lie between 0.0865 and 0.871 mV. The case is a crossing, not a sign-off corner, and stands in signoff/pending as an open item of the project's own. No circuit was changed for it.
+In the first run, with ngspice's default 100 Newton iterations, potential_cold fell back to the transient op at seven points at codes 52 and 63 (ff with typical passives, tt with passives high and low, ff with passives high). With 500 iterations one point was left, ff_70c_1v98_rc_high (ff transistors with high resistors and capacitors) at 0 C, 1.62 V, code 63 and Rw 100 kOhm. There the op converged only by the transient fallback, into a false state (VCM 220 mV low, 44 uA in the sensor), and the bench printed 1000 mV. 1000 iterations did not clear it either, and a 30 ms fallback pseudo-transient (`optran 0 0 0 1u 30m 0`) had not finished after 15 minutes.
+
+A supply ramp decides whether the circuit or the solver is at fault. The power-up bench ramps VDD over 10 us from a discharged cell and runs 10 ms with gear. At that point it ends in the working state, with RE 0.50076 V (0.76 mV from its target), VCM 0.80105 V, 4.992 uA in the sensor and the readout at 675 mV (`signoff sim records/crossings.toml powerup --corner ff_70c_1v98_rc_high --at temp=0 --at vdd=1.62` at commit 9bdb0a1, code 63 and Rw 100 kOhm as the bench sets them). The false state was therefore the solver's. At 9bdb0a1 Newton reaches the same state from the bench's nodesets, through gmin stepping, and the potential bench prints 0.762 mV there. All 120 values of potential_cold at the crossings lie between 0.0865 and 0.871 mV, and no point of the run above took the transient fallback. The path that Newton takes still depends on its start, so the bench keeps its state check, which prints 1000 mV when VCM, the summing node or RE is off its target.
 
 The lowest phase margins come with low resistors and capacitors: 65 degrees for the reference buffer at ss_0c_1v62_rc_low and 62.7 degrees for the TIA at tt_rc_low.

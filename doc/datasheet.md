@@ -160,9 +160,41 @@ CE can only sink. In a scan, the double layer's charging current Cw dV/dt adds t
 
 In general the faradaic current plus (VWEB - V(RE))/Rw must stay above Cw times the scan rate.
 
+A rising setpoint step is the same case. It needs reverse current, so the loop lets go and RE follows the double layer as it discharges through Rw, at the cell current over Cw, which is (VWEB - V(RE))/(Rw Cw). The time constant is Rw Cw (0.1 s at 100 kOhm, 10 s at 10 MOhm). A +10 mV step at 100 kOhm comes within 1 % in 2.06 ms at every sign-off corner (setpoint_step bench, below), and at 10 MOhm the same rate gives about 0.2 s.
+
 ![Voltammetry, transistors](plots/cv_tt.png)
 
 ![Voltammetry, model](plots/model_cv.png)
+
+## Step responses
+
+The macro holds the cell through supply steps anywhere in 1.62 to 1.98 V and through falling setpoint steps. The figures below come from `signoff sim` of the supply_step and setpoint_step benches at commit 9bdb0a1, at the three sign-off corners, on the schematic with the mirror and control amplifier extracted. Both benches integrate with gear at time steps of at most 5 us.
+
+Supply steps have 10 us edges, with 1 uA in the cell (Rw 500 kOhm, 1 uF). Each step starts from the state left by the one before, and the first starts from the corner's own supply. The readout is V(OUT) - V(VCM).
+
+| Corner | Step (V) | Readout before (mV) | Largest deviation (mV) | Back within 1 % (ms) |
+|---|---|---|---|---|
+| tt | 1.80 to 1.62 | 99.92 | 51.5 | 0.87 |
+| tt | 1.62 to 1.98 | 99.76 | 120.1 | 0.89 |
+| tt | 1.98 to 1.62 | 100.01 | 99.1 | 1.06 |
+| ss_cold | 1.62 to 1.98 | 110.82 | 149.7 | 0.89 |
+| ss_cold | 1.98 to 1.62 | 111.13 | 124.0 | 1.10 |
+| ff_hot | 1.98 to 1.62 | 88.29 | 77.4 | 1.04 |
+| ff_hot | 1.62 to 1.98 | 88.09 | 93.7 | 0.89 |
+| ff_hot | 1.98 to 1.62 | 88.29 | 77.4 | 1.04 |
+
+WE stays within 1.3e-8 mV peak-to-peak over the last millisecond after every step. The first edge is also run at 2 ns time steps, where WE stays within 1e-4 mV over the last 10 us of 40 us.
+
+Setpoint steps have 10 us edges. The settling time is the time for RE to come within 1 % of the step around its final value.
+
+| Step | Rw | tt settling (ms), overshoot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| -10 mV | 100 kOhm | 0.34, 5.4 % | 0.44, 3.9 % | 0.32, 5.9 % |
+| -10 mV | 10 MOhm | 2.74, 0 | 3.21, 0 | 3.02, 0 |
+| -0.2 V | 200 kOhm | 2.53, 0.26 % | 3.81, 0.27 % | 2.17, 0.18 % |
+| +10 mV | 100 kOhm | 2.06, relaxes | 2.06, relaxes | 2.06, relaxes |
+
+The -0.2 V step is slew-limited. MA sinks its full-gate current (about 85 uA at tt) into the double layer until RE arrives. RE swings by at most 0.014 % of the step over the last millisecond of each run.
 
 ## Noise
 

@@ -24,6 +24,8 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Output impedance still 14.2 Ohm at ff_hot.** The load mirror's output conductance is set by its VSD, which equals the pass device's VSG (0.46 V), and hardly by its length: longer or wider loads gave 12.8 to 13.9 Ohm and cost phase margin, and a doubled standing sink gave 8.4 Ohm for 5.5 uA more supply current. Fix: a low-voltage cascoded load mirror, with weak-inversion loads at 128/8 um, cascodes at 32/2 um and a 107 kOhm res_high_po that sets the loads' VSD to about 0.2 V. The output impedance at 2.5 kHz is 1.4 to 2.4 Ohm with no added current (own row wedrv_zout).
 
+**WE rang at 5 MHz in the working state.** With the cell held by the control loop, WE swung by about 0.29 to 0.46 V peak-to-peak at 3.4 to 5.5 MHz and never settled. The cascode compensation forms an inner loop (WE, CC into M1's drain, MC1, stage1, the pass device, WE) whose gain grows as the load at WE falls, and on the cell it sees only the pads and the RE and CE nodes in series with Cw. The driver alone rang with 80 fF and 2 pF of load and was quiet with 20 pF or more. No bench saw it. The loop bench reads its loop gain from the closed loop, which cannot show an unstable inner loop, and printed 69 to 85 degrees. The macro transients step at 1 to 200 us, where gear damps a 5 MHz swing away. Only the old power-up bench took small steps, and it ran for 19 minutes with trapezoidal integration (and over 30 with gear) for 3 ms of simulated time. Fix: RS and CS (1.0 kOhm res_high_po in series with a 20 pF MIM) from WE to VSS, a damped minimum load. The driver alone stays quiet from 80 fF to 200 pF of load at 0, 50 nA and 5 uA at tt, ss_cold and ff_hot, while 4 kOhm, or 10 pF with 4 kOhm, still rings. wedrv_pm falls from 69.3 to 66.7 degrees at ff_hot and wedrv_zout is unchanged. The loop bench and the supply-step bench now run a kick and an edge at 2 ns steps (rows wedrv_ring and supply_step_we_fast). On the old driver they print 133 to 421 mV and 288 mV at tt (`signoff sim signoff/empstat.toml we_loop supply_step` at bb5dcd7 with the old driver's netlist, schematic), and 0 and 1.8e-5 mV with the fix. Between 1 and 10 nF of load at WE the driver is still marginal, as before the fix (0.12 to 4.4 mV after the kick). The specified cell does not put that load there.
+
 ## Readout
 
 **TIA phase margin of 38 degrees at code 0** with a 7.2 pF Miller capacitor, as the 380 kHz crossover sat near the summing-node pole (about 5 pF through about 75 kOhm). Fix: 21.6 pF, crossover near 140 kHz, worst margin 65 degrees.
@@ -55,6 +57,8 @@ Each entry is a failure met while building the first transistor-level macro, wit
 **Reference buffer out of sink at ff, 70 C, 1.62 V.** With code 53 and 4 to 5 uA the shunt current into VCM needed more sink than MSK (4/8 um) could give with its gate at the top of the error amplifier's swing, so VCM sat 7 to 11 mV high and the trim_drift readings there failed their state check. Fix: MSK at 16/8 um with the amplifier's loads MLA and MLF at 8/8 um, keeping the 2:1 ratio that cancels the offset at zero shunt current; VCM is 1.2 mV high at that point and vcm_pm is at least 66.5 degrees.
 
 **Macro op failed at a few cold, low-supply points with high codes.** After the TIA fix, Newton converged at the three sign-off corners and at most of the 0 C, 1.62 V points, but which of the rest converged depended on the start. With nodesets on the loop targets only, runs fell back to the transient op at tt and ff between 2.5 and 5 uA at codes 52 to 63. Nodesets on the nodes whose working value follows from the bench (the TIA output from a rough R_T(code), the T-network tap and the copy drain) cleared most of them, and adding the TIA's output-stage gate or the cascode gate cleared one point and broke others. A supply-ramp transient reached the working state at every one of these points, but on the extracted core a run took 20 s to 3 min, because MA charges the 1 uF double layer with 60 to 90 uA at full gate. Continuation in Rw, in the supply and in temperature failed at the first point or took over 10 minutes, and more gmin or source steps did not help. Newton simply ran out of iterations: from those nodesets it needs more than the default 100 (and 50 in each stepping) to settle the macro's five loops. Fix: itl1 and itl2 of 500 in the configuration's ngspice options.
+
+**Power-up bench started with the double layer charged to 1 V.** Under uic ngspice starts each node with a nodeset at that value, so WE began at 1.0 V and the cell's inner node at 0 V. The loop cannot discharge Cw, and at 3 ms RE sat at 0.12 V with -5.5 uA in the cell (trapezoidal run at 06d5044, tt). Fix: the power-up bench starts every node with a nodeset at 0 V and runs 10 ms. It reaches the working state at tt with RE 0.50068 V and 4.993 uA (gear, 9bdb0a1). The trapezoidal run of the same deck ends at the same RE and 1.3 nA lower.
 
 **Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). Still open: the remaining 1.1 % is not separated; the trim point's other terms are the OUT/3 divider's ratio and VCM against twice TREF. At 50 nA the output offset (sigma 1.22 mV, TIA and reference buffer) is 24 % of the 5 mV signal. The datasheet states both.
 
