@@ -11,7 +11,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_blocks mismatch_model datasheet_plots flow model_params model_cv model_linearity clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_transistors mismatch_shares mismatch_blocks mismatch_model datasheet_plots flow model_params model_cv model_linearity clean
 
 all: netlists
 
@@ -86,7 +86,15 @@ crossings: netlists layout
 	exit $$status
 
 mismatch: netlists layout
-	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch trim_mismatch cmp_offset_mc --samples 30
+	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch cmp_offset_mc --samples 30
+
+# the transistor trim at the first three seeds, against the model's codes at the same seeds
+mismatch_transistors: netlists layout
+	signoff sim -j 3 --out build/records/trim_mm records/mismatch.toml trim_mismatch --samples 3
+
+# each block's share of the trim point, the other blocks without mismatch
+mismatch_shares: netlists layout
+	signoff sim -j 3 --out build/records/shares records/share.toml trim_share --corner tt --samples 30
 
 # reference buffer, OUT/3 divider and TIA offset against their trim budgets
 mismatch_blocks: netlists
