@@ -31,9 +31,12 @@ rlead ce_lead CE 100
 * 1 MHz, the datasheet's highest clock. For search B the clock runs at 100 MHz from after the
 * settling strobe into the last wait of search A, whose decisions are then discarded, so that
 * search B starts about 150 us earlier. Both switch points fall where both clocks are low.
+* The fast clock gives only the 145 pulses of its window, since every edge of a source is a
+* breakpoint and a free-running 100 MHz source held the whole run to sub-nanosecond steps.
 .param fast_from=70.507u fast_until=71.957u
+.param fast_delay={search > 0.5 ? fast_from : 1}
 vclk_slow clk_slow 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
-vclk_fast clk_fast 0 pulse(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
+vclk_fast clk_fast 0 pulse(0 {vdd} {fast_delay} 0.5n 0.5n 4.5n 10n 145)
 .csparam search={search} fast_until={fast_until}
 bclk clk_a 0 v = (search > 0.5 && time > fast_from && time < fast_until) ? v(clk_fast) : v(clk_slow)
 
