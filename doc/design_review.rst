@@ -131,3 +131,58 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - The clock range is stated as 100 kHz to 1 MHz, with the waits (64 and 32 cycles) sized for 1 MHz. The model carries the trim-mode settling from a block transient (CE charge, copy and tap time constants). The logic bench runs at 100 kHz and 1 MHz and must see the search miss at 10 MHz. The flow's constraints and the datasheet use 1 MHz.
      - logic (row logic_bench), trim at 1 MHz on transistors, flow at 1 MHz
      - met in the CI run of a6ca99f
+   * - G1: an on-chip offset step stops where the two dividers it compares meet, so their mismatch (0.05 % sigma each) leaves 0.57 mV at OUT, eight times its budget.
+     - high
+     - No offset step. The TIA's pair and load mirror are sized for a zero-current output of at most 0.5 mV sigma, and the tester reads that output with the code applied; the host subtracts it.
+     - blocks_mc (make mismatch_blocks), trim_share (make mismatch_shares), model_mismatch (make mismatch_model), trim's open-cell reading zero_mv
+     - @G1@
+   * - G2: swap switches in front of the input networks leave about 5.7 mV of kick on the tap side and 2 % of R_T in the mean of two codes, without mismatch.
+     - high
+     - The swap switches sit between the two capacitor nodes and the gates, so each source keeps its network and MIM. The switches are 10/0.15 um: at 1/0.5 um their own mismatch, which does not swap with the pair, left 1.8 mV sigma in the mean of both positions (doc/failures.md).
+     - cmp_trip (both positions, every corner), cmp_offset_mc (both positions and their mean, 30 seeds), trim with the controller in d_cosim
+     - @G2@
+   * - G3: an offset step of 0.16 mV at OUT, with two truncating searches, leaves -0.11 mV and 97.8 kOhm at 50 nA, and each decision carries 0.11 to 0.14 mV of kT/C noise at OUT.
+     - high
+     - Dropped with G1. The mean of the two gain searches is applied exactly through the half-LSB branch as a seventh bit.
+     - trim (its 50 nA reading) at every corner
+     - @G3@
+   * - G4: a +-5 mV offset range is 2.1 sigma of what one swapped search must reach, so 6 to 7 % of parts saturate in one position.
+     - medium
+     - Dropped with G1. A gain search that ends at code 0 or 63 in either position raises flag.
+     - logic (30 mV in one position: flag set, mean applied)
+     - @G4@
+   * - G5: four searches in series make about 25 minutes a corner for the trim bench.
+     - high
+     - One search a swap position, as two parallel ngspice runs; the second run clocks through the first search at 100 MHz and keeps only its own.
+     - trim, trim_drift, trim_seed; CI time
+     - @G5@
+   * - G6: minor findings: area budget, rounding of the mean, model against transistors at code boundaries, offset correction over temperature.
+     - low
+     - Half-LSB bit instead of rounding; model and transistors compared at equal codes; the zero-current output's drift to 0 and 70 C is measured and stated. Area is taken up when every cell is drawn.
+     - model_mismatch (codes and drift), trim_mismatch at three seeds
+     - @G6@
+   * - L1: on a stock Debian python3 `pip install` refuses with externally-managed-environment, so `.ci/run` fails.
+     - high
+     - The Makefile installs numpy, pytest and matplotlib into build/venv and puts its bin first on PATH; `.ci/run` installs python3-venv.
+     - `.ci/run` on a clean clone with only the system folders on PATH
+     - @L1@
+   * - L2: one crossing (ff, passives high, 0 C, 1.62 V, code 63, Rw 100 kOhm) converged only through the transient fallback into a false state.
+     - medium
+     - A supply ramp with gear reaches the working state there, so the false state was the solver's; Newton now reaches it from the bench's nodesets.
+     - powerup and potential at that crossing (doc/crossings.md)
+     - met: 0.762 mV, all 120 potential_cold values at the crossings 0.0865 to 0.871 mV, no fallback (crossings run at 9bdb0a1)
+   * - L3: `make main` rewrote the committed plots.
+     - low
+     - `make main` plots into build/plots; only `make datasheet_plots` writes doc/plots.
+     - Makefile
+     - closed
+   * - L4: no bench disturbed the macro, and the long transients ran with trapezoidal integration.
+     - high
+     - supply_step and setpoint_step at every corner with gear. cv, startup and iq give the same figures with gear as with trapezoidal (0.3858 against 0.3853 %FS, 10.737 us, 37.3734 uA at tt); powerup, the trim searches and the step benches run with gear.
+     - supply_step (supply_step_return, supply_step_we, supply_step_we_fast), setpoint_step (setpoint_overshoot, setpoint_swing, setpoint_settled)
+     - @L4@
+   * - W1: in the macro's working state the WE driver rang at 3.4 to 5.5 MHz with 0.29 to 0.46 V peak-to-peak; we_loop reads its loop gain through the closed loop and the macro transients stepped over it. What the tool notes took for a swing invented by trapezoidal integration was this ringing, which gear's large steps damped away.
+     - high
+     - 1 kOhm and 20 pF from WE to VSS damp the driver's compensation loop; quiet from 80 fF to 200 pF of load.
+     - we_loop (wedrv_ring, a 0.1 mV kick at 2 ns steps), supply_step (supply_step_we_fast, the first edge at 2 ns steps)
+     - @W1@

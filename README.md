@@ -1,6 +1,6 @@
 # empstat
 
-empstat is a SKY130 hard macro: a three-electrode current-mirror potentiostat for wearable glucose and lactate sensors, with a 6-bit production gain trim. It holds the reference electrode 0.5 V below the working electrode and returns the sensor current, 50 nA to 5 uA, as V(OUT) - V(VCM) at 100 kOhm after trim. It runs from 1.62 to 1.98 V over 0 to 70 C.
+empstat is a SKY130 hard macro: a three-electrode current-mirror potentiostat for wearable glucose and lactate sensors, with a 7-bit production gain trim. It holds the reference electrode 0.5 V below the working electrode and returns the sensor current, 50 nA to 5 uA, as V(OUT) - V(VCM) at 100 kOhm after trim. It runs from 1.62 to 1.98 V over 0 to 70 C.
 
 The signal path is built on a split-length regulated-cascode mirror. A folded-cascode control amplifier drives the gate of the mirror's input device at the counter electrode, the copy device's drain is regulated to CE by a native pair whose tail tracks the copy current, and the cascode is split into a saturated upper device over a triode lower one with a W/L ratio of 4. The copy goes into a two-stage Miller TIA with a res_high_po T-network whose shunt leg is the trim ladder.
 
@@ -13,9 +13,9 @@ The signal path is built on a split-length regulated-cascode mirror. A folded-ca
            [mirror]  CE <-----------------+
                | copy (sinks I)
                v
- TREF -> [vcm] -> VCM -> [tia_amp + tnet] -> OUT      trim5..trim0 from empstat_trim
-                               | OUT/3
-                         [cmp] <- TREF    -> cmp_out -> empstat_trim
+ TREF -> [vcm] -> VCM -> [tia_amp + tnet] -> OUT      trim5..trim0, half from empstat_trim
+                               | OUT/3 (trim mode)
+                         [cmp] <- TREF    -> cmp_out -> empstat_trim (swap from empstat_trim)
  [bias]: beta multiplier with start-up, 1 uA into each block
 ```
 
@@ -30,10 +30,12 @@ The signal path is built on a split-length regulated-cascode mirror. A folded-ca
 | TREF | input | 0.4 V trim reference, through 10 kOhm |
 | OUT, VCM | output | V(OUT) - V(VCM) = R_T x I, VCM = 2 x TREF |
 | trim5 .. trim0 | input | shunt-ladder code, 100000 when untrimmed |
+| half | input | half-LSB branch of the ladder, high when untrimmed |
 | tmode | input | production-test mode |
+| swap | input | comparator inputs exchanged behind their input networks |
 | cmp_clk, cmp_out | input, output | comparator strobe and decision |
 
-The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: clk, rst_n, start, cmp, code_in[5:0], load in; trim[5:0], tmode, cmp_clk, done out. Its clock is 100 kHz to 1 MHz. The datasheet is doc/datasheet.md.
+The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: clk, rst_n, start, cmp, code_in[6:0], load in; trim[5:0], half, swap, tmode, cmp_clk, done, flag out. It searches twice, the second time with the comparator's inputs swapped, and applies the mean of both codes as a 7-bit code in half-LSB units. Its clock is 100 kHz to 1 MHz. The datasheet is doc/datasheet.md.
 
 ## Results
 
@@ -84,18 +86,18 @@ The crossings of process, supply, temperature and passives are in doc/crossings.
 
 ## Tools
 
-The project needs ngspice 45 (with d_cosim and Icarus's ivlng), xschem 3.4, Magic 8.3 with the kit's sky130A technology, KLayout (for the layout plot only), Icarus Verilog 13, OpenROAD-flow-scripts with Yosys's slang front end (FLOW_HOME, /opt/orfs/flow here), python3 with numpy, pytest and matplotlib, GNU make, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 (with d_cosim and Icarus's ivlng), xschem 3.4, Magic 8.3 with the kit's sky130A technology, KLayout (for the layout plot only), Icarus Verilog 13, OpenROAD-flow-scripts with Yosys's slang front end (FLOW_HOME, /opt/orfs/flow here), python3 with its venv module (Debian's python3-venv), GNU make, the sky130A kit under PDK_ROOT, and `signoff`, the sign-off command installed on this machine (`signoff help`). Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Set-up
 
 On a fresh machine these two commands do all the set-up and work:
 
 ```
-make main    # whole macro at tt: DC sweep and voltammetry cycle, plots in doc/plots
+make main    # whole macro at tt: DC sweep and voltammetry cycle, plots in build/plots
 make test    # Python tests, then signoff run on each configuration in signoff/
 ```
 
-Both targets install the Python packages first. `.ci/run` installs make and calls `make test`.
+Both targets first install numpy, pytest and matplotlib into a virtual environment under build/venv, because a distribution's python3 may refuse packages installed beside its own. The Makefile puts build/venv/bin first on PATH, so every script, and every script that signoff runs for a bench, uses it. `.ci/run` installs make, python3 and python3-venv and calls `make test`. Only `make datasheet_plots` writes doc/plots.
 
 ## Files
 

@@ -115,7 +115,7 @@ The controller's waits are counted in clock cycles and sized for a clock of at m
 6. The controller holds c_A, raises swap and applies trim 100000 again. After 32 cycles search B takes six decisions in the same way, but clears the bit when cmp_out is low, since the swapped comparator decides the other way round.
 7. The controller applies N, drops swap and tmode, and raises done. flag rises when either search ended at code 0 or 63, where the target may lie beyond the ladder and the mean is not centred. flag clears at the next start or load.
 8. Read trim[5:0] and half at done and store them with the part as N = 2 trim + half, together with flag.
-9. Switch the 4.00 uA off, keep the code applied, and bring the cell current to zero. Read V(OUT) - V(VCM) and store it with N as the part's zero reading V_0. The model reads V_0 with tmode low and a cell that carries no current. No transistor bench reads it yet. Note that with no sensor and tmode low the control amplifier drives MA's gate high and the mirror copies a large current, so the tester must close the cell path at zero current for this reading.
+9. Switch the 4.00 uA off, keep the code applied, and bring the cell current to zero. Read V(OUT) - V(VCM) and store it with N as the part's zero reading V_0. The tester closes the cell path for this reading: with no sensor and tmode low the control amplifier drives MA's gate high and the mirror copies a large current. The trim bench reads V_0 with RE tied to CE through the cell's 1 kOhm and 1 nF and no path from WE (its zero_mv), and the model with a cell that carries no current.
 10. At every power-up the host applies the stored code through code_in[6:0] with one clock of load, and again whenever its temperature band changes (below).
 
 In use the host takes the current as I = (V(OUT) - V(VCM) - V_0) / 100 kOhm. V_0 is the TIA's offset times its noise gain, about 1.7. Its sigma of 1.0 mV under mismatch (model) is 0.2 % of full scale but 20 % of the 5 mV signal at 50 nA, so without the subtraction small currents read far from their value (Comparator offset and mismatch, below).

@@ -98,6 +98,8 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Comparator trip points read from a clocked ramp.** The model bench first took each swap position's trip point from a ramp of the tap with a strobe every 1 us, as the trip-point bench does. The kickback residue of each decision (0.6 MOhm with the 4 pF MIM, 2.4 us) was still on the inputs at the next strobe, so the trip point moved with the ramp's direction. In scratch runs of three mismatch samples (the model bench's deck at seeds 1 to 3 with the ramp reversed, not kept) a rising and a falling ramp differed by 0.24 to 3.0 mV. The search strobes once after 32 idle cycles and sees none of this. Fix: model_cmp finds each trip point by bisection with single strobes from the settled operating point. A second strobe 34 us after the first gave the same trip points within 0.04 mV (seed 1, scratch run).
 
-**Swap switches set the comparator's offset under mismatch.** Over 30 model samples the comparator's trip point at the tap has a sigma of 2.52 mV with the inputs in place and 1.75 mV swapped, and the mean of the two, which the trim keeps, 1.64 mV (doc/mismatch.md, Model trim with two swapped searches). That mean alone spreads the trimmed R_T at 4 uA by 1.24 % sigma. Each position reaches the input pair's gates through its own two switches (nfet_01v8, 1/0.5 um), and their mismatch makes an offset of its own in each position, which the mean only averages. With the four switches 8 um wide in scratch copies of the netlists of seeds 1, 2, 23 and 28, both trip points fell below 0.5 mV, and their mean went from -1.66, -1.61, -3.53 and -4.39 mV to -0.12, -0.13, -0.20 and -0.23 mV. Still open: the comparator's schematic is not changed here. Wider, longer switches matched as a quad are the candidate, with the trip-point and mismatch records taken again.
+**Swap switches set the comparator's offset under mismatch.** Over 30 model samples (at 1fb35c0) the comparator's trip point at the tap had a sigma of 2.52 mV with the inputs in place and 1.75 mV swapped, and the mean of the two, which the trim keeps, 1.64 mV. That mean alone spread the trimmed R_T at 4 uA by 1.24 % sigma. Each position reaches the input pair's gates through its own two switches (nfet_01v8, 1/0.5 um, about 2.3 kOhm), and with the pair's 2.2 pF of gate the kick of a decision still passed through them while the latch regenerated. Their mismatch therefore made an offset of its own in each position, which the mean only averages. Fix: the four switches at 10/0.15 um (about 70 Ohm). In the comparator's own bench (cmp_offset_mc, seeds 1 to 6 at tt, scratch runs on the netlists of 640914c with only the switches changed) the mean of both positions fell from 1.80 to 0.040 mV sigma, and each position's offset from 2.6 and 1.44 to 0.57 and 0.58 mV. cmp_trip_point holds in both positions at every corner (0.0475, 0.0225 and 0.1075 mV at tt, ss_cold and ff_hot, signoff sim at 70d0976).
 
-**Reference buffer's error of 2.9 mV sigma.** Over the same 30 model samples, VCM less twice TREF has a sigma of 2.92 mV, against the 1 mV that the plan gives the buffer ("Trim under mismatch"). It reaches the trim point at a quarter, so it spreads the trimmed R_T at 4 uA by 0.73 % sigma by itself, and with every block but the comparator in mismatch the spread is 0.81 %. Still open: the buffer's pair and string are not resized here.
+**Reference buffer's error of 2.9 mV sigma.** Over the same 30 model samples, VCM less twice TREF had a sigma of 2.92 mV, against the 1 mV that the plan gives the buffer ("Trim under mismatch"). It reaches the trim point at a quarter, so it spread the trimmed R_T at 4 uA by 0.73 % sigma by itself. Fix: the buffer's pair at 256/10 um and its loads at 20/20 and 40/20 um (Readout, above); its error is 0.78 mV sigma in the block record (doc/mismatch.md, Blocks at the trim point).
+
+**The transistor trim bench ran out of time.** With the second search clocked through the first at 100 MHz, each search run took more than 30 minutes under a loaded machine, and signoff stopped both. A free-running 100 MHz pulse source sets a breakpoint at every edge, so the whole run stepped at 0.45 ns on average (66,219 time points in the first 30 us). Fix: the fast clock gives only the 145 pulses of its window (pulse's count argument), and the same 30 us take 2,565 time points and 6 s instead of 81 s.
