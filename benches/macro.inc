@@ -5,8 +5,11 @@
 .include ../spice/tia.spice
 .param vset=0.5 vweb=1.0 tref=0.4 code=32 half=1 tm=0 swap=0
 .param rw=1e6 cw=1u rc=1k cc=1n
-* strobe 1 clocks the comparator once, at 1 us for 1 us
+* strobe 1 clocks the comparator once, at 1 us for 1 us. Without it the pulse lies beyond every
+* run, because each edge of a source is a breakpoint that would hold the long transients to
+* nanosecond steps.
 .param strobe=0
+.param strobe_delay={strobe > 0.5 ? 1u : 1e3}
 * powerup 1 ramps the supply from 0 V over 10 us
 .param powerup=0
 
@@ -40,7 +43,7 @@ et0 trim0 0 VDD 0 {code-2*floor(code/2)}
 ehalf half 0 VDD 0 {half}
 etm tmode 0 VDD 0 {tm}
 eswap swap 0 VDD 0 {swap}
-vclk cmp_clk 0 pulse(0 {vdd*strobe} 1u 2n 2n 1u 10u)
+vclk cmp_clk 0 pulse(0 {vdd} {strobe_delay} 2n 2n 1u 10u 1)
 
 * EXPECTED OPERATING POINT
 * Only nodes whose working value follows from the bench are set: the loop targets, the
