@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff runs of the CI of 2026-12-24 (commit a6ca99f) (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
+Each case found by the reviews of the plan and of the landed work has a row here: the failing case, its severity, the fix now in the design, the bench or run that covers it, and its state in the signoff runs of the CI of 2026-12-25 (commit c530e8f), or in the run that the row names (schematic, with mirror and ota extracted from their layout). The README gives each row's figures.
 
 .. list-table::
    :header-rows: 1
@@ -135,37 +135,37 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - high
      - No offset step. The TIA's pair and load mirror are sized for a zero-current output of at most 0.5 mV sigma, and the tester reads that output with the code applied; the host subtracts it.
      - blocks_mc (make mismatch_blocks), trim_share (make mismatch_shares), model_mismatch (make mismatch_model), trim's open-cell reading zero_mv
-     - @G1@
+     - met in the model record of d81ee67: zero-current output 0.38 mV sigma, drift to 0 and 70 C at most 0.025 mV, R_T at 50 nA less the zero reading 0.40 % sigma; TIA zero-current output 0.42 mV sigma in the block record of 14f2696
    * - G2: swap switches in front of the input networks leave about 5.7 mV of kick on the tap side and 2 % of R_T in the mean of two codes, without mismatch.
      - high
      - The swap switches sit between the two capacitor nodes and the gates, so each source keeps its network and MIM. The switches are 10/0.15 um: at 1/0.5 um their own mismatch, which does not swap with the pair, left 1.8 mV sigma in the mean of both positions (doc/failures.md).
      - cmp_trip (both positions, every corner), cmp_offset_mc (both positions and their mean, 30 seeds), trim with the controller in d_cosim
-     - @G2@
+     - met: cmp_trip_point in both positions 0.048, 0.023 and 0.108 mV at tt, ss_cold and ff_hot; mean of both positions 0.031 mV sigma in the model record of d81ee67; transimpedance and transimpedance_seed met in the CI run of c530e8f
    * - G3: an offset step of 0.16 mV at OUT, with two truncating searches, leaves -0.11 mV and 97.8 kOhm at 50 nA, and each decision carries 0.11 to 0.14 mV of kT/C noise at OUT.
      - high
      - Dropped with G1. The mean of the two gain searches is applied exactly through the half-LSB branch as a seventh bit.
      - trim (its 50 nA reading) at every corner
-     - @G3@
+     - met: the 50 nA reading after both searches is 99.83, 99.64 and 101.0 kOhm at tt, ss_cold and ff_hot
    * - G4: a +-5 mV offset range is 2.1 sigma of what one swapped search must reach, so 6 to 7 % of parts saturate in one position.
      - medium
      - Dropped with G1. A gain search that ends at code 0 or 63 in either position raises flag.
      - logic (30 mV in one position: flag set, mean applied)
-     - @G4@
+     - met: logic_bench (56 cases, flag and N as stated) in the CI run of c530e8f
    * - G5: four searches in series make about 25 minutes a corner for the trim bench.
      - high
      - One search a swap position, as two parallel ngspice runs; the second run clocks through the first search at 100 MHz and keeps only its own.
      - trim, trim_drift, trim_seed; CI time
-     - @G5@
+     - met: each trim bench takes about 5 minutes a corner; the whole CI of c530e8f took 18 minutes on 8 cores
    * - G6: minor findings: area budget, rounding of the mean, model against transistors at code boundaries, offset correction over temperature.
      - low
      - Half-LSB bit instead of rounding; model and transistors compared at equal codes; the zero-current output's drift to 0 and 70 C is measured and stated. Area is taken up when every cell is drawn.
      - model_mismatch (codes and drift), trim_mismatch at three seeds
-     - @G6@
+     - rounding and drift met in the model record of d81ee67; model against transistors open at seed 3 and in R_T at equal codes (signoff/pending, model_seed_agreement); area open until every cell is drawn
    * - L1: on a stock Debian python3 `pip install` refuses with externally-managed-environment, so `.ci/run` fails.
      - high
      - The Makefile installs numpy, pytest and matplotlib into build/venv and puts its bin first on PATH; `.ci/run` installs python3-venv.
      - `.ci/run` on a clean clone with only the system folders on PATH
-     - @L1@
+     - met: `.ci/run` on a clean clone of c530e8f with an empty HOME and PATH /usr/local/sbin:/usr/local/bin:/usr/sbin:/usr/bin:/sbin:/bin, both configurations SIGNOFF PASS
    * - L2: one crossing (ff, passives high, 0 C, 1.62 V, code 63, Rw 100 kOhm) converged only through the transient fallback into a false state.
      - medium
      - A supply ramp with gear reaches the working state there, so the false state was the solver's; Newton now reaches it from the bench's nodesets.
@@ -180,9 +180,9 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - high
      - supply_step and setpoint_step at every corner with gear. cv, startup and iq give the same figures with gear as with trapezoidal (0.3858 against 0.3853 %FS, 10.737 us, 37.3734 uA at tt); powerup, the trim searches and the step benches run with gear.
      - supply_step (supply_step_return, supply_step_we, supply_step_we_fast), setpoint_step (setpoint_overshoot, setpoint_swing, setpoint_settled)
-     - @L4@
+     - met at every corner in the CI run of c530e8f: supply step back within 1 % in at most 1.10 ms, WE flat within 2.1e-8 mV; setpoint overshoot at most 5.9 %, swing at most 0.013 %, every step settled
    * - W1: in the macro's working state the WE driver rang at 3.4 to 5.5 MHz with 0.29 to 0.46 V peak-to-peak; we_loop reads its loop gain through the closed loop and the macro transients stepped over it. What the tool notes took for a swing invented by trapezoidal integration was this ringing, which gear's large steps damped away.
      - high
      - 1 kOhm and 20 pF from WE to VSS damp the driver's compensation loop; quiet from 80 fF to 200 pF of load.
      - we_loop (wedrv_ring, a 0.1 mV kick at 2 ns steps), supply_step (supply_step_we_fast, the first edge at 2 ns steps)
-     - @W1@
+     - met: wedrv_ring 0 and supply_step_we_fast at most 9.1e-5 mV at every corner in the CI run of c530e8f

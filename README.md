@@ -39,50 +39,61 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 
 ## Results
 
-The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit a6ca99f on 2026-12-24, with an empty HOME (build/signoff/empstat/spec/values.csv; 29 minutes for the whole CI on 8 cores, which it shared with the mismatch and datasheet records). The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only. The other blocks are simulated from their xschem schematics with junction areas and estimated wire loads. signoff labels each row "on the schematic", because the configuration is of kind models. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
+The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit c530e8f on 2026-12-25, with an empty HOME and only the system folders on PATH (build/signoff/empstat/spec/values.csv). The whole CI took 18 minutes on 8 cores, which it shared with one mismatch record, and both configurations ended in SIGNOFF PASS. The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only. The other blocks are simulated from their xschem schematics. signoff labels each row "on the schematic", because the configuration is of kind models. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | State |
 |---|---|---|---|---|---|
 | Copy error, 50 nA to 5 uA (copy) | <= 1 % | 0.155 | 0.027 | 0.285 | met, extracted core |
 | Potential error, Rw 100 k to 10 M (potential) | <= 3 mV | 0.69 | 0.89 | 0.60 | met |
 | Potential error at 0 C, 1.62 V, codes 16 to 63 (potential_cold) | <= 3 mV | 0.81 | 0.89 | 0.73 | met |
-| Transimpedance after trim (trim) | 98 to 102 kOhm | 99.66 | 99.52 | 100.31 | met |
-| Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 99.26 | 99.20 | 99.09 | met |
-| Noise, 1 to 10 Hz at 1 uA (noise) | <= 100 pA | 73.9 (27 C), 72.4 (70 C) | | | met |
+| Transimpedance after both searches (trim) | 98 to 102 kOhm | 99.83 | 99.64 | 101.0 | met |
+| Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 99.42 | 99.32 | 101.0 | met |
+| Transimpedance at 4 uA, mismatch seed 8 (trim_seed) | 99.5 to 100.5 kOhm | 100.08 | | | met |
+| That seed's comparator offset at the tap (trim_seed) | >= 1 mV | 1.21 | | | met |
+| Noise, 1 to 10 Hz at 1 uA (noise) | <= 100 pA | 72.4 (27 C), 70.9 (70 C) | | | met |
 | Control-loop PM, Rw 100 k and 10 M (loop) | >= 45 deg | 74.0 | 72.9 | 76.2 | met, extracted core |
-| Bias start-up, whole macro as load (startup) | <= 20 us | 10.7 | 12.1 | 10.4 | met |
+| Bias start-up, whole macro as load (startup) | <= 20 us | 10.7 | 12.2 | 10.4 | met |
 | Quiescent current (iq) | <= 50 uA | 37.4 | | | met |
-| DC sweep at mid-scale (dcsweep) | <= 2 %FS | 0.024 | | | met |
-| DC sweep at 0 C, 1.62 V after a gain fit (readout_cold) | <= 2 %FS | 0.0094 | 0.0096 | 0.0083 | met |
-| Voltammetry cycle (cv) | <= 2 %FS | 0.39 | 0.49 | 0.31 | met |
-| TIA PM, codes 0 and 63 and trim mode (tia_loop) | >= 45 deg | 65.3 | 68.4 | 61.1 | met |
-| WE driver PM, 0 to 5 uA (we_loop) | >= 45 deg | 78.1 | 84.7 | 69.3 | met |
+| DC sweep at mid-scale (dcsweep) | <= 2 %FS | 0.018 | | | met |
+| DC sweep at 0 C, 1.62 V after a gain fit (readout_cold) | <= 2 %FS | 0.0078 | 0.0080 | 0.0072 | met |
+| Voltammetry cycle (cv) | <= 2 %FS | 0.38 | 0.49 | 0.30 | met |
+| TIA PM, codes 0 and 63 and trim mode (tia_loop) | >= 45 deg | 76.7 | 80.5 | 69.7 | met |
+| WE driver PM, 0 to 5 uA (we_loop) | >= 45 deg | 75.7 | 82.3 | 66.7 | met |
 | WE driver output impedance at 2.5 kHz (we_loop) | <= 13 Ohm | 1.44 | 1.46 | 2.35 | met |
-| Reference buffer PM, 0 to 4.3 uA shunt (vcm_loop) | >= 45 deg | 66.9 | 67.0 | 66.5 | met |
+| WE driver ringing after a 0.1 mV kick (we_loop) | <= 0.01 mV | 0 | 0 | 0 | met |
+| Reference buffer PM, 0 to 4.3 uA shunt (vcm_loop) | >= 45 deg | 70.7 | 72.8 | 67.7 | met |
 | Regulated-cascode PM, 50 nA to 5 uA (rgc_loop) | >= 45 deg | 76.8 | 78.2 | 75.8 | met |
-| Comparator trip point (cmp_trip) | <= 0.33 mV | 0.068 | 0.018 | 0.138 | met |
+| Comparator trip point, both swap positions (cmp_trip) | <= 0.33 mV | 0.048 | 0.023 | 0.108 | met |
 | Trim ladder DNL, 64 codes in both modes (ladder) | <= 0.5 LSB | 0.0035 | 0.010 | 0.0024 | met |
-| Model against transistors, DC sweep (model) | <= 1 %FS | 0.0077 | 0.0087 | 0.0065 | met, model and extracted core |
+| Supply step, readout back within 1 % (supply_step) | <= 2 ms | 1.07 | 1.10 | 1.04 | met |
+| Supply step, WE peak-to-peak over the last ms (supply_step) | <= 1 mV | 1.1e-8 | 1.5e-8 | 2.1e-8 | met |
+| Supply step's first edge at 2 ns steps, WE (supply_step) | <= 1 mV | 1.8e-5 | 9.1e-5 | 6.7e-5 | met |
+| Setpoint steps, overshoot (setpoint_step) | <= 30 % | 5.4 | 3.9 | 5.9 | met |
+| Setpoint steps, swing over the last ms (setpoint_step) | <= 1 % | 0.0097 | 0.010 | 0.013 | met |
+| Setpoint steps settled within 1 % (setpoint_step) | 1 | 1 | 1 | 1 | met |
+| Model against transistors, DC sweep (model) | <= 1 %FS | 0.0075 | 0.0079 | 0.015 | met, model and extracted core |
 | Model's R_T table DNL (model_rt) | <= 0.5 LSB | 0.0035 | 0.010 | 0.0024 | met, model |
 | Model's R_T table, falling steps (model_rt) | 0 | 0 | 0 | 0 | met, model |
-| Model's R_T at code 32 (model_rt) | 85 to 115 kOhm | 100.11 | 111.16 | 88.37 | met, model |
+| Model's R_T at code 32 (model_rt) | 85 to 115 kOhm | 100.1 | 111.2 | 88.4 | met, model |
 | Controller bench failures (logic) | 0 | 0 | | | met, model |
 | Outputs unknown after reset, Icarus (logic) | 0 | 0 | | | met |
 | Flow violations, DRC, routing and antenna (flow) | 0 | 0 | | | met |
-| Worst setup slack, slow and fast, 5 % derate (flow) | >= 0 ns | 696.5 | | | met |
-| Worst hold slack, slow and fast, 5 % derate (flow) | >= 0 ns | 0.157 | | | met |
+| Worst setup slack, slow and fast, 5 % derate (flow) | >= 0 ns | 693.7 | | | met |
+| Worst hold slack, slow and fast, 5 % derate (flow) | >= 0 ns | 0.180 | | | met |
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
 
-Every row of the table is met, and no bench's op falls back to ngspice's transient op. The logic, flow and quiescent rows run at tt alone, with the reasons written in the limits. The one item in signoff/pending, crossing_potential_cold, is a crossing outside the sign-off corners that CI does not run (doc/crossings.md). The datasheet (doc/datasheet.md) carries the same figures, with min, typ and max over the corners. Outside the rows, which are judged without mismatch, the trimmed transimpedance at 4 uA spreads with a sigma of 1.21 % over 30 mismatch seeds, and 2 of the 30 read outside 98 to 102 kOhm (`make mismatch` at a6ca99f, doc/mismatch.md). The comparator's offset (0.68 mV sigma) is 0.51 % of that; the rest is not separated yet (doc/failures.md).
+Every row is met, and no bench's op falls back to ngspice's transient op. The trim bench runs its two searches as two parallel ngspice runs, and both end at the same code at every corner (32, 16 and 54), so N is 65, 33 and 109. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists the cells that are not drawn yet and one open item of the mismatch records, model_seed_agreement (below).
 
-signoff/empstat.toml plants three faults, each caught in the run above (both configurations ended in SIGNOFF PASS): RB5 of the trim ladder entered 18 um short, once against ladder_dnl and once against the model's model_rt_dnl, and a controller that drops the LSB trial of its search, against logic_bench. The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and core_copy_error of 0.155, 0.027 and 0.285 % at tt, ss_cold and ff_hot on the extracted netlist. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together). Two more planted faults are caught by LVS there: one MB drain strip left without its via in the layout, and MB entered with seven fingers in the schematic.
+Under mismatch, the two swapped searches hold the trim to the plan's budgets in the model record over 30 seeds at tt (`make mismatch_model` at d81ee67, doc/mismatch.md): R_T at 4 uA 0.25 % sigma, the output at zero current 0.38 mV sigma, and R_T at 50 nA with the production zero reading subtracted 0.40 % sigma. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 99.91 to 100.40 kOhm at 4 uA. The model finds the transistors' codes at three of those four seeds, and at equal codes agrees within 0.07 to 0.19 %, against the plan's 0.1 %, which stays open.
+
+signoff/empstat.toml plants four faults, each caught in the run above: RB5 of the trim ladder entered 18 um short, once against ladder_dnl and once against the model's model_rt_dnl, a controller that drops the LSB trial of its search, and one whose second search does not invert the swapped comparator's decisions, both against logic_bench. The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and two planted layout and schematic faults caught by LVS. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together).
 
 ![Drawn core](doc/plots/core_layout.png)
 
-The trim is done once at 27 C and 1.8 V, with a controller clock of 100 kHz to 1 MHz (doc/datasheet.md, Trim at production test). In use, the host loads the stored code plus a temperature offset of one code for each 12 K (+2 at 0 to 8 C down to -4 at 69 to 70 C, scripts/trim_temperature.py), because the T-network's untrimmed coefficient is +520 ppm/K at every corner. The untrimmed transimpedance at mid-scale is 100.1, 111.2 and 88.4 kOhm at tt, ss_cold and ff_hot, and the searches of the run above found codes 32, 16 and 54.
+The trim is done once at 27 C and 1.8 V, with a controller clock of 100 kHz to 1 MHz (doc/datasheet.md, Trim at production test). The host stores the 7-bit code and the zero-current reading, subtracts that reading from every reading, and in use loads the stored code plus two units for each code of temperature offset (one code for each 12 K, scripts/trim_temperature.py), because the T-network's untrimmed coefficient is +520 ppm/K at every corner.
 
-The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), a 30-seed mismatch record in doc/mismatch.md (`make mismatch`), and the model's voltammetry and linearity records in doc/model.md (`make model_cv`, `make model_linearity`). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic, and `make datasheet_plots` redraws the datasheet's DC transfer, noise spectrum and trim search.
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the mismatch records in doc/mismatch.md (`make mismatch`, `make mismatch_model`, `make mismatch_transistors`, `make mismatch_shares`, `make mismatch_blocks`), and the model's voltammetry and linearity records in doc/model.md (`make model_cv`, `make model_linearity`). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic, and `make datasheet_plots` redraws the datasheet's plots.
 
 ## Tools
 
@@ -110,6 +121,6 @@ Both targets first install numpy, pytest and matplotlib into a virtual environme
 | benches/ | ngspice decks, the command benches (trim, model, logic, flow) and their testbenches |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | records/ | configurations for the crossings and mismatch records, outside CI |
-| scripts/ | copy error, trim residual, ladder DNL, temperature code, noise share and model parameter scripts, plots |
+| scripts/ | copy error, trim residual, ladder DNL, temperature code, noise share, block share, model parameter and seed-parameter scripts, plots |
 | signoff/ | the sign-off configurations (empstat, and core for the drawn cells), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossings, mismatch and model records, plots |

@@ -135,7 +135,7 @@ The logic bench runs empstat_trim around the model (`signoff sim signoff/empstat
 
 In every case within the clock range both searches ended at the best codes that the model allows, N and flag were as stated, and every strobe came at its cycle with the expected trial code, swap and half. With the opposite offsets, N stayed within one unit of the unshifted case in all 14 cases where neither search reached an end. The four at low resistors and 0 or 27 C end at code 63 and are flagged, and the 30 mV case is flagged and applies N = 96. After a reset, a load, a reset in either search and a start while done was high, the outputs were as stated. At 10 MHz the first decisions are taken before CE has charged and the searches end at 63 and 62 instead of 32 and 32. A clock above 1 MHz must not be used.
 
-The plot below shows the single search of the earlier controller (one search, the half-LSB branch fixed on in operation) in d_cosim on the transistor macro at tt, in the CI run of a6ca99f. The two searches have not been run on the transistor macro yet.
+On the transistor macro at tt, with empstat_trim in d_cosim, both searches end at code 32 and N is 65 (trim bench at c530e8f). The bench runs each search as its own ngspice run, the second clocking through the first search at 100 MHz and keeping only its own decisions. The plot below is still of the earlier controller (one search, the half-LSB branch fixed on in operation), from the CI run of a6ca99f; `make datasheet_plots` redraws it with both searches.
 
 ![Trim search](plots/trim_search.png)
 
@@ -153,38 +153,32 @@ Most of the error is res_high_po's sheet resistance, and the rest is its tempera
 
 ## Comparator offset and mismatch
 
-The comparator decides on OUT/3, so an offset V_os at its input moves OUT by 3 V_os at the trim point, where V(OUT) - V(VCM) is 0.4 V. Its share of R_T is 3 V_os / 0.4 V, 0.75 % a millivolt.
+The comparator decides on OUT/3, so an offset at its input moves OUT by three times as much at the trim point, where V(OUT) - V(VCM) is 0.4 V: 0.75 % of R_T a millivolt. The two searches cancel the offset that swaps with the inputs, and what stays is common to every part.
 
-Device mismatch was recorded over 30 seeds at tt (`make mismatch` at a6ca99f, doc/mismatch.md; schematic with extracted core). The comparator's offset sigma is 0.68 mV, so its share of R_T after trim is 0.51 % sigma. The trimmed transimpedance at 4 uA spreads with a sigma of 1.21 %, so the comparator is not the only term. The rest (about 1.1 % in quadrature) is not separated by the record. The trim point's other terms are the OUT/3 divider's ratio and VCM against twice TREF.
+Device mismatch is recorded over 30 seeds at tt (doc/mismatch.md). The model record (`make mismatch_model` at d81ee67, model figures, parameters from the schematic with the mirror and control amplifier extracted) gives:
 
-| Figure | Mean | Sigma | Worst | Unit |
+| Figure, model, 30 samples | Mean | Sigma | Worst | Unit |
 |---|---|---|---|---|
-| Comparator offset at the tap | 0.01 | 0.68 | 1.33 | mV |
-| Its share of R_T after trim (3 V_os / 0.4 V) | 0.01 | 0.51 | 1.0 | % |
-| Trim code found | 32.2 | 1.72 | 35 | |
-| Transimpedance after trim at 4 uA | 100.15 | 1.21 | 102.7 | kOhm |
-| Transimpedance after trim at 1 uA | 100.01 | 1.78 | 103.8 | kOhm |
-| Transimpedance after trim at 50 nA | 94.8 | 24.6 | 159.1 | kOhm |
-| Output offset at zero current, trimmed | -0.28 | 1.22 | 2.98 | mV |
-| Potential error, Rw 100 kOhm | 0.71 | 0.54 | 2.11 | mV |
-| Potential error, Rw 10 MOhm | 0.64 | 0.46 | 1.67 | mV |
+| Comparator trip at the tap, inputs in place | 0.58 | 0.54 | 1.70 | mV |
+| Comparator trip at the tap, swapped | 0.41 | 0.54 | 1.49 | mV |
+| Mean of both, kept by the trim | 0.49 | 0.031 | 0.56 | mV |
+| Stored code N | 65.6 | 1.3 | 68 | |
+| Transimpedance after trim at 4 uA | 100.2 | 0.25 | 100.6 | kOhm |
+| Transimpedance after trim at 1 uA | 100.2 | 0.35 | 101.1 | kOhm |
+| Output at zero current, trimmed | 0.07 | 0.38 | 1.05 | mV |
+| Its drift, 27 to 0 C and 27 to 70 C | -0.002, 0.007 | 0.008, 0.011 | 0.023, 0.025 | mV |
+| Transimpedance at 50 nA, zero reading subtracted | 100.2 | 0.40 | 101.4 | kOhm |
+| Transimpedance at 50 nA, not subtracted | 101.6 | 7.4 | 120.8 | kOhm |
 
-At 4 uA, 2 of the 30 samples read outside 98 to 102 kOhm (102.7 and 102.3 kOhm), and at 1 uA 8 do, where the output offset adds its share. The specification's transimpedance row is judged without mismatch and is met. The output offset of 1.22 mV sigma (TIA and reference buffer) is 0.24 % of full scale, but 24 % of the 5 mV signal at 50 nA, so a system that reads small currents should subtract a zero-current reading. The potential error stays below 3 mV in every sample. With the first comparator (offset sigma 3.1 mV), the trimmed transimpedance at 4 uA had a sigma of 2.3 %, and 11 of 30 samples fell outside 98 to 102 kOhm (doc/mismatch.md, First comparator).
+Every sample reads within 98 to 102 kOhm from 1 to 5 uA, and at 50 nA once the zero reading is subtracted. Without the subtraction 20 of the 30 read outside that range at 50 nA, so a system that reads small currents must subtract V_0. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 100.19, 100.40, 99.91 and 100.08 kOhm at 4 uA (schematic with the mirror and control amplifier extracted). Seed 8 has 1.21 mV of comparator offset at the tap, so its two searches end three codes apart, and its trimmed R_T is a row of the sign-off (transimpedance_seed).
 
-The figures above are of the earlier comparator without swap switches and of the single search. With the two swapped searches, a model record over 30 samples at tt (`make mismatch_model` at 1fb35c0, doc/mismatch.md; model figures, with parameters from block decks on the schematic with extracted core) gives:
+| Budget, sigma at tt | Plan | Single search (a6ca99f, transistors) | Two searches (model) |
+|---|---|---|---|
+| R_T at 4 uA after trim | 0.5 % | 1.21 % | 0.25 % |
+| Output at zero current | 0.5 mV | 1.22 mV | 0.38 mV |
+| R_T at 50 nA, zero reading subtracted | 1 % | not recorded | 0.40 % |
 
-| Figure, model | Mean | Sigma | Worst | Unit |
-|---|---|---|---|---|
-| Comparator trip at the tap, inputs in place | -0.79 | 2.52 | 6.09 | mV |
-| Comparator trip at the tap, swapped | -0.52 | 1.75 | -3.75 | mV |
-| Mean of both, kept by the trim | -0.66 | 1.64 | -4.39 | mV |
-| Stored code N | 62.8 | 5.39 | 55 | |
-| Transimpedance after trim at 4 uA | 99.36 | 1.50 | 96.0 | kOhm |
-| Output offset at zero current, trimmed | 0.26 | 1.00 | 2.44 | mV |
-| Its drift, 27 to 0 C and 27 to 70 C | 0.005, -0.002 | 0.027, 0.022 | 0.056, -0.044 | mV |
-| Transimpedance at 50 nA, zero reading subtracted | 99.44 | 1.59 | 96.4 | kOhm |
-
-At 4 uA 5 of the 30 samples read outside 98 to 102 kOhm. The swap switches, which differ between the two positions, leave most of the comparator's offset in the mean, and the reference buffer's error (2.9 mV sigma in VCM) adds 0.73 % of R_T. Both are open design items (doc/failures.md), and the plan's budgets (0.5 % at 4 uA, 0.5 mV at zero current, 1 % at 50 nA after the subtraction) are not met in the model.
+The potential error stays below 3 mV in every sample of the record of a6ca99f (worst 2.11 mV at Rw 100 kOhm). It has not been recorded again since the reference buffer and the TIA were resized.
 
 ## Temperature coefficient and drift
 

@@ -72,7 +72,7 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Macro op failed at a few cold, low-supply points with high codes.** After the TIA fix, Newton converged at the three sign-off corners and at most of the 0 C, 1.62 V points, but which of the rest converged depended on the start. With nodesets on the loop targets only, runs fell back to the transient op at tt and ff between 2.5 and 5 uA at codes 52 to 63. Nodesets on the nodes whose working value follows from the bench (the TIA output from a rough R_T(code), the T-network tap and the copy drain) cleared most of them, and adding the TIA's output-stage gate or the cascode gate cleared one point and broke others. A supply-ramp transient reached the working state at every one of these points, but on the extracted core a run took 20 s to 3 min, because MA charges the 1 uF double layer with 60 to 90 uA at full gate. Continuation in Rw, in the supply and in temperature failed at the first point or took over 10 minutes, and more gmin or source steps did not help. Newton simply ran out of iterations: from those nodesets it needs more than the default 100 (and 50 in each stepping) to settle the macro's five loops. Fix: itl1 and itl2 of 500 in the configuration's ngspice options.
 
-**Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). The block record (doc/mismatch.md, Blocks at the trim point) splits the rest: e was 2.9 mV sigma (0.73 % of R_T), the zero-current output 1.0 mV (0.26 %) and the divider's ratio 0.033 % (0.10 %). The buffer and the TIA were resized for their budgets (Readout, above); the trim record has not been run again since. At 50 nA the output offset (sigma 1.22 mV, TIA and reference buffer) is 24 % of the 5 mV signal. The datasheet states both.
+**Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). The block record (doc/mismatch.md, Blocks at the trim point) splits the rest: e was 2.9 mV sigma (0.73 % of R_T), the zero-current output 1.0 mV (0.26 %) and the divider's ratio 0.033 % (0.10 %). The buffer and the TIA were resized for their budgets (Readout, above), and the comparator's offset is now cancelled by two swapped searches (Swap switches, below). The model record at d81ee67 gives 0.25 % sigma at 4 uA, 0.38 mV at zero current and 0.40 % at 50 nA with the production zero reading subtracted (doc/mismatch.md, Trim under mismatch).
 
 **Power-up bench started with the double layer charged to 1 V.** Under uic ngspice starts each node with a nodeset at that value, so WE began at 1.0 V and the cell's inner node at 0 V. The loop cannot discharge Cw, and at 3 ms RE sat at 0.12 V with -5.5 uA in the cell (trapezoidal run at 06d5044, tt). Fix: the power-up bench starts every node with a nodeset at 0 V and runs 10 ms. It reaches the working state at tt with RE 0.50068 V and 4.993 uA (gear, 9bdb0a1). The trapezoidal run of the same deck ends at the same RE and 1.3 nA lower.
 

@@ -1,14 +1,124 @@
 # Mismatch
 
-The datasheet states how far device mismatch moves the cell potential error, the comparator's offset and the transimpedance after trim. All three are recorded at the typical corner (tt, 27 C, 1.8 V, typical resistors and capacitors) over 30 mismatch samples. Sample N draws its mismatch with ngspice seed N, so the seeds are 1 to 30 for every bench.
+The trim absorbs every error of its trim point as a gain error, so device mismatch sets how well one production trim holds. We record it at the typical corner (tt, 27 C, 1.8 V, typical resistors and capacitors) over 30 samples. Sample N draws its mismatch with ngspice seed N. ngspice draws each kit device's mismatch in the order in which the deck instantiates it, so a seed gives the same devices the same draws only in decks that place the same cells in the same order. Every whole-macro deck therefore instantiates the macro before any other kit device (trim_search, trim_read, model_seed).
 
-- The potential bench holds the untrimmed macro at code 32 and reads WE - RE against VWEB - VSET at Rw 100 kOhm, 1 MOhm and 10 MOhm. It first checks the working state (benches/state.inc) and prints 1000 mV when VCM, the summing node or RE is off its target.
-- The comparator bench (benches/cmp_offset_mc.sp) ramps the OUT/3 tap by 30 mV in 600 decisions, up and then down, through the T-network's divider strips and TREF through 10 kOhm, and prints the mean of both trips against TREF.
-- The trim bench runs the SAR search with empstat_trim in d_cosim, loads the code that it finds and reads the transimpedance at 50 nA, 1 uA, 4 uA and 5 uA.
+## Trim under mismatch
 
-The rows are stretch rows of records/mismatch.toml (potential_error_sigma with statistic 3sigma, cmp_offset_sigma and transimpedance_sigma with statistic sigma), so they are printed and gate nothing.
+At the trim point R_T I = TREF + 3 V_c - 3 eps TREF - e - V_o (the plan, "Trim under mismatch"), with V_c the comparator's offset at the tap, eps the OUT/3 divider's ratio error, e the reference buffer's error and V_o the output at zero current. The design now holds each term as follows:
 
-## Run
+- V_c is cancelled by two searches, the second with the comparator's inputs swapped behind their networks, and the mean is applied with the half-LSB branch as a seventh bit. The swap switches are 10/0.15 um (doc/failures.md, Swap switches).
+- e, eps and V_o are held by the reference buffer's, the divider's and the TIA's sizes (Blocks at the trim point, below).
+- What is left of V_o is read by the tester at zero current with the code applied, and the host subtracts it.
+
+### Block shares
+
+Each block's share comes from the block-share bench (benches/trim_share.sh, records/share.toml, `make mismatch_shares`). At each seed it switches the kit's mismatch off everywhere except inside one cell, so that cell keeps the seed's draws. It then reads the tap and the readout in trim mode at codes 32 and 33 with the tester's 4 uA, and the readout in operation at 4 uA through Rw 125 kOhm. R_T at 4 uA after trim is taken at the code, treated as continuous, where the tap meets TREF plus the comparator's term. The comparator's term comes from its own deck (cmp_offset_mc) with only the comparator's mismatch: its offset with the inputs in place for the single search, and the mean of both positions for the two searches. The zero-current output is read in operation at code 32. Every figure is from the schematic, with the mirror and the control amplifier extracted. Sigma over 30 samples:
+
+| Block | R_T at 4 uA, before | R_T at 4 uA, after | Zero-current output, before | Zero-current output, after |
+|---|---|---|---|---|
+| Comparator | 1.39 % | @CMP@ | | |
+| Reference buffer | 0.65 % | @VCM@ | 0.00003 mV | @ZVCM@ |
+| T-network and OUT/3 divider | 0.081 % | @TNET@ | 0.00002 mV | @ZTNET@ |
+| TIA amplifier | 0.001 % | @TIA@ | 1.22 mV | @ZTIA@ |
+| Mirror | 0.002 % | @MIR@ | 0.000003 mV | @ZMIR@ |
+| Every block | 1.66 % | @ALL@ | 1.22 mV | @ZALL@ |
+
+- Before: `signoff sim -j 2 --out build/records/share_before records/share.toml trim_share --corner tt --samples 30` on the sizes of 06d5044 (the comparator with its first 1/0.5 um swap switches, one search), 2026-12-24 from 22:26 to 23:15 UTC. The comparator's offset had a sigma of 1.86 mV with the inputs in place, VCM's error 2.61 mV and the divider's ratio error 0.027 %.
+- After: the same command into build/records/shares at @SHARECOMMIT@, @SHARETIME@. @SHAREAFTER@
+
+The mirror's mismatch moves the copy alike in trim mode and in operation, and the TIA's offset adds alike to both readouts, so neither reaches R_T at 4 uA. The TIA's offset sets the zero-current output.
+
+### Model record, 30 samples
+
+`make mismatch_model` runs the model bench's block decks at each sample, then measures the parameters that mismatch moves in the whole macro at that seed (benches/model_seed.sp: each branch of the ladder, the tap's ratio, the comparator's trip in both positions by bisection with single strobes, the output and VCM at zero current at 27, 0 and 70 C), and trims the model with empstat_trim, both searches as in silicon (doc/model.md). The record below was made by `signoff sim -j 3 --out build/records/model_mm records/mismatch.toml model_mismatch --samples 30` at d81ee67 (netlists as at c530e8f), on 2026-12-25 from 01:08 to 01:57 UTC, and printed by `python3 scripts/mismatch_table.py model build/records/model_mm/spec`. These are model figures, with parameters from the schematic with the mirror and control amplifier extracted.
+
+| Figure | Samples | Mean | Sigma | Worst | Outside 98 to 102 kOhm | Unit |
+|---|---|---|---|---|---|---|
+| Code of the first search | 30 | 32.5 | 0.731 | 34 |  |  |
+| Code of the second search, swapped | 30 | 32.1 | 1.09 | 30 |  |  |
+| Stored code, half-LSB units | 30 | 65.6 | 1.3 | 68 |  |  |
+| Flag (a search at code 0 or 63) | 30 | 0 | 0 | 0 |  |  |
+| Comparator trip at the tap, inputs in place | 30 | 0.578 | 0.544 | 1.70 |  | mV |
+| Comparator trip at the tap, swapped | 30 | 0.411 | 0.539 | 1.49 |  | mV |
+| Mean of both trip points | 30 | 0.494 | 0.0305 | 0.560 |  | mV |
+| R_T after trim at 50 nA | 30 | 101.6 | 7.39 | 120.8 | 20 | kOhm |
+| R_T after trim at 1 uA | 30 | 100.2 | 0.349 | 101.1 | 0 | kOhm |
+| R_T after trim at 4 uA | 30 | 100.2 | 0.247 | 100.6 | 0 | kOhm |
+| R_T after trim at 5 uA | 30 | 100.2 | 0.256 | 100.6 | 0 | kOhm |
+| V(OUT) - V(VCM) at zero current, trimmed | 30 | 0.071 | 0.378 | 1.05 |  | mV |
+| Zero-current output, 0 C less 27 C | 30 | -0.0018 | 0.0083 | 0.023 |  | mV |
+| Zero-current output, 70 C less 27 C | 30 | 0.0074 | 0.0111 | 0.025 |  | mV |
+| R_T at 50 nA, zero reading subtracted | 30 | 100.2 | 0.405 | 101.4 | 0 | kOhm |
+
+| Budget, sigma over 30 samples | Plan | Before (1fb35c0) | After |
+|---|---|---|---|
+| R_T at 4 uA after trim | 0.5 % | 1.50 % | 0.25 % |
+| Output at zero current | 0.5 mV | 1.00 mV | 0.38 mV |
+| R_T at 50 nA, zero reading subtracted | 1 % | 1.59 % | 0.40 % |
+
+All three budgets are met in the model. The mean of both trip points, 0.49 mV at the tap, is the comparator's systematic offset in these single-strobe trips. It is common to every sample (0.031 mV sigma), so it shifts the mean R_T by about 0.2 % and the spread not at all. The trip-point bench, which strobes a slow ramp, reads 0.05 mV at tt; the transistor trims below show how far the search itself is moved. The zero-current output drifts by at most 0.025 mV between 27 C and either end of 0 to 70 C, so one production reading holds over temperature. Without that reading the 50 nA figure spreads by 7.4 % and 20 of 30 samples fall outside 98 to 102 kOhm.
+
+### Transistor trims at mismatch seeds
+
+The transistor macro with empstat_trim in d_cosim was trimmed at seeds 1 to 3 (`make mismatch_transistors`, `signoff sim -j 3 --out build/records/trim_mm records/mismatch.toml trim_mismatch --samples 3` at fb81829, 2026-12-25 01:05 to 01:11 UTC) and at seed 8 (the trim_seed bench, `signoff sim signoff/empstat.toml trim_seed --corner tt` at fb81829 with seed 8). Transistor figures are from the schematic with the mirror and control amplifier extracted; model figures from the record above.
+
+| Seed | Codes A, B, N, transistors | Codes A, B, N, model | R_T at 4 uA, transistors | R_T at 4 uA, model | Zero reading, transistors | Zero, model |
+|---|---|---|---|---|---|---|
+| 1 | 32, 31, 64 | 32, 31, 64 | 100.19 kOhm | 100.08 kOhm | 0.402 mV | 0.402 mV |
+| 2 | 32, 31, 64 | 32, 31, 64 | 100.40 kOhm | 100.20 kOhm | 0.403 mV | 0.404 mV |
+| 3 | 32, 31, 64 | 33, 32, 66 | 99.91 kOhm | 100.41 kOhm | -0.653 mV | -0.661 mV |
+| 8 | 33, 30, 64 | 33, 30, 64 | 100.08 kOhm | 100.01 kOhm | 0.016 mV | 0.016 mV |
+
+At seed 8 the comparator's offset at the tap is 1.21 mV (half the difference of its trips in both positions, measured in the same macro), its searches end three codes apart, and the trimmed R_T at 4 uA is 100.08 kOhm. The model finds the transistors' codes at three of the four seeds. At seed 3 it ends one code higher in both searches. At equal codes R_T at 4 uA agrees within 0.11, 0.19 and 0.07 %, against the plan's 0.1 %. Both misses stay open in signoff/pending (model_seed_agreement). One attempt is recorded: the mismatch-bound keys measured in the whole macro instead of the block decks, which brought seeds 1, 2 and 8 to the transistors' codes.
+
+### Blocks at the trim point
+
+The search ends where the comparator's two inputs meet, so R_T I = TREF + 3 V_c - 3 eps TREF - e - V_o at the trim point (the plan, "Trim under mismatch"). Besides the comparator's V_c, three block errors enter it, and each is held by design to a sigma in the plan's budget:
+
+- e, V(VCM) less twice TREF, from the reference buffer's pair, loads and string;
+- eps, the OUT/3 divider's ratio error against one third;
+- V_o, the TIA's output V(OUT) - V(VCM) at zero current, its input offset times the noise gain of about 1.74 at code 32.
+
+The bench (benches/blocks_mc.sp) holds the bias cell, the reference buffer with TREF through 10 kOhm, the TIA (tia_amp and tnet) at code 32 and the comparator on the tap. At zero current in operation it reads e and V_o, and in trim mode at 4 uA it reads the ratio of the tap to OUT. It checks the working state first and prints 1000 when the summing node or VCM is off its target; no sample needed that. Each figure is a stretch row of records/blocks.toml with statistic sigma over the seeds 1 to 30 at tt. Every block of this bench is simulated from its schematic.
+
+#### Runs
+
+Both runs are `make mismatch_blocks`, which runs
+
+```
+signoff sim -j 2 --out build/records/blocks records/blocks.toml blocks_mc --corner tt --samples 30
+```
+
+- Before: commit ebc5e48, which adds the bench to the sizes of 06d5044, on 2026-12-24 at 22:24 UTC.
+- After: commit 14f2696, on 2026-12-24 at 23:21 UTC.
+
+Mean, sigma and worst (the value farthest from zero) are taken over the 30 samples from each run's logs. A millivolt of e or V_o costs 0.25 % of R_T, and 0.1 % of ratio error 0.3 %.
+
+| Figure | Budget, sigma | Before: mean, sigma, worst | After: mean, sigma, worst | Unit | After, share of R_T |
+|---|---|---|---|---|---|
+| e, VCM less twice TREF | 1 | 0.29, 2.92, -5.72 | 0.02, 0.78, -1.44 | mV | 0.19 % |
+| eps, OUT/3 ratio error | 0.05 | 0.000, 0.033, -0.064 | 0.008, 0.027, 0.064 | % | 0.08 % |
+| V_o, output at zero current | 0.5 | 0.27, 1.02, 2.57 | -0.07, 0.42, -1.14 | mV | 0.10 % |
+
+Before, e alone was 0.73 % of R_T, V_o 0.26 % and eps 0.10 %. With the comparator's 0.51 %, these add to 0.93 % in quadrature, which accounts for most of the 1.21 % of the trimmed transimpedance at 4 uA in the record above.
+
+#### Sizes
+
+| Block | Before | After |
+|---|---|---|
+| Reference buffer pair (pfet_01v8_lvt) | 16/8 um | 256/10 um |
+| Reference buffer loads, sink (nfet_01v8) | 8/8, 16/8 um | 20/20, 40/20 um |
+| Reference buffer compensation | 3.6 pF, 19.5 kOhm | 7.2 pF, 65 kOhm, 4.6 pF across the upper string unit |
+| TIA pair (nfet_01v8_lvt) | 120/8 um | 288/8 um |
+| TIA loads (pfet_01v8_lvt, 16/8 um) | plain | 220 kOhm in each source and each drain, bulk at the source |
+| TIA zero-nulling resistor | 6.5 kOhm | 26 kOhm |
+| OUT/3 divider | three 0.9 MOhm strips | three 0.9 MOhm units of four interleaved segments, 2770 um2 a unit |
+
+The string of the reference buffer (two 400 kOhm units of 1230 um2) is unchanged and gives about 0.33 mV of e. The divider keeps its area, which already gives a ratio sigma near 0.03 %. Its segments are for the layout, where they are placed A B C A B C with end dummies.
+
+## Earlier records
+
+### Run of a6ca99f, one search
 
 The figures below were made on 2026-12-24, from 15:13 to 17:11 UTC, by `make mismatch` at commit a6ca99f, which runs
 
@@ -26,7 +136,7 @@ row cmp_offset_sigma, measured on the schematic: 0.6757957 mV (no limit) at tt, 
 
 transimpedance_sigma is taken over each sample's reading farthest from 100 kOhm, which is the one at 50 nA in every sample.
 
-## Results
+### Results of a6ca99f
 
 The tables were printed by `python3 scripts/mismatch_table.py build/records/mismatch/spec` and copied here. Mean and sigma are taken over the samples. The worst is the largest value for the potential error, and the value farthest from its target for the others (100 kOhm, 0 mV or code 32).
 
@@ -83,56 +193,11 @@ Every potential sample was in the working state, and no reading of a trim sample
 | 29 | 33 | 70.7 / 98.9 / 100.1 / 100.2 | -1.49 |
 | 30 | 30 | 63.1 / 98.0 / 99.1 / 99.1 | -1.86 |
 
-## First comparator
+### First comparator
 
 The first comparator (an lvt input pair of 16/2 um) was recorded by the same command on 2026-12-24 from 07:02 to 08:22 UTC, in an earlier tree with the same circuit apart from the comparator (commit 25f8283 holds that comparator). Three of its trim samples were run again by hand, because benches/trim.sh was edited while they ran. Its offset had a sigma of 3.1 mV at the tap, 2.3 % of R_T. The trimmed transimpedance at 4 uA had a sigma of 2.32 %, and 11 of the 30 samples read outside 98 to 102 kOhm there. The trim codes spread from 25 to 37 (sigma 3.76), against 29 to 35 (sigma 1.72) now. The potential figures were the same as above, and the zero-current output had a sigma of 1.2 mV.
 
-## Blocks at the trim point
-
-The search ends where the comparator's two inputs meet, so R_T I = TREF + 3 V_c - 3 eps TREF - e - V_o at the trim point (the plan, "Trim under mismatch"). Besides the comparator's V_c, three block errors enter it, and each is held by design to a sigma in the plan's budget:
-
-- e, V(VCM) less twice TREF, from the reference buffer's pair, loads and string;
-- eps, the OUT/3 divider's ratio error against one third;
-- V_o, the TIA's output V(OUT) - V(VCM) at zero current, its input offset times the noise gain of about 1.74 at code 32.
-
-The bench (benches/blocks_mc.sp) holds the bias cell, the reference buffer with TREF through 10 kOhm, the TIA (tia_amp and tnet) at code 32 and the comparator on the tap. At zero current in operation it reads e and V_o, and in trim mode at 4 uA it reads the ratio of the tap to OUT. It checks the working state first and prints 1000 when the summing node or VCM is off its target; no sample needed that. Each figure is a stretch row of records/blocks.toml with statistic sigma over the seeds 1 to 30 at tt. Every block of this bench is simulated from its schematic.
-
-### Runs
-
-Both runs are `make mismatch_blocks`, which runs
-
-```
-signoff sim -j 2 --out build/records/blocks records/blocks.toml blocks_mc --corner tt --samples 30
-```
-
-- Before: commit ebc5e48, which adds the bench to the sizes of 06d5044, on 2026-12-24 at 22:24 UTC.
-- After: commit 14f2696, on 2026-12-24 at 23:21 UTC.
-
-Mean, sigma and worst (the value farthest from zero) are taken over the 30 samples from each run's logs. A millivolt of e or V_o costs 0.25 % of R_T, and 0.1 % of ratio error 0.3 %.
-
-| Figure | Budget, sigma | Before: mean, sigma, worst | After: mean, sigma, worst | Unit | After, share of R_T |
-|---|---|---|---|---|---|
-| e, VCM less twice TREF | 1 | 0.29, 2.92, -5.72 | 0.02, 0.78, -1.44 | mV | 0.19 % |
-| eps, OUT/3 ratio error | 0.05 | 0.000, 0.033, -0.064 | 0.008, 0.027, 0.064 | % | 0.08 % |
-| V_o, output at zero current | 0.5 | 0.27, 1.02, 2.57 | -0.07, 0.42, -1.14 | mV | 0.10 % |
-
-Before, e alone was 0.73 % of R_T, V_o 0.26 % and eps 0.10 %. With the comparator's 0.51 %, these add to 0.93 % in quadrature, which accounts for most of the 1.21 % of the trimmed transimpedance at 4 uA in the record above.
-
-### Sizes
-
-| Block | Before | After |
-|---|---|---|
-| Reference buffer pair (pfet_01v8_lvt) | 16/8 um | 256/10 um |
-| Reference buffer loads, sink (nfet_01v8) | 8/8, 16/8 um | 20/20, 40/20 um |
-| Reference buffer compensation | 3.6 pF, 19.5 kOhm | 7.2 pF, 65 kOhm, 4.6 pF across the upper string unit |
-| TIA pair (nfet_01v8_lvt) | 120/8 um | 288/8 um |
-| TIA loads (pfet_01v8_lvt, 16/8 um) | plain | 220 kOhm in each source and each drain, bulk at the source |
-| TIA zero-nulling resistor | 6.5 kOhm | 26 kOhm |
-| OUT/3 divider | three 0.9 MOhm strips | three 0.9 MOhm units of four interleaved segments, 2770 um2 a unit |
-
-The string of the reference buffer (two 400 kOhm units of 1230 um2) is unchanged and gives about 0.33 mV of e. The divider keeps its area, which already gives a ratio sigma near 0.03 %. Its segments are for the layout, where they are placed A B C A B C with end dummies.
-
-## Model trim with two swapped searches
+### Model record of 1fb35c0, swap switches of 1/0.5 um
 
 The controller now searches twice, the second time with the comparator's inputs swapped behind their networks, and stores N = c_A + c_B + 1 in half-LSB units. The plan ("Trim under mismatch") budgets the result at 0.5 % sigma for R_T at 4 uA, 0.5 mV sigma for the zero-current output, and 1 % sigma for R_T at 50 nA with the production zero reading subtracted. A transistor search takes minutes, so this record runs on the model.
 
@@ -142,7 +207,7 @@ The controller now searches twice, the second time with the comparator's inputs 
 
 The bench is model_mismatch in records/mismatch.toml, and its rows are stretch rows (statistic sigma, the flag's with statistic mean). Every figure below is a model figure. The model's parameters come from block decks on the schematic, with the mirror and the control amplifier from their layout as extracted by Magic. Each block deck draws its own mismatch from the seed in the order of its own netlist, so seed N here is not seed N of the transistor records above.
 
-### Run
+#### Run
 
 The record was made on 2026-12-24 from 23:25 to 23:40 UTC by `make mismatch_model` at commit 1fb35c0, which runs
 
@@ -172,7 +237,7 @@ row model_rt_50n_sub_sigma, missed on the schematic: 1.592575 kOhm (at most 1) a
 
 The three missed rows are the plan's budgets, written as limits on stretch rows, so they gate nothing.
 
-### Results
+#### Results
 
 Mean and sigma are taken over the samples. The worst is the value farthest from 32, 65, 0 mV or 100 kOhm. The last column counts samples outside the specification's 98 to 102 kOhm.
 
@@ -242,7 +307,7 @@ None of the three is met. No search ended at code 0 or 63, so no sample was flag
 - The zero-current output (sigma 1.00 mV) is the TIA's offset (0.59 mV sigma) times its noise gain. Its drift from 27 C to 0 and 70 C has a sigma of 0.027 and 0.022 mV, so a zero reading taken at production holds over the temperature range in the model.
 - With the zero reading subtracted, R_T at 50 nA spreads as the gain does (1.59 % against 1.50 % at 4 uA), against 19.3 kOhm sigma without it.
 
-### First record with a clocked comparator ramp
+#### First record with a clocked comparator ramp
 
 The same command at commit 2fdfeca, where model_cmp still read each trip point from a ramp with a strobe every 1 us, gave R_T at 4 uA with a sigma of 1.23 % and a mean of the two trip points with 1.21 mV sigma. Those trip points carried the residue of the previous decisions and moved with the ramp's direction, so they are not the search's (doc/failures.md, Comparator trip points read from a clocked ramp). Its table, for reference:
 

@@ -93,7 +93,7 @@ The planted fault tests/faults/ladder_leg_length.patch enters the MSB branch res
 
 ### Mismatch mode
 
-`benches/model.sh mismatch` is the command of the model_mismatch bench in records/mismatch.toml, which signoff runs once for each mismatch sample (`make mismatch_model`). It refuses a header without the kit's mismatch switched on. Each sample runs the five block decks with that sample's mismatch and writes its own parameter file. benches/model_mismatch_tb.sv then trims the model with empstat_trim at 1 MHz as at production test (4.00 uA from the tester, both searches), and reads the trimmed model in operation with Rw at 1 TOhm and the faradaic current at 0, 50 nA, 1 uA, 4 uA and 5 uA, and at zero current at 0 and 70 C. scripts/model_figures.py turns those lines into the sample's figures: code_a, code_b, code_n, flag, the trip points cmp_trip_mv and cmp_trip_swap_mv and their mean cmp_trip_mean_mv, rt_50n_kohm to rt_5u_kohm, zero_mv, zero_drift_0c_mv, zero_drift_70c_mv and rt_50n_sub_kohm (the 50 nA reading less the zero reading). The codes are taken at the controller's pins, from the trial code and the decision of each search's last strobe. The record is in doc/mismatch.md.
+`benches/model.sh mismatch` is the command of the model_mismatch bench in records/mismatch.toml, which signoff runs once for each mismatch sample (`make mismatch_model`). It refuses a header without the kit's mismatch switched on. Each sample runs the five block decks with that sample's mismatch and writes its own parameter file. The block decks draw the seed's mismatch in their own device order, not the macro's, so the keys that mismatch moves most are measured again in the whole macro at that seed (benches/model_seed.sp) and replace those of the block decks (scripts/model_seed.py): the shunt conductances of the ladder from the trim-mode slope between 3 and 4 uA at each branch, the tap's ratio, the comparator's trip in both swap positions by bisection with single strobes, and the TIA's offset and VCM at zero current at the corner's temperature, 0 and 70 C. The transistor trim at the same seed draws the same devices. benches/model_mismatch_tb.sv then trims the model with empstat_trim at 1 MHz as at production test (4.00 uA from the tester, both searches), and reads the trimmed model in operation with Rw at 1 TOhm and the faradaic current at 0, 50 nA, 1 uA, 4 uA and 5 uA, and at zero current at 0 and 70 C. scripts/model_figures.py turns those lines into the sample's figures: code_a, code_b, code_n, flag, the trip points cmp_trip_mv and cmp_trip_swap_mv and their mean cmp_trip_mean_mv, rt_50n_kohm to rt_5u_kohm, zero_mv, zero_drift_0c_mv, zero_drift_70c_mv and rt_50n_sub_kohm (the 50 nA reading less the zero reading). The codes are taken at the controller's pins, from the trial code and the decision of each search's last strobe. The record is in doc/mismatch.md.
 
 ## Records
 
