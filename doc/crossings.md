@@ -52,10 +52,10 @@ The figures come from the schematic, except for the mirror and the control ampli
 | wedrv | WE driver PM (deg) | >= 45 | 79.2 | 78.8 | 68.2 | 69.6 | 74.1 | 75.7 | 78.9 | 72.2 | 76 | 72.4 | not run | not run |
 | wedrv | WE driver output impedance at 2.5 kHz (Ohm) | <= 13 | 1.35 | 1.1 | 3.78 | 2.86 | 1.95 | 1.39 | 1.58 | 1.29 | 1.26 | 3.47 | not run | not run |
 | wedrv | WE ring after a 0.1 mV kick (mV) | <= 0.01 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | not run | not run |
-| vcm | Reference buffer PM (deg) | >= 45 | 66.1 | 66.1 | 67.8 | 67.7 | 66.9 | 67 | 67.8 | 65.7 | 65 | 68.7 | not run | not run |
-| tia_amp | TIA PM (deg) | >= 45 | 66.7 | 67.1 | 63.5 | 63.8 | 65.4 | 65 | 67.2 | 62.7 | 64.3 | 65.9 | not run | not run |
+| vcm | Reference buffer PM (deg) | >= 45 | 68 | 70.1 | 72 | 73.5 | 70.4 | 71.3 | 75.5 | 65 | 62.3 | 78.4 | not run | not run |
+| tia_amp | TIA PM (deg) | >= 45 | 75 | 77.9 | 75.7 | 77.5 | 76.3 | 76.8 | 81.8 | 68.5 | 66.6 | 82.4 | not run | not run |
 | tnet | Ladder DNL (LSB) | <= 0.5 | 0.0101 | 0.00272 | 0.00389 | 0.00467 | 0.0117 | 0.00152 | 0.00442 | 0.0014 | 0.00932 | 0.00567 | not run | not run |
-| cmp | Trip point (mV) | <= 0.33 | 0.0425 | 0.0725 | 0.0325 | 0.0775 | 0.0475 | 0.0875 | 0.0625 | 0.0975 | 0.0825 | 0.0575 | 0.0625 | 0.0725 |
+| cmp | Trip point, both swap positions (mV) | <= 0.33 | 0.0575 | 0.0475 | 0.0275 | 0.0525 | 0.0275 | 0.0675 | 0.0425 | 0.0775 | 0.0875 | 0.0375 | 0.0425 | 0.0575 |
 | empstat | Potential error (mV) | <= 3 | 0.871 | 0.676 | 0.684 | 0.588 | 0.808 | 0.567 | 0.7 | 0.671 | 0.847 | 0.586 | not run | not run |
 | empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | 0.746 | 0.746 | 0.871 | 0.746 | 0.826 | 0.786 | 0.847 | 0.762 | not run | not run |
 
@@ -67,7 +67,15 @@ signoff sim -j 2 --out build/records/crossings_steps records/crossings.toml star
 
 Against the earlier runs, start-up moved by at most 0.1 us, the control-loop margin and the potential error did not move within the table's digits, and the WE driver's margin fell by 2.3 to 2.7 degrees. The ring line is the loop bench's kick at 2 ns steps, at 0, 50 nA and 5 uA of load.
 
-The cmp line comes from a third run, of the comparator bench alone after the comparator was resized (doc/failures.md, Bias and comparator), at commit a6ca99f on 2026-12-24 from 15:45 to 15:57 UTC, by
+The mirror, vcm, tia_amp and tnet lines come from a run after the reference buffer, the TIA and the OUT/3 divider were resized for their mismatch budgets (doc/failures.md, Readout), at commit 2a5759f on 2026-12-25 from 02:29 to 02:42 UTC, by
+
+```
+signoff sim -j 1 --out build/records/crossings_blocks records/crossings.toml vcm_loop tia_loop ladder copy --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
+```
+
+Each line gives the worst value over the bench's points at that crossing. The copy error and the ladder did not move within the table's digits. The skewed corners sf and fs of the copy line are from the first run. The empstat lines were not run again after this resizing; the sign-off corners' potential rows are met in the CI run of c530e8f.
+
+The cmp line comes from a run of the comparator bench in both swap positions, with the 10/0.15 um swap switches, at commit 2a5759f on 2026-12-25 from 02:37 to 03:05 UTC (`signoff sim -j 4 --out build/records/crossings_cmp records/crossings.toml cmp_trip` at the ten crossings and sf and fs); each value is the larger of the two positions. The earlier run of the single-position comparator came from a third run, of the comparator bench alone after the comparator was resized (doc/failures.md, Bias and comparator), at commit a6ca99f on 2026-12-24 from 15:45 to 15:57 UTC, by
 
 ```
 signoff sim -j 3 --out build/records/crossings_cmp records/crossings.toml cmp_trip --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high,sf,fs

@@ -16,15 +16,15 @@ Each block's share comes from the block-share bench (benches/trim_share.sh, reco
 
 | Block | R_T at 4 uA, before | R_T at 4 uA, after | Zero-current output, before | Zero-current output, after |
 |---|---|---|---|---|
-| Comparator | 1.39 % | @CMP@ | | |
-| Reference buffer | 0.65 % | @VCM@ | 0.00003 mV | @ZVCM@ |
-| T-network and OUT/3 divider | 0.081 % | @TNET@ | 0.00002 mV | @ZTNET@ |
-| TIA amplifier | 0.001 % | @TIA@ | 1.22 mV | @ZTIA@ |
-| Mirror | 0.002 % | @MIR@ | 0.000003 mV | @ZMIR@ |
-| Every block | 1.66 % | @ALL@ | 1.22 mV | @ZALL@ |
+| Comparator | 1.39 % | 0.021 % | | |
+| Reference buffer | 0.65 % | 0.21 % | 0.00003 mV | 0.00001 mV |
+| T-network and OUT/3 divider | 0.081 % | 0.115 % | 0.00002 mV | 0.00001 mV |
+| TIA amplifier | 0.001 % | 0.0004 % | 1.22 mV | 0.39 mV |
+| Mirror | 0.002 % | 0.0019 % | 0.000003 mV | 0.000003 mV |
+| Every block | 1.66 % | 0.22 % | 1.22 mV | 0.39 mV |
 
 - Before: `signoff sim -j 2 --out build/records/share_before records/share.toml trim_share --corner tt --samples 30` on the sizes of 06d5044 (the comparator with its first 1/0.5 um swap switches, one search), 2026-12-24 from 22:26 to 23:15 UTC. The comparator's offset had a sigma of 1.86 mV with the inputs in place, VCM's error 2.61 mV and the divider's ratio error 0.027 %.
-- After: the same command into build/records/shares at @SHARECOMMIT@, @SHARETIME@. @SHAREAFTER@
+- After: the same command into build/records/shares at 2a5759f (netlists as at c530e8f), 2026-12-25 from 02:27 to 03:06 UTC. The run was cut at 03:06 UTC with 28 of its 30 samples done, so the after column is the sigma over those 28 seeds. The comparator's term (mean of both positions) had a sigma of 0.028 mV, VCM's error in trim mode 0.84 mV and the divider's ratio error 0.038 %.
 
 The mirror's mismatch moves the copy alike in trim mode and in operation, and the TIA's offset adds alike to both readouts, so neither reaches R_T at 4 uA. The TIA's offset sets the zero-current output.
 
