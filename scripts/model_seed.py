@@ -5,7 +5,7 @@ import math
 import sys
 from pathlib import Path
 
-from model_params import tagged_lines
+from model_params import tagged_lines, write_params
 
 TREF_V = 0.4
 BRANCHES = 6
@@ -42,9 +42,10 @@ def conductance(slope, base):
 
 def seed_params(log, base):
     """Replacements for the branch conductances, tap ratio, comparator trips, TIA offset and VCM offset."""
-    branches = {(int(code), int(half)): slope for code, half, slope in tagged_lines(log, "seed_branch", 3)}
+    rows = tagged_lines(log, "seed_branch", 3)
+    branches = {(int(code), int(half)): slope for code, half, slope in rows}
     wanted = {(0, 0), (0, 1)} | {(1 << k, 0) for k in range(BRANCHES)}
-    if set(branches) != wanted or len(branches) != len(tagged_lines(log, "seed_branch", 3)):
+    if set(branches) != wanted or len(branches) != len(rows):
         raise ValueError(f"{log}: expected one seed_branch line for each of {sorted(wanted)}")
     fixed = conductance(branches[0, 0], base)
     replaced = {"g_fixed_s": fixed, "g_half_s": conductance(branches[0, 1], base) - fixed}
@@ -83,9 +84,7 @@ def main(argv):
     if missing:
         raise ValueError(f"{argv[1]} lacks {', '.join(missing)}")
     base.update(replaced)
-    lines = ["# block runs at the corner, mismatch-bound keys from the whole macro at the seed"]
-    lines += [f"{key} {value:.9g}" for key, value in base.items()]
-    Path(argv[3]).write_text("\n".join(lines) + "\n")
+    write_params(argv[3], base, "block runs at the corner, mismatch-bound keys from the whole macro at the seed")
 
 
 if __name__ == "__main__":
