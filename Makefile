@@ -11,7 +11,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_transistors mismatch_shares mismatch_blocks mismatch_model datasheet_plots flow model_params model_cv model_linearity clean
+.PHONY: all netlists layout layout_plot symbols deps test configs main margins crossings mismatch mismatch_transistors mismatch_shares mismatch_blocks mismatch_model datasheet_plots flow model_params model_cv model_linearity clean
 
 all: netlists
 
@@ -56,15 +56,25 @@ $(VENV)/ready:
 	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 	@touch $@
 
-main: deps netlists
+main: deps netlists layout
 	signoff sim signoff/empstat.toml dcsweep cv --corner tt
 	python3 scripts/plot_main.py build/signoff/empstat.sim.dcsweep+cv/spec build/plots
 
+# The configurations run side by side, each to its end (-k), and each one's log is printed
+# whole when it ends (-O). signoff's own make calls for its faults must not join this jobserver.
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+
 test: deps netlists layout
 	python3 -m pytest -q tests
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  signoff run $$config || exit 1; \
-	done
+	$(MAKE) --no-print-directory -k -O -j $(words $(CONFIGS)) configs
+
+configs: $(CONFIGS:%=signoff-%)
+
+signoff-%:
+	@start=$$(date +%s); status=0; \
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml || status=$$?; \
+	echo "signoff/$*.toml: exit $$status after $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 # saturation margins of the control amplifier and mirror, schematic only (no row)
 margins: netlists
