@@ -104,11 +104,11 @@ The project needs ngspice 45 (with d_cosim and Icarus's ivlng), xschem 3.4, Magi
 On a fresh machine these two commands do all the set-up and work:
 
 ```
-make main    # whole macro at tt: DC sweep and voltammetry cycle, plots in build/plots
-make test    # Python tests, then signoff run on each configuration in signoff/
+make main    # layout, then the whole macro at tt: DC sweep and voltammetry cycle, plots in build/plots
+make test    # Python tests, then signoff run on every configuration in signoff/, side by side
 ```
 
-Both targets first install numpy, pytest and matplotlib into a virtual environment under build/venv, because a distribution's python3 may refuse packages installed beside its own. The Makefile puts build/venv/bin first on PATH, so every script, and every script that signoff runs for a bench, uses it. `.ci/run` installs make, python3 and python3-venv and calls `make test`. Only `make datasheet_plots` writes doc/plots.
+Both targets first install numpy, pytest and matplotlib into a virtual environment under build/venv, because a distribution's python3 may refuse packages installed beside its own. The Makefile puts build/venv/bin first on PATH, so every script, and every script that signoff runs for a bench, uses it. `make test` starts every configuration at once and lets each run to its end even when another fails, prints each one's log and wall time as it ends, and fails if any failed. `.ci/run` installs make, python3 and python3-venv and runs `make main`, then `make test`. Only `make datasheet_plots` writes doc/plots.
 
 ## Files
 
