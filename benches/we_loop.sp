@@ -79,9 +79,9 @@ foreach load 0 50e-9 5e-6
   * 0.1 mV step on VWEB is run at 2 ns steps as well.
   alter @vweb[pwl] = [ 0 1.0 1e-6 1.0 1.01e-6 1.0001 ]
   tran 1n 20u 0 2n
-  meas tran ring_min min v(we1) from=15u to=20u
-  meas tran ring_max max v(we1) from=15u to=20u
-  let ring_mv = (ring_max - ring_min) * 1e3
+  * meas keeps min and max to seven digits, a microvolt at WE, so take pp instead
+  meas tran ring_pp pp v(we1) from=15u to=20u
+  let ring_mv = ring_pp * 1e3
   echo "ring_mv = $&ring_mv"
 end
 .endc

@@ -13,9 +13,9 @@ T {tail, 4 uA} 740 340 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 640 140 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 840 140 0 0 0.2 0.2 {}
 T {pass device, 5 to 10 uA} 1440 -260 0 0 0.2 0.2 {}
-T {RZ: damps the cascode node} 1240 0 0 0 0.2 0.2 {}
-T {CC: 7.7 pF into the cascode source, no right-half-plane zero} 1240 200 0 0 0.2 0.2 {}
-T {RS, CS: 1.0 kOhm and 20 pF damp the compensation loop, which rang at 5 MHz on a bare WE} 1440 100 0 0 0.2 0.2 {}
+T {RZ: 1.7 kOhm, down from 3.6 kOhm, so that CC still leads the phase at 1 to 2 MHz} 1240 0 0 0 0.2 0.2 {}
+T {CC: 51 pF into the cascode source, no right-half-plane zero. 7.7 pF left 1 to 30 nF at WE ringing; 51 pF gives Zout a real part from 20 kHz to 2 MHz} 1240 200 0 0 0.2 0.2 {}
+T {RS, CS: 1.0 kOhm and 29 pF damp the compensation loop, which rang at 5 MHz on a bare WE. CS from 20 pF holds 20 pF at WE to a Q below 3 at ff_hot} 1440 100 0 0 0.2 0.2 {}
 T {CASCODE BIAS} -60 -900 0 0 0.3 0.3 {}
 T {cascodes lift the first-stage gain} 640 -60 0 0 0.2 0.2 {}
 T {0.125 uA} 40 -560 0 0 0.2 0.2 {}
@@ -95,18 +95,18 @@ C {devices/lab_pin.sym} 1420 -270 0 0 {name=lMPASSd lab=we}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=lMPASSg lab=stage1}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=lMPASSs lab=VDD}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=lMPASSb lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RZ W=1 L=10 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RZ W=1 L=4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=lRZp lab=drain1}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=lRZm lab=zero}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lRZb lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CC model=cap_mim_m3_1 W=62 L=62 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CC model=cap_mim_m3_1 W=160 L=160 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=lCCa lab=zero}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=lCCb lab=we}
 C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RS W=1 L=2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=lRSp lab=we}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=lRSm lab=snub}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=lRSb lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CS model=cap_mim_m3_1 W=100 L=100 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CS model=cap_mim_m3_1 W=120 L=120 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=lCSa lab=snub}
 C {devices/lab_pin.sym} 1400 230 0 0 {name=lCSb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MC1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
