@@ -186,3 +186,8 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - 1 kOhm and 20 pF from WE to VSS damp the driver's compensation loop; quiet from 80 fF to 200 pF of load.
      - we_loop (wedrv_ring, a 0.1 mV kick at 2 ns steps), supply_step (supply_step_we_fast, the first edge at 2 ns steps)
      - met: wedrv_ring 0 and supply_step_we_fast at most 9.1e-5 mV at every corner in the CI run of c530e8f
+   * - A3: leads, shields, protection devices and a board filter put 2 pF to 100 nF from WE to VSS, and the driver rang with 1 to 30 nF there. The kick row read WE from 14 to 19 us after the kick, a fraction of a period at large capacitance.
+     - high
+     - CC of 51 pF with RZ of 1.7 kOhm gives the driver's output impedance a real part from about 20 kHz to 2 MHz, and CS grows to 29 pF. Each capacitance is read over its own period, taken from the driver's inductance as measured in the same run.
+     - we_kick (wedrv_kick_load, 2 pF to 100 nF at 0, 50 nA and 5 uA)
+     - met on the schematic at every corner, at most 6.3e-4 mV (`signoff sim` at 73cdab4); no CI run yet

@@ -24,7 +24,25 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Output impedance still 14.2 Ohm at ff_hot.** The load mirror's output conductance is set by its VSD, which equals the pass device's VSG (0.46 V), and hardly by its length: longer or wider loads gave 12.8 to 13.9 Ohm and cost phase margin, and a doubled standing sink gave 8.4 Ohm for 5.5 uA more supply current. Fix: a low-voltage cascoded load mirror, with weak-inversion loads at 128/8 um, cascodes at 32/2 um and a 107 kOhm res_high_po that sets the loads' VSD to about 0.2 V. The output impedance at 2.5 kHz is 1.4 to 2.4 Ohm with no added current (own row wedrv_zout).
 
-**WE rang at 5 MHz in the working state.** With the cell held by the control loop, WE swung by about 0.29 to 0.46 V peak-to-peak at 3.4 to 5.5 MHz and never settled. The cascode compensation forms an inner loop (WE, CC into M1's drain, MC1, stage1, the pass device, WE) whose gain grows as the load at WE falls, and on the cell it sees only the pads and the RE and CE nodes in series with Cw. The driver alone rang with 80 fF and 2 pF of load and was quiet with 20 pF or more. No bench saw it. The loop bench reads its loop gain from the closed loop, which cannot show an unstable inner loop, and printed 69 to 85 degrees. The macro transients step at 1 to 200 us, where gear damps a 5 MHz swing away. Only the old power-up bench took small steps, and it ran for 19 minutes with trapezoidal integration (and over 30 with gear) for 3 ms of simulated time. Fix: RS and CS (1.0 kOhm res_high_po in series with a 20 pF MIM) from WE to VSS, a damped minimum load. The driver alone stays quiet from 80 fF to 200 pF of load at 0, 50 nA and 5 uA at tt, ss_cold and ff_hot, while 4 kOhm, or 10 pF with 4 kOhm, still rings. wedrv_pm falls from 69.3 to 66.7 degrees at ff_hot and wedrv_zout is unchanged. The loop bench and the supply-step bench now run a kick and an edge at 2 ns steps (rows wedrv_ring and supply_step_we_fast). On the old driver they print 133 to 421 mV and 288 mV at tt (`signoff sim signoff/empstat.toml we_loop supply_step` at bb5dcd7 with the old driver's netlist, schematic), and 0 and 1.8e-5 mV with the fix. Between 1 and 10 nF of load at WE the driver is still marginal, as before the fix (0.12 to 4.4 mV after the kick). The specified cell does not put that load there.
+**WE rang at 5 MHz in the working state.** With the cell held by the control loop, WE swung by about 0.29 to 0.46 V peak-to-peak at 3.4 to 5.5 MHz and never settled. The cascode compensation forms an inner loop (WE, CC into M1's drain, MC1, stage1, the pass device, WE) whose gain grows as the load at WE falls, and on the cell it sees only the pads and the RE and CE nodes in series with Cw. The driver alone rang with 80 fF and 2 pF of load and was quiet with 20 pF or more. No bench saw it. The loop bench reads its loop gain from the closed loop, which cannot show an unstable inner loop, and printed 69 to 85 degrees. The macro transients step at 1 to 200 us, where gear damps a 5 MHz swing away. Only the old power-up bench took small steps, and it ran for 19 minutes with trapezoidal integration (and over 30 with gear) for 3 ms of simulated time. Fix: RS and CS (1.0 kOhm res_high_po in series with a 20 pF MIM) from WE to VSS, a damped minimum load. The driver alone stays quiet from 80 fF to 200 pF of load at 0, 50 nA and 5 uA at tt, ss_cold and ff_hot, while 4 kOhm, or 10 pF with 4 kOhm, still rings. wedrv_pm falls from 69.3 to 66.7 degrees at ff_hot and wedrv_zout is unchanged. The loop bench and the supply-step bench now run a kick and an edge at 2 ns steps (rows wedrv_ring and supply_step_we_fast). On the old driver they print 133 to 421 mV and 288 mV at tt (`signoff sim signoff/empstat.toml we_loop supply_step` at bb5dcd7 with the old driver's netlist, schematic), and 0 and 1.8e-5 mV with the fix. Between 1 and 30 nF of load at WE the driver still rang (next entry).
+
+**WE rang with 1 to 30 nF at WE.** Leads, shields, protection devices and a board filter can put 2 pF to 100 nF from WE to VSS. The driver's output impedance was R0 + sL with R0 of 1.4 to 4.2 Ohm and L of 37 to 66 uH, and its real part fell to zero and below between 300 and 700 kHz, where the pole of the 1024 um2 load mirror (about 900 kHz) lagged the phase and the lead of the 7.7 pF CC had not yet begun. L resonated with 1 to 30 nF at 135 to 740 kHz with a Q of 20 to 560, and 3 nF grew at tt. The damper cannot reach there, because 20 pF through 1 kOhm is a conductance of a few microsiemens at 400 kHz. The new kick bench (we_kick, below) printed up to 0.245, 0.083 and 4.8 mV at tt, ss_cold and ff_hot on the old driver, worst at 3 nF, 10 nF and 1 nF.
+
+Fix: CC from 7.7 to 51 pF (160 x 160 um), RZ from 3.6 to 1.7 kOhm and CS from 20 to 29 pF. The larger CC current into the cascode source turns the inductance into a damped one, with a real part of Zout from about 20 kHz to 2 MHz, and the admittance's phase stays above -78 degrees from 1 kHz up. The lower RZ keeps CC's lead at 1 to 2 MHz (200 to 500 pF at WE), and the larger CS holds 20 pF at WE at ff_hot. From AC runs of the bare driver in a scratch deck outside the benches, Q is at most 2.8 from 2 pF to 100 nF at 0, 50 nA and 5 uA at every corner, worst at 100 nF. L is now 100 to 300 uH, and Zout at 2.5 kHz with 5 uA rises from 1.4 to 2.4 Ohm to 2.5 to 3.4 Ohm. A gain-boosted cascode under CC, tried in the same deck for a smaller capacitor, gave the CC path an inductive input and a growing ring near 10 MHz.
+
+| Figure | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| wedrv_kick_load, old driver (mV) | <= 0.01 | 0.245 | 0.083 | 4.8 |
+| wedrv_kick_load (mV) | <= 0.01 | 6.3e-4 | 5.6e-4 | 4.0e-4 |
+| wedrv_pm (deg) | >= 45 | 113.8 | 115.5 | 111.0 |
+| wedrv_zout (Ohm) | <= 13 | 2.52 | 3.35 | 2.83 |
+| wedrv_ring (mV) | <= 0.01 | 9.9e-6 | 5.2e-5 | 1.1e-6 |
+
+The figures are from the schematic, by `signoff sim signoff/empstat.toml we_kick we_loop --corner tt,ss_cold,ff_hot` at 73cdab4, the old driver's with the schematic of bef7dae under the same bench. we_kick puts each capacitance on the driver of the loop bench's cell and steps VWEB by 0.1 mV through 10 kOhm. The period is 2 pi sqrt(L C), with L the largest Im(Zout)/w of the driver from 1 kHz to 2 MHz at that corner and load, measured in the same run. WE is read from five periods after the step for five periods, at least 12 us after it (past the driver's own settling of about a microsecond) and for at least 5 us, at steps of a 200th of the period. The rings of the sweep have periods between half of that period and all of it, so each cycle gets at least 100 steps. At 100 nF at ss_cold the window runs from 173 to 345 us after the step, and the sweep adds about 30 s to a corner.
+
+The driver's crossover on the cell falls from 0.8 to 1.1 MHz to 0.15 to 0.23 MHz, which lifts wedrv_pm. The rows that the driver can move stay met with the files of 73cdab4: at tt by `signoff sim signoff/empstat.toml loop potential noise iq supply_step setpoint_step startup --corner tt`, and at ss_cold and ff_hot by the same command with loop, supply_step and setpoint_step. control_pm is at least 73.3 degrees, noise 72.4 and 70.9 pA (the driver's share 40.8 and 42.1 pA), iq 37.4 uA, supply_step_we_fast at most 0.0054 mV and setpoint_overshoot at most 6.0 %.
+
+The kick rows first took min and max through meas, which keeps seven digits, so they resolved only 1 uV at WE. Both kick benches now read meas pp.
 
 ## Readout
 
