@@ -56,8 +56,8 @@ foreach load 0 50e-9 5e-6
 
     * WINDOW
     * From five periods after the kick (at least 12 us, past the driver's own settling) for
-    * five periods (at least 5 us). The ring at this capacitance runs at a third of the period
-    * or more, so steps of a 200th of it give at least 50 a cycle.
+    * five periods (at least 5 us). Every ring of the sweep has a period of at least a third of
+    * this one, so steps of a 200th of it give at least 60 a cycle.
     let period = 2 * pi * sqrt($lmax * $cap)
     let delay = 5 * period
     if delay < 12e-6

@@ -14,7 +14,7 @@ T {1000 um2 for 1/f} 640 140 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 840 140 0 0 0.2 0.2 {}
 T {pass device, 5 to 10 uA} 1440 -260 0 0 0.2 0.2 {}
 T {RZ: 1.7 kOhm, down from 3.6 kOhm, so that CC still leads the phase at 1 to 2 MHz} 1240 0 0 0 0.2 0.2 {}
-T {CC: 51 pF into the cascode source, no right-half-plane zero. 7.7 pF left 1 to 30 nF at WE ringing; 51 pF gives Zout a real part from 20 kHz to 2 MHz} 1240 200 0 0 0.2 0.2 {}
+T {CC: 51 pF into the cascode source, no right-half-plane zero. It gives Zout a real part from 20 kHz to 2 MHz, where 7.7 pF left 1 to 30 nF at WE ringing} 1240 200 0 0 0.2 0.2 {}
 T {RS, CS: 1.0 kOhm and 29 pF damp the compensation loop, which rang at 5 MHz on a bare WE. CS from 20 pF holds 20 pF at WE to a Q below 3 at ff_hot} 1440 100 0 0 0.2 0.2 {}
 T {CASCODE BIAS} -60 -900 0 0 0.3 0.3 {}
 T {cascodes lift the first-stage gain} 640 -60 0 0 0.2 0.2 {}
