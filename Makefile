@@ -11,7 +11,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_transistors mismatch_shares mismatch_blocks mismatch_model datasheet_plots flow model_params model_cv model_linearity clean
+.PHONY: all netlists layout layout_plot symbols deps test main margins crossings mismatch mismatch_transistors mismatch_shares mismatch_blocks mismatch_model kicks datasheet_plots flow model_params model_cv model_linearity clean
 
 all: netlists
 
@@ -107,6 +107,12 @@ mismatch_model: netlists layout
 	signoff sim -j 2 --out build/records/model_mm records/mismatch.toml model_mismatch --samples 30 || status=1; \
 	python3 scripts/mismatch_table.py model build/records/model_mm/spec || status=1; \
 	exit $$status
+
+# control loop, regulated cascode, reference buffer and TIA kicked at fine time steps
+KICK_BENCHES := kick_loop kick_rgc kick_vcm kick_tia
+
+kicks: deps netlists layout
+	signoff sim -j 2 --out build/records/kicks records/kicks.toml $(KICK_BENCHES) --corner tt,ss_cold,ff_hot
 
 # DATASHEET PLOTS
 datasheet_plots: deps netlists layout

@@ -1,0 +1,43 @@
+reference buffer kicked by 0.1 mV on TREF through 10 kOhm, at no shunt current and at 4.3 uA
+.include ../spice/tia.spice
+
+* SUPPLY AND BIAS
+vdd VDD 0 {vdd}
+vss VSS 0 0
+xbias VDD VSS ib_ota ib_mir ib_we ibv ibt bias
+rib_ota ib_ota VSS 600k
+rib_mir ib_mir VSS 600k
+rib_we ib_we VSS 600k
+
+* REFERENCE WITH ITS SOURCE RESISTANCE AND THE KICK
+vtref trefsrc 0 pwl(0 0.4 1u 0.4 1.01u 0.4001)
+rtref trefsrc tref 10k
+xvcm tref vcm ibv VDD VSS vcm
+
+* LOAD: TIA AT CODE 63 AND WIRE
+.param ishunt=0
+ishunt 0 vcm {ishunt}
+cwire vcm 0 0.5p
+xtia in out vcm third VDD VDD VDD VDD VDD VDD 0 VDD ibt VDD VSS tia
+cmirror in 0 0.1p
+.nodeset v(out)=0.8 v(in)=0.8 v(vcm)=0.8
+
+* The run steps at 2 ns, 1/2500 of the crossover period (150 to 200 kHz at tt), and reads
+* 60 us from about 6 periods after the kick, on trapezoidal integration.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vcm) v(xvcm.fb) v(xvcm.g) v(out)
+
+foreach current 0 4.3u
+  alterparam ishunt = $current
+  reset
+  op
+  let vcm_mv = (v(vcm) - 0.8) * 1e3
+  echo "shunt current $current: VCM $&vcm_mv mV from 0.8 V"
+  tran 2n 100u 40u 2n
+  wrdata kick_vcm_{$current}.txt v(vcm) v(xvcm.fb) v(xvcm.g) v(out)
+end
+.endc
+.end
