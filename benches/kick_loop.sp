@@ -13,8 +13,8 @@ save v(RE) v(CE) v(WE) v(OUT) v(VCM) v(xdut.copy) v(xdut.xcore.gate) v(tref_src)
 
 * RUNS: Rw, time step, window start and end
 * The fine runs look for inner loops from about 300 kHz to tens of MHz. The slow ones step at a
-* thousandth of the loop's crossover period (2.0 kHz at 100 kOhm, 42 Hz at 10 MOhm) and read
-* three to four crossover periods from three periods after the kick.
+* thousandth of the loop's crossover period (1.9 to 2.1 kHz at 100 kOhm, 37 to 44 Hz at 10 MOhm)
+* and read three to four crossover periods from about three periods after the kick.
 compose runs_rw values 100e3 100e3 10e6 10e6
 compose runs_step values 2n 0.5u 2n 20u
 compose runs_from values 10u 1.5m 10u 72m

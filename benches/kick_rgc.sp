@@ -10,7 +10,7 @@ vset vset_src 0 {vset}
 .param kick={0.01*(vweb-vset)/rw}
 ikick 0 xdut.xcore.xmirror.x pwl(0 0 1u 0 1.01u {kick})
 
-* The runs step at 1 ns, under a thousandth of the loop's crossover period (0.6 to 0.9 MHz),
+* The runs step at 1 ns, about a thousandth of the loop's crossover period (0.48 to 1.13 MHz),
 * and read 20 us from 9 us after the kick, on trapezoidal integration.
 .control
 set num_threads=1

@@ -35,8 +35,8 @@ cmirror in 0 0.1p
 xtia in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb ibt VDD VSS tia
 .nodeset v(out)={0.8+isense*1e5} v(in)=0.8 v(vcm)=0.8
 
-* The run steps at 2 ns, under 1/2000 of the crossover period (95 to 215 kHz at tt), and reads
-* 90 us from about 6 periods after the kick, on trapezoidal integration.
+* The run steps at 2 ns, under 1/1700 of the crossover period (56 to 286 kHz), and reads 90 us
+* from 59 us after the kick, at least three periods, on trapezoidal integration.
 .control
 set num_threads=1
 set wr_singlescale

@@ -22,8 +22,8 @@ xtia in out vcm third VDD VDD VDD VDD VDD VDD 0 VDD ibt VDD VSS tia
 cmirror in 0 0.1p
 .nodeset v(out)=0.8 v(in)=0.8 v(vcm)=0.8
 
-* The run steps at 2 ns, 1/2500 of the crossover period (150 to 200 kHz at tt), and reads
-* 60 us from about 6 periods after the kick, on trapezoidal integration.
+* The run steps at 2 ns, under 1/2000 of the crossover period (114 to 246 kHz), and reads 60 us
+* from 39 us after the kick, at least four periods, on trapezoidal integration.
 .control
 set num_threads=1
 set wr_singlescale

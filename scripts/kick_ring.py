@@ -8,6 +8,7 @@ import numpy as np
 
 ORDER = 5
 HYSTERESIS = 0.2
+FLOOR = 1e-11  # last digit that wrdata writes for a node near 1 V
 
 
 def read_window(path):
@@ -29,9 +30,7 @@ def residual(time, value, order=ORDER):
 
 def crossings(rest, hysteresis=HYSTERESIS):
     """Zero crossings of the residual, each counted once it passes from beyond +h to beyond -h of its peak or back."""
-    level = hysteresis * np.max(np.abs(rest))
-    if level == 0:
-        return 0
+    level = max(hysteresis * np.max(np.abs(rest)), FLOOR)
     side = 0
     count = 0
     for value in rest:
