@@ -93,7 +93,7 @@ signoff/empstat.toml plants four faults, each caught in the run above: RB5 of th
 
 The trim is done once at 27 C and 1.8 V, with a controller clock of 100 kHz to 1 MHz (doc/datasheet.md, Trim at production test). The host stores the 7-bit code and the zero-current reading, subtracts that reading from every reading, and in use loads the stored code plus two units for each code of temperature offset (one code for each 12 K, scripts/trim_temperature.py), because the T-network's untrimmed coefficient is +520 ppm/K at every corner.
 
-The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the mismatch records in doc/mismatch.md (`make mismatch`, `make mismatch_model`, `make mismatch_transistors`, `make mismatch_shares`, `make mismatch_blocks`), and the model's voltammetry and linearity records in doc/model.md (`make model_cv`, `make model_linearity`). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic, and `make datasheet_plots` redraws the datasheet's plots.
+The crossings of process, supply, temperature and passives are in doc/crossings.md (`make crossings`), the mismatch records in doc/mismatch.md (`make mismatch`, `make mismatch_model`, `make mismatch_transistors`, `make mismatch_shares`, `make mismatch_blocks`), and the model's voltammetry and linearity records in doc/model.md (`make model_cv`, `make model_linearity`). The control loop, the regulated cascode, the reference buffer and the TIA are kicked at fine time steps by `make kicks` (doc/failures.md, Macro). `make margins` prints the saturation margins and the control amplifier's gain at 50 nA on the schematic, and `make datasheet_plots` redraws the datasheet's plots.
 
 ## Tools
 
@@ -120,7 +120,7 @@ Both targets first install numpy, pytest and matplotlib into a virtual environme
 | rtl/ | empstat_trim, the SAR controller, and empstat_model, the real-number model of the macro |
 | benches/ | ngspice decks, the command benches (trim, model, logic, flow) and their testbenches |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
-| records/ | configurations for the crossings and mismatch records, outside CI |
-| scripts/ | copy error, trim residual, ladder DNL, temperature code, noise share, block share, model parameter and seed-parameter scripts, plots |
+| records/ | configurations for the crossings, mismatch and kick records, outside CI |
+| scripts/ | copy error, trim residual, ladder DNL, temperature code, noise share, block share, model parameter, seed-parameter and kick residual scripts, plots |
 | signoff/ | the sign-off configurations (empstat, and core for the drawn cells), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossings, mismatch and model records, plots |

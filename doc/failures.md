@@ -14,6 +14,8 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Control amplifier balance point at 0.51 V** instead of the 0.45 V centre of the gate's range, from unequal V_SD across the load mirror. Fix: the MA-replica diode was resized.
 
+**Core benches oscillate in a transient.** In the core benches (copy, rgc_loop, margins) the sensor current is forced into CE by an ideal source, so CE sees only MA's output resistance and a few picofarads, not the cell. The control amplifier, MA and that node then form a loop of their own. A 1 % current step into x at 5 uA set off a 0.9 V peak-to-peak swing at CE at about 840 kHz that did not decay, and at 50 nA a single excursion of 1.1 V at x followed by a slow drift (scratch runs of the core bench with the kick at 1 ns steps, tt, on the netlists of bef7dae, not kept). With 100 nF on MA's gate, which holds that loop still at these frequencies, the same kick left at most 0.08 uV at 5 uA, so the regulated cascode itself is stable with CE at a high impedance. These benches are DC and AC benches, so their DC figures stand, but rgc_loop reads its margin with that loop closed. Fix: the regulated cascode is kicked through the whole macro, where CE is held through the cell (Macro, below). The core benches are not changed.
+
 ## WE driver
 
 **Phase margin of 25 degrees** with 4 pF Miller compensation and 10 kOhm. Fix: cascode compensation into the input cascode's source, which removes the right-half-plane zero; 86 to 107 degrees now.
@@ -77,6 +79,27 @@ Each entry is a failure met while building the first transistor-level macro, wit
 **Power-up bench started with the double layer charged to 1 V.** Under uic ngspice starts each node with a nodeset at that value, so WE began at 1.0 V and the cell's inner node at 0 V. The loop cannot discharge Cw, and at 3 ms RE sat at 0.12 V with -5.5 uA in the cell (trapezoidal run at 06d5044, tt). Fix: the power-up bench starts every node with a nodeset at 0 V and runs 10 ms. It reaches the working state at tt with RE 0.50068 V and 4.993 uA (gear, 9bdb0a1). The trapezoidal run of the same deck ends at the same RE and 1.3 nA lower.
 
 **Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). Still open: the remaining 1.1 % is not separated; the trim point's other terms are the OUT/3 divider's ratio and VCM against twice TREF. At 50 nA the output offset (sigma 1.22 mV, TIA and reference buffer) is 24 % of the 5 mV signal. The datasheet states both.
+
+**Ringing of the other loops, looked for with kicks at fine time steps.** A phase margin read from a closed loop cannot show an unstable inner loop, and the long macro transients run on gear at microsecond steps (WE driver, above). The control loop, the regulated cascode, the reference buffer and the TIA were therefore each kicked once at each sign-off corner, on trapezoidal integration, with steps of about a thousandth of the crossover period that the loop benches give at tt, ss_cold and ff_hot, or finer. Each window starts at least two and a half crossover periods after the kick and spans at least three more. Over the window we take out a fifth-order polynomial in time, because through the macro the nodes drift by up to 60 mV while the cell's capacitors settle, and read the peak-to-peak of what remains. Its zero crossings, counted with a hysteresis of 20 % of its peak and at least 1e-11 V (the last digit written), tell an oscillation from the fit's own error, which crosses at most 7 times.
+
+| Loop | Kick | Steps | Window after the kick |
+|---|---|---|---|
+| Control loop, whole macro, Rw 100 kOhm and 10 MOhm | 0.1 mV on VSET through 10 kOhm | 2 ns | 9 to 39 us |
+| | | 0.5 us at 100 kOhm, 20 us at 10 MOhm | 1.5 to 3.5 ms, 72 to 170 ms |
+| Regulated cascode, whole macro, 50 nA and 5 uA (Rw 10 MOhm and 100 kOhm) | 1 % of the cell current into x | 1 ns | 9 to 29 us |
+| Reference buffer with the TIA at code 63, shunt 0 and 4.3 uA | 0.1 mV on TREF through 10 kOhm | 2 ns | 39 to 99 us |
+| TIA, codes 0 and 63 at 0 and 5 uA, trim mode at 0 and 4 uA | 1 nA into the summing node | 2 ns | 59 to 149 us |
+
+None of the loops rings. The table below gives, at each corner, the largest residual of any node and run, and the largest residual with more than 7 crossings, where an oscillation would show.
+
+| Loop | Largest residual, tt / ss_cold / ff_hot | Largest with more than 7 crossings |
+|---|---|---|
+| Control loop | 1.52 / 9.70 / 1.22 uV (OUT at 100 kOhm, 2 ns steps, 6, 1 and 6 crossings) | 0.0044 uV |
+| Regulated cascode | 0.079 / 2.61 / 0.034 uV (OUT or the copy node at 5 uA, 7, 2 and 1 crossings) | 0.0008 uV |
+| Reference buffer | 1.2e-4 / 3.7e-5 / 1.8e-5 uV | none |
+| TIA | 1.2e-4 / 1.5e-4 / 1.8e-4 uV | 1.8e-4 uV |
+
+The control loop's largest residuals are the fit's error on OUT, which moves 46 to 60 mV in that window as the cell's capacitive current settles through the TIA, and at ss_cold the TIA's own settling early in the window. The residuals with more crossings are 0.005 uV or less, which is solver noise, so no ringing frequency is seen in any window. WE stays within 0.002 uV of its fit in every control-loop run, so the WE driver does not ring in the loop either. The buffer and the TIA have settled to within 0.0001 uV before their windows open. Figures are from `make kicks` (`signoff sim -j 2 --out build/records/kicks records/kicks.toml kick_loop kick_rgc kick_vcm kick_tia --corner tt,ss_cold,ff_hot`) at a2bd203, on the extracted mirror and control amplifier and the other blocks' schematics. The crossovers are from `signoff sim signoff/empstat.toml loop rgc_loop vcm_loop tia_loop --corner tt,ss_cold,ff_hot` at bef7dae. Not run: the crossing corners, mismatch, and the WE driver's own loop, which has its own kick (wedrv_ring). No row was added.
 
 ## Control amplifier
 
