@@ -14,7 +14,7 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Control amplifier balance point at 0.51 V** instead of the 0.45 V centre of the gate's range, from unequal V_SD across the load mirror. Fix: the MA-replica diode was resized.
 
-**Core benches oscillate in a transient.** In the core benches (copy, rgc_loop, margins) the sensor current is forced into CE by an ideal source, so CE sees only MA's output resistance and a few picofarads, not the cell. The control amplifier, MA and that node then form a loop of their own. A 1 % current step into x at 5 uA set off a 0.9 V peak-to-peak swing at CE at about 840 kHz that did not decay, and at 50 nA a single excursion of 1.1 V at x followed by a slow drift (scratch runs of the core bench with the kick at 1 ns steps, tt, on the netlists of bef7dae, not kept). With 100 nF on MA's gate, which holds that loop still at these frequencies, the same kick left at most 0.08 uV at 5 uA, so the regulated cascode itself is stable with CE at a high impedance. These benches are DC and AC benches, so their DC figures stand, but rgc_loop reads its margin with that loop closed. Fix: the regulated cascode is kicked through the whole macro, where CE is held through the cell (Macro, below). The core benches are not changed.
+**Core benches oscillate in a transient.** In the benches built on the core bench (copy, copy_mc, offset_mc, core_copy, rgc_loop) the sensor current is forced into CE by an ideal source, so CE sees only MA's output resistance and a few picofarads, not the cell. The control amplifier, MA and that node then form a loop of their own. A 1 % current step into x at 5 uA set off a 0.9 V peak-to-peak swing at CE at about 840 kHz that did not decay, and at 50 nA a single excursion of 1.1 V at x followed by a slow drift (scratch runs of the core bench with the kick at 1 ns steps, tt, on the netlists of bef7dae, not kept). With 100 nF on MA's gate, which holds that loop still at these frequencies, the same kick left at most 0.08 uV at 5 uA, so the regulated cascode itself is stable with CE at a high impedance. These benches are DC and AC benches, so their DC figures stand, but rgc_loop reads its margin with that loop closed. Fix: the regulated cascode is kicked through the whole macro, where CE is held through the cell (Macro, below). The core benches are not changed.
 
 ## WE driver
 
