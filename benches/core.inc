@@ -1,4 +1,5 @@
-* core with its bias, the setpoint, Rc || Cc from RE to CE, a forced sensor current and its next stage:
+* core with its bias, the setpoint, Rc || Cc from RE to CE, Cw from RE to a held WE, a forced sensor
+* current and its next stage:
 * the TIA at mid-scale with VCM from the reference buffer
 
 .include ../spice/core.spice
@@ -12,9 +13,12 @@ xbias VDD VSS ib_ota ib_mir ib_we ib_vcm ib_tia bias
 rib_we ib_we VSS 600k
 
 * SETPOINT AND CELL
-* The sensor current is forced into ce, so RE closes the loop through Rc alone.
+* The sensor current is forced into ce, so Rw is left out. Cw to a held WE stays in, because
+* without it ce sees only MA's drain, and the control amplifier and MA oscillate near 840 kHz.
 vset vset_src 0 0.5
 rset vset_src vset 10k
+vwe we 0 1.0
+cw re we 1u
 rc ce re 1k
 cc ce re 1n
 isense 0 ce {isense}

@@ -14,7 +14,7 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Control amplifier balance point at 0.51 V** instead of the 0.45 V centre of the gate's range, from unequal V_SD across the load mirror. Fix: the MA-replica diode was resized.
 
-**Core benches oscillate in a transient.** In the benches built on the core bench (copy, copy_mc, offset_mc, core_copy, rgc_loop) the sensor current is forced into CE by an ideal source, so CE sees only MA's output resistance and a few picofarads, not the cell. The control amplifier, MA and that node then form a loop of their own. A 1 % current step into x at 5 uA set off a 0.9 V peak-to-peak swing at CE at about 840 kHz that did not decay, and at 50 nA a single excursion of 1.1 V at x followed by a slow drift (scratch runs of the core bench with the kick at 1 ns steps, tt, on the netlists of bef7dae, not kept). With 100 nF on MA's gate, which holds that loop still at these frequencies, the same kick left at most 0.08 uV at 5 uA, so the regulated cascode itself is stable with CE at a high impedance. These benches are DC and AC benches, so their DC figures stand, but rgc_loop reads its margin with that loop closed. Fix: the regulated cascode is kicked through the whole macro, where CE is held through the cell (Macro, below). The core benches are not changed.
+**Core benches oscillate in a transient.** In the benches built on the core bench (copy, copy_mc, offset_mc, core_copy, rgc_loop) the sensor current is forced into CE by an ideal source, so CE sees only MA's output resistance and a few picofarads, not the cell. The control amplifier, MA and that node then form a loop of their own. A 1 % current step into x at 5 uA set off a 0.9 V peak-to-peak swing at CE at about 840 kHz that did not decay, and at 50 nA a single excursion of 1.1 V at x followed by a slow drift (scratch runs of the core bench with the kick at 1 ns steps, tt, on the netlists of bef7dae, not kept). With 100 nF on MA's gate, which holds that loop still at these frequencies, the same kick left at most 0.08 uV at 5 uA, so the regulated cascode itself is stable with CE at a high impedance. These benches are DC and AC benches, so their DC figures stand, but rgc_loop read its margin with that loop closed, and its crossover (0.5 to 1.1 MHz) lies near that loop's swing. Fix: the core bench keeps the cell's 1 uF Cw from RE to a held 1.0 V WE (Rw stays out, because the sensor current is forced), so CE sees the cell as in the macro. The same 1 % kick at 5 uA then leaves 3.3 uV peak-to-peak at CE and 5.8 uV at x from 18 to 28 us after it, the slow settling of the control loop (scratch run of rgc_loop's deck with the kick at 1 ns steps, tt, files as at 36b3d21 with the bench change). rgc_pm moves from 76.8 to 77.9 degrees at tt and the copy error stays at 0.155 % (`signoff sim signoff/empstat.toml rgc_loop copy --corner tt`, same files). The regulated cascode is also kicked through the whole macro (Macro, below).
 
 ## WE driver
 
