@@ -86,7 +86,7 @@ flow:
 
 # RECORDS OUTSIDE CI
 CROSSINGS := ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
-CROSSING_BENCHES := startup copy loop we_loop vcm_loop tia_loop ladder cmp_trip potential
+CROSSING_BENCHES := startup copy loop we_loop we_kick vcm_loop tia_loop ladder cmp_trip potential
 
 # Both runs go ahead even when the first fails, and the target fails if either did.
 crossings: netlists layout
