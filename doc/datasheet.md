@@ -135,7 +135,7 @@ The logic bench runs empstat_trim around the model (`signoff sim signoff/empstat
 
 In every case within the clock range both searches ended at the best codes that the model allows, N and flag were as stated, and every strobe came at its cycle with the expected trial code, swap and half. With the opposite offsets, N stayed within one unit of the unshifted case in all 14 cases where neither search reached an end. The four at low resistors and 0 or 27 C end at code 63 and are flagged, and the 30 mV case is flagged and applies N = 96. After a reset, a load, a reset in either search and a start while done was high, the outputs were as stated. At 10 MHz the first decisions are taken before CE has charged and the searches end at 63 and 62 instead of 32 and 32. A clock above 1 MHz must not be used.
 
-On the transistor macro at tt, with empstat_trim in d_cosim, both searches end at code 32 and N is 65 (trim bench at c530e8f). The bench runs each search as its own ngspice run, the second clocking through the first search at 100 MHz and keeping only its own decisions. The plot below is still of the earlier controller (one search, the half-LSB branch fixed on in operation), from the CI run of a6ca99f; `make datasheet_plots` redraws it with both searches.
+On the transistor macro at tt, with empstat_trim in d_cosim, both searches end at code 32 and N is 65 (trim bench at c530e8f). The bench runs each search as its own ngspice run, the second clocking through the first search at 100 MHz and keeping only its own decisions. The plot below shows both searches at tt, search B from the run that clocks through search A and keeps only its own decisions (`make datasheet_plots` at b387f43, schematic with the core extracted).
 
 ![Trim search](plots/trim_search.png)
 
