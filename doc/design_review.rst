@@ -186,8 +186,18 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - 1 kOhm and 20 pF from WE to VSS damp the driver's compensation loop; quiet from 80 fF to 200 pF of load.
      - we_loop (wedrv_ring, a 0.1 mV kick at 2 ns steps), supply_step (supply_step_we_fast, the first edge at 2 ns steps)
      - met: wedrv_ring 0 and supply_step_we_fast at most 9.1e-5 mV at every corner in the CI run of c530e8f
-   * - A3: leads, shields, protection devices and a board filter put 2 pF to 100 nF from WE to VSS, and the driver rang with 1 to 30 nF there. The kick row read WE from 14 to 19 us after the kick, a fraction of a period at large capacitance.
+   * - K1: on a fresh clone `make main` stopped, because every bench of the macro reads the drawn core's layout and the target built only the netlists.
+     - high
+     - `make main` builds the layout first, and `.ci/run` runs `make main` before `make test`.
+     - `.ci/run` on a clean clone
+     - met: `make main` on a fresh clone of 5a49f61 with an empty HOME and the system PATH ended with readout_tt 0.018 %FS and readout_cv 0.375 %FS in 81 s
+   * - K2: leads, shields, protection devices and a board filter put 2 pF to 100 nF from WE to VSS, and the driver rang with 1 to 30 nF there (0.245, 0.083 and 4.8 mV after a 0.1 mV kick at tt, ss_cold and ff_hot). The kick row read WE from 14 to 19 us after the kick, a fraction of a period at large capacitance.
      - high
      - CC of 51 pF with RZ of 1.7 kOhm gives the driver's output impedance a real part from about 20 kHz to 2 MHz, and CS grows to 29 pF. Each capacitance is read over its own period, taken from the driver's inductance as measured in the same run.
-     - we_kick (wedrv_kick_load, 2 pF to 100 nF at 0, 50 nA and 5 uA)
-     - met on the schematic at every corner, at most 6.3e-4 mV (`signoff sim` at 73cdab4); no CI run yet
+     - we_kick (wedrv_kick_load, 2 pF to 100 nF at 0, 50 nA and 5 uA), we_loop (wedrv_pm, wedrv_zout)
+     - met on the schematic at every corner (at most 6.3e-4 mV, `signoff sim` at 73cdab4) and at the ten crossings (at most 1.5e-3 mV, doc/crossings.md)
+   * - K4: `make test` ran the configurations one after another and stopped at the first failure, so each added cell's configuration would add its whole time to CI.
+     - medium
+     - `make test` runs every configuration in signoff/ at once under `make -k -O`, each to its end, and prints each one's wall time.
+     - `.ci/run` on a clean clone
+     - CI_K4

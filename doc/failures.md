@@ -117,7 +117,7 @@ None of the loops rings. The table below gives, at each corner, the largest resi
 | Reference buffer | 1.2e-4 / 3.7e-5 / 1.8e-5 uV | none |
 | TIA | 1.2e-4 / 1.5e-4 / 1.8e-4 uV | 1.8e-4 uV |
 
-The control loop's largest residuals are the fit's error on OUT, which moves 46 to 59 mV in that window as the cell's capacitive current settles through the TIA, and at ss_cold the TIA's own settling early in the window. The residuals with more crossings are 0.005 uV or less, which is solver noise, so no ringing frequency is seen in any window. WE stays within 0.002 uV of its fit in every control-loop run, so the WE driver does not ring in the loop either. The buffer and the TIA have settled to within 0.0001 uV before their windows open. The reference buffer and TIA lines are from `make kicks` (`signoff sim -j 2 --out build/records/kicks records/kicks.toml kick_loop kick_rgc kick_vcm kick_tia --corner tt,ss_cold,ff_hot`) at a2bd203. The control loop and regulated cascode lines are from the same command with kick_loop and kick_rgc alone at b387f43, after the WE driver's new compensation (WE driver, above), from 06:01 to 06:06 UTC. On the driver of a2bd203 the control loop's line was 1.52 / 9.70 / 1.22 uV, and 0.0044 uV with more than 7 crossings. All runs are on the extracted mirror and control amplifier and the other blocks' schematics. The crossovers are from `signoff sim signoff/empstat.toml loop rgc_loop vcm_loop tia_loop --corner tt,ss_cold,ff_hot` at bef7dae. Not run: the crossing corners, mismatch, and the WE driver's own loop, which has its own kick (wedrv_ring). No row was added.
+The control loop's largest residuals are the fit's error on OUT, which moves 46 to 59 mV in that window as the cell's capacitive current settles through the TIA, and at ss_cold the TIA's own settling early in the window. The residuals with more crossings are 0.005 uV or less, which is solver noise, so no ringing frequency is seen in any window. WE stays within 0.011 uV of its fit in every control-loop run, so the WE driver does not ring in the loop either. The buffer and the TIA have settled to within 0.0001 uV before their windows open. The reference buffer and TIA lines are from `make kicks` (`signoff sim -j 2 --out build/records/kicks records/kicks.toml kick_loop kick_rgc kick_vcm kick_tia --corner tt,ss_cold,ff_hot`) at a2bd203. The control loop and regulated cascode lines are from the same command with kick_loop and kick_rgc alone at b387f43, after the WE driver's new compensation (WE driver, above), from 06:01 to 06:06 UTC. On the driver of a2bd203 the control loop's line was 1.52 / 9.70 / 1.22 uV, and 0.0044 uV with more than 7 crossings. All runs are on the extracted mirror and control amplifier and the other blocks' schematics. The crossovers are from `signoff sim signoff/empstat.toml loop rgc_loop vcm_loop tia_loop --corner tt,ss_cold,ff_hot` at bef7dae. Not run: the crossing corners, mismatch, and the WE driver's own loop, which has its own kick (wedrv_ring). No row was added.
 
 ## Control amplifier
 
