@@ -20,3 +20,11 @@ run() {
     exit 1
   fi
 }
+
+# seed_header SEED FILE: the corner's header with the kit's mismatch switched on at one fixed seed
+seed_header() {
+  sed -E "s/^\.param MC_MM_SWITCH=0$/.param MC_MM_SWITCH=1/; s/^\.option seed=[0-9]+/.option seed=$1/" \
+    "$SIGNOFF_HEADER" > "$2"
+  [ "$(grep -cE "^\.param MC_MM_SWITCH=1$|^\.option seed=$1 " "$2")" -eq 2 ] \
+    || { echo "Error: the mismatch switch and seed lines of $SIGNOFF_HEADER were not found"; exit 1; }
+}

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
-# usage: model.sh [agreement|rt|params|tnet|mismatch]
-# params and tnet stop at the parameter file, for the logic bench's own block runs
+# usage: model.sh [agreement|rt|params|tnet|mismatch [CODE]]
+# params and tnet stop at the parameter file, for the logic bench's own block runs; mismatch
+# with a stored code also reads the trimmed model at that code
 set -euo pipefail
 root=$PWD
 mode=${1:-agreement}
@@ -60,7 +61,9 @@ if [ "$mode" = mismatch ]; then
   run model_seed.sp
   python3 "$root/scripts/model_seed.py" model.params model_seed.log seed.params
   iverilog -g2012 -o mismatch.vvp "$root/rtl/empstat_trim.sv" "$root/rtl/empstat_model.sv" "$root/benches/model_mismatch_tb.sv"
-  vvp -n mismatch.vvp +params=seed.params +vdd="$SIGNOFF_VDD" +temp_c="$SIGNOFF_TEMP" +settle_s=100e-6 > mismatch_run.log 2>&1
+  loaded=()
+  [ -z "${2:-}" ] || loaded=(+code="$2")
+  vvp -n mismatch.vvp +params=seed.params +vdd="$SIGNOFF_VDD" +temp_c="$SIGNOFF_TEMP" +settle_s=100e-6 "${loaded[@]}" > mismatch_run.log 2>&1
   grep -q '^model_done' mismatch_run.log || { tail -5 mismatch_run.log; exit 1; }
   if grep -qiE "error|fatal|warning" mismatch_run.log; then grep -iE "error|fatal|warning" mismatch_run.log | head -5; exit 1; fi
   python3 "$root/scripts/model_figures.py" mismatch mismatch_run.log "$SIGNOFF_TEMP"

@@ -67,7 +67,7 @@ module model_mismatch_tb;
 
   initial begin
     real room;
-    int cycles;
+    int cycles, loaded;
     if (!$value$plusargs("vdd=%f", vdd)) $fatal(1, "model_mismatch_tb: +vdd= is needed");
     if (!$value$plusargs("temp_c=%f", room)) $fatal(1, "model_mismatch_tb: +temp_c= is needed");
     if (!$value$plusargs("settle_s=%f", settle_s)) $fatal(1, "model_mismatch_tb: +settle_s= is needed");
@@ -100,6 +100,25 @@ module model_mismatch_tb;
     foreach (currents[k]) reading(room, currents[k]);
     reading(0.0, 0.0);
     reading(70.0, 0.0);
+
+    // ANOTHER STORED CODE
+    // +code=N loads N through code_in, as the host does, and reads at 4 uA once more.
+    if ($value$plusargs("code=%d", loaded)) begin
+      if (loaded < 0 || loaded > 127) $fatal(1, "model_mismatch_tb: +code= must be 0 to 127");
+      @(negedge clk) begin
+        code_in = 7'(loaded);
+        load = 1'b1;
+      end
+      @(negedge clk) load = 1'b0;
+      if ({trim, half} !== 7'(loaded)) $fatal(1, "model_mismatch_tb: code %0d was not loaded", loaded);
+      rw = 0.0;
+      #100;
+      rw = 1e12;
+      temp_c = room;
+      i_far = 4e-6;
+      #(settle_s * 1e9);
+      $display("model_loaded %0d %.9e %.9e", loaded, i_far + (we - re) / rw, out - vcm);
+    end
     $display("model_done");
     $finish;
   end

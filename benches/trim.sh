@@ -17,17 +17,13 @@ if [ "$mode" = nominal ]; then
   conditions="0:1.62 0:1.98 70:1.62 70:1.98"
 fi
 
+source "$root/benches/deck.sh"
+
 # seed: the kit's mismatch switched on at one fixed seed, in every deck of this run
 if [ "$mode" = seed ]; then
-  seed=${2:?seed}
-  sed -E "s/^\.param MC_MM_SWITCH=0$/.param MC_MM_SWITCH=1/; s/^\.option seed=[0-9]+/.option seed=$seed/" \
-    "$SIGNOFF_HEADER" > header_seed.spice
-  [ "$(grep -cE "^\.param MC_MM_SWITCH=1$|^\.option seed=$seed " header_seed.spice)" -eq 2 ] \
-    || fail "the mismatch switch and seed lines of $SIGNOFF_HEADER were not found"
+  seed_header "${2:?seed}" header_seed.spice
   export SIGNOFF_HEADER=$PWD/header_seed.spice
 fi
-
-source "$root/benches/deck.sh"
 
 # TWO SEARCHES, IN PARALLEL
 # Search A with the comparator's inputs as drawn, search B with them swapped. Each run keeps
@@ -38,25 +34,10 @@ deck trim_search "$at_trim
 .param search=1" search_b.sp
 (run search_a.sp fallback) & run_a=$!
 (run search_b.sp fallback) & run_b=$!
-# at a seed, the comparator's trip in both positions is measured in the same macro meanwhile
-run_trip=""
-if [ "$mode" = seed ]; then
-  deck model_seed "" seed.sp
-  (run seed.sp) & run_trip=$!
-fi
 status=0
 wait $run_a || status=1
 wait $run_b || status=1
-[ -z "$run_trip" ] || wait $run_trip || status=1
-[ "$status" -eq 0 ] || fail "a search or trip run failed"
-if [ "$mode" = seed ]; then
-  awk '$1 == "seed_trip" {trip[$2] = $3; n++}
-       END {
-         if (n != 2 || !(0 in trip) || !(1 in trip)) { print "Error: no trip in both swap positions"; exit 1 }
-         offset = (trip[0] - trip[1]) / 2 * 1e3
-         printf "trip_a_mv = %.6g\ntrip_b_mv = %.6g\ncmp_offset_mv = %.6g\n", trip[0] * 1e3, trip[1] * 1e3, offset < 0 ? -offset : offset
-       }' seed.log
-fi
+[ "$status" -eq 0 ] || fail "a search run failed"
 if grep -h "^Error" search_a.log search_b.log; then exit 1; fi
 
 value() { awk -v key="$2" '$1 == key && $2 == "=" {print $3; n++} END {exit n == 1 ? 0 : 1}' "$1" \
@@ -82,6 +63,15 @@ echo "split_codes = $((code_a - code_b))"
 echo "code = $code"
 echo "flag = $flag"
 grep -hE '^(tend_us|swap_us) = ' search_a.log search_b.log
+
+# TRIP POINTS AT A SEED
+# The comparator's trip in both positions, strobed as the search strobes it, runs in the same
+# macro beside the readings.
+run_trip=""
+if [ "$mode" = seed ]; then
+  deck trip_strobe "" trip.sp
+  (run trip.sp) & run_trip=$!
+fi
 
 # READINGS WITH THE CODE LOADED
 # Away from the trim temperature the host loads the stored code plus its temperature band's offset.
@@ -109,6 +99,12 @@ for condition in $conditions; do
   fallbacks=$((fallbacks + $(awk '$3 == 1' flagged_$name.txt | wc -l)))
   awk '{print $1, $2}' flagged_$name.txt >> readings.txt
 done
+
+if [ -n "$run_trip" ]; then
+  wait $run_trip || fail "the trip run failed"
+  if grep -h "^Error" trip.log; then exit 1; fi
+  python3 "$root/scripts/trip_strobe.py" trip.log
+fi
 
 python3 "$root/scripts/trim_residual.py" readings.txt
 echo "fallback_readings = $fallbacks"

@@ -99,6 +99,15 @@ def mismatch_figures(text, temperature, path="the model's output"):
         figures[f"zero_drift_{temp:.0f}c_mv"] = (readings[(temp, 0.0)][1] - zero) * 1e3
     current, readout = readings[(temperature, READ_CURRENTS["50n"])]
     figures["rt_50n_sub_kohm"] = (readout - zero) / current / 1e3
+
+    # a stored code loaded after the trim, when the bench asked for one
+    if any(line.split()[:1] == ["model_loaded"] for line in text.splitlines()):
+        loaded = tagged_rows(text, "model_loaded", 3, path)
+        code_loaded, current, readout = loaded[0]
+        if len(loaded) != 1 or code_loaded != int(code_loaded) or not current > 0:
+            raise ValueError(f"{path}: expected one model_loaded line with a code and a cell current")
+        figures["code_loaded"] = int(code_loaded)
+        figures["rt_4u_loaded_kohm"] = readout / current / 1e3
     return figures
 
 
