@@ -1,11 +1,12 @@
 model_seed: the model's mismatch-bound parameters, measured in the whole macro at one seed
 
 .include macro.inc
-.param itest=0
+.param itest=0 ifar=0
 vset vset_src 0 {vset}
 
-* TESTER
+* TESTER AND FARADAIC CURRENT
 itest 0 CE {itest}
+ifar WE re_cell {ifar}
 
 .control
 set num_threads=1
@@ -86,6 +87,26 @@ foreach swapval 0 1
 end
 alterparam swap = 0
 alterparam strobe = 0
+
+* COPY IN OPERATION, CODE 32 WITHOUT THE HALF BRANCH
+* The faradaic current at each point of the model's loop table, with Rw open, so that the
+* loop sinks exactly that current at CE. Each line gives the set current, the cell current and
+* V(OUT) - V(VCM).
+alterparam tm = 0
+alterparam itest = 0
+foreach current 5e-08 7.924e-08 1.256e-07 1.991e-07 3.155e-07 5e-07 7.924e-07 1.256e-06 1.991e-06 3.155e-06 5e-06
+  alterparam ifar = $current
+  reset
+  op
+  .include state.inc
+  if state_ok = 0
+    echo "Error: not in the working state at $current A (VCM $&vcm_mv mV, summing node $&sum_mv mV, RE $&re_mv mV off)"
+  end
+  let icell = i(vsense)
+  let readout = v(OUT) - v(VCM)
+  echo "seed_copy $current $&icell $&readout"
+end
+alterparam ifar = 0
 
 * ZERO CURRENT IN OPERATION, CODE 32 WITHOUT THE HALF BRANCH
 * Each line gives V(OUT) - V(VCM) and V(VCM) - 2 V(TREF), then at 0 and 70 C with the temperature

@@ -12,6 +12,8 @@ source "$root/benches/deck.sh"
 mkdir -p transistors model
 (cd "$root" && SIGNOFF_DIR="$run_dir/transistors" benches/trim.sh seed "$seed") > transistors.log 2>&1 \
   || { tail -5 transistors.log; exit 1; }
+# the bracket that the search's own decisions put on each trip
+python3 "$root/scripts/search_decisions.py" transistors/search_wave_a.txt transistors/search_wave_b.txt >> transistors.log
 code=$(awk '$1 == "code" && $2 == "=" {print $3}' transistors.log)
 [[ $code =~ ^[0-9]+$ ]] || { echo "Error: the transistor trim printed no stored code"; exit 1; }
 

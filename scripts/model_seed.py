@@ -41,7 +41,8 @@ def conductance(slope, base):
 
 
 def seed_params(log, base):
-    """Replacements for the branch conductances, tap ratio, comparator trips, TIA offset and VCM offset."""
+    """Replacements for the branch conductances, tap ratio, comparator trips, TIA offset, VCM offset
+    and the copy error in operation."""
     rows = tagged_lines(log, "seed_branch", 3)
     branches = {(int(code), int(half)): slope for code, half, slope in rows}
     wanted = {(0, 0), (0, 1)} | {(1 << k, 0) for k in range(BRANCHES)}
@@ -72,6 +73,19 @@ def seed_params(log, base):
     replaced["tia_offset_0c_v"] = drift[0, 1] * scale
     replaced["tia_offset_70c_v"] = drift[1, 1] * scale
     replaced["vcm_offset_v"] = 2 * TREF_V + corner[0, 1] - base["vcm_gain"] * TREF_V
+
+    # copy in operation: the readout above the zero reading, through the model's R_T at code 32
+    rt_mid = base["r1_ohm"] + base["r3_ohm"] + base["r1_ohm"] * base["r3_ohm"] * mid
+    copy = tagged_lines(log, "seed_copy", 3)
+    points = int(base["loop_points"])
+    currents = [base[f"loop_current_{k}"] for k in range(points)]
+    if len(copy) != points or not all(math.isclose(set_current, current, rel_tol=1e-3)
+                                      for set_current, current in zip(copy[:, 0], currents)):
+        raise ValueError(f"{log}: expected one seed_copy line at each of the base's {points} loop currents, in order")
+    for k, (_, cell, readout) in enumerate(copy):
+        if not cell > 0:
+            raise ValueError(f"{log}: no cell current at {currents[k]:g} A")
+        replaced[f"copy_error_{k}"] = (readout - corner[0, 0]) * (1 - noise_gain * base["tia_error_per_v"]) / (rt_mid * cell) - 1
     return replaced
 
 

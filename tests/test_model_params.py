@@ -257,6 +257,24 @@ def test_mismatch_figures_reject_missing_and_garbled_lines():
         model_figures.mismatch_figures(doubled, 27.0)
 
 
+def test_loaded_code_is_read_at_4u():
+    text = (CASES / "model_mismatch_run.log").read_text()
+    figures = model_figures.mismatch_figures(text, 27.0)
+    assert figures["code_loaded"] == 64
+    assert figures["rt_4u_loaded_kohm"] == pytest.approx(99.6689, rel=1e-5)
+    assert figures["rt_4u_kohm"] == pytest.approx(99.9791, rel=1e-5)
+    assert "code_loaded" not in model_figures.mismatch_figures(mismatch_log(), 27.0)
+
+
+def test_loaded_code_garbled_or_repeated_fails():
+    text = (CASES / "model_mismatch_run.log").read_text()
+    line = "model_loaded 64 4.000000499e-06 3.986756382e-01\n"
+    for bad in ["model_loaded 64 4.000000499e-06\n", "model_loaded 64.5 4.000000499e-06 3.986756382e-01\n",
+                "model_loaded 64 0 3.986756382e-01\n", line + line]:
+        with pytest.raises(ValueError):
+            model_figures.mismatch_figures(text.replace(line, bad), 27.0)
+
+
 def test_main_prints_the_agreement(tmp_path, capsys):
     (tmp_path / "macro.log").write_text("macro 1e6 5e-7 0.05 1\nmacro 1e5 5e-6 0.499 1\n")
     (tmp_path / "model.log").write_text("model_point 1.0e6 0.0501\nmodel_point 1.0e5 0.5\nmodel_done\n")

@@ -25,6 +25,22 @@ def test_known_parameters():
     assert replaced["vcm_offset_v"] == pytest.approx(2e-3)
 
 
+def test_copy_error_in_operation():
+    replaced = model_seed.seed_params(CASES / "model_seed.log", model_seed.read_params(BASE))
+    assert replaced["copy_error_0"] == pytest.approx(0.003, abs=1e-6)
+    assert replaced["copy_error_10"] == pytest.approx(0.001, abs=1e-6)
+
+
+def test_copy_error_needs_every_loop_current(tmp_path):
+    lines = (CASES / "model_seed.log").read_text().splitlines()
+    copy = [line for line in lines if line.startswith("seed_copy")]
+    for changed in ([line for line in lines if line != copy[4]], [line for line in lines if line not in copy[3:5]] + copy[4:2:-1]):
+        log = tmp_path / "seed.log"
+        log.write_text("\n".join(changed) + "\n")
+        with pytest.raises(ValueError):
+            model_seed.seed_params(log, model_seed.read_params(BASE))
+
+
 def test_copy_error_scales_the_branches():
     base = model_seed.read_params(BASE)
     base["copy_error_trim"] = 0.01
