@@ -83,9 +83,9 @@ The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
 
-Every row is met, and no bench's op falls back to ngspice's transient op. The trim bench runs its two searches as two parallel ngspice runs, and both end at the same code at every corner (32, 16 and 54), so N is 65, 33 and 109. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists the cells that are not drawn yet and one open item of the mismatch records, model_seed_agreement (below).
+Every row is met, and no bench's op falls back to ngspice's transient op. The trim bench runs its two searches as two parallel ngspice runs, and both end at the same code at every corner (32, 16 and 54), so N is 65, 33 and 109. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists the cells that are not drawn yet.
 
-Under mismatch, the two swapped searches hold the trim to the plan's budgets in the model record over 30 seeds at tt (`make mismatch_model` at d81ee67, doc/mismatch.md): R_T at 4 uA 0.25 % sigma, the output at zero current 0.38 mV sigma, and R_T at 50 nA with the production zero reading subtracted 0.40 % sigma. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 99.91 to 100.40 kOhm at 4 uA. The model finds the transistors' codes at three of those four seeds, and at equal codes agrees within 0.07 to 0.19 %, against the plan's 0.1 %, which stays open.
+Under mismatch, the two swapped searches hold the trim to the plan's budgets in the model record over 30 seeds at tt (`make mismatch_model` at d81ee67, doc/mismatch.md): R_T at 4 uA 0.25 % sigma, the output at zero current 0.38 mV sigma, and R_T at 50 nA with the production zero reading subtracted 0.40 % sigma. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 99.91 to 100.40 kOhm at 4 uA. At those seeds the model's comparator trips agree with the transistors' within 0.07 mV at the tap in both swap positions, against the plan's 0.13 mV, and its R_T at the transistors' stored codes within 0.002 %, against 0.1 % (records/mismatch.toml, agreement_1 to agreement_8, at 6fa3c56). In the macro the comparator trips about 0.49 mV above TREF in both positions, where the trip-point bench reads 0.05 mV, because of the tap's wire load (doc/failures.md, Bias and comparator).
 
 signoff/empstat.toml plants four faults, each caught in the run above: RB5 of the trim ladder entered 18 um short, once against ladder_dnl and once against the model's model_rt_dnl, a controller that drops the LSB trial of its search, and one whose second search does not invert the swapped comparator's decisions, both against logic_bench. The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and two planted layout and schematic faults caught by LVS. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together).
 

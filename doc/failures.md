@@ -60,6 +60,8 @@ Each entry is a failure met while building the first transistor-level macro, wit
 
 **Wrong first decision in the swapped position after tm rose.** The gates, held at VDD while tm is low, share their charge with the input capacitors when the swap switches close, and the tap recovers through 0.6 MOhm x 4 pF. The bench's decision-time test strobed 0.5 us later. Fix: the bench starts the clock 10 us after tm; the controller's wait before its first strobe must cover the same settling.
 
+**Comparator trip of 0.49 mV at the tap in the macro, common to both swap positions.** In the whole macro at tt without mismatch the comparator trips 0.485 mV above TREF in both positions when it is strobed as the search strobes it (benches/trip_strobe.sp), while the trip-point bench reads 0.048 mV. The cause is the tap's 40 fF wire-load estimate (cw_third in spice/empstat.spice), for which the comparator's TREF side has no counterpart. Each strobe kicks both gates in common mode, and the tap, behind 0.6 MOhm, holds slightly more capacitance than the matched node behind the TREF network. The single-strobe bisection of model_cmp (the comparator on the T-network's divider with an ideal OUT) reads -0.001 and 0.003 mV, and 0.485 and 0.489 mV with 40 fF added on the tap. These are scratch runs on the netlists of c530e8f, not kept. The swapped searches can't cancel it, so by the trim-point relation it raises the trimmed R_T by about 0.36 %, and it exceeds the 0.33 mV that the trip-point row allows, whose bench has no wire load on the tap. Not fixed yet: the comparator's layout must give both high-impedance inputs the same capacitance, and the trip-point bench must carry the tap's wire load.
+
 **Start-up pull-up would not release:** one pfet of W/L 0.42/20 out-pulled the W = 1 um sense device at 1.8 V, so the injector kept adding current. Fix: a W = 4 um sense device and three pull-up devices in series.
 
 ## Macro
@@ -103,3 +105,5 @@ Each entry is a failure met while building the first transistor-level macro, wit
 **Reference buffer's error of 2.9 mV sigma.** Over the same 30 model samples, VCM less twice TREF had a sigma of 2.92 mV, against the 1 mV that the plan gives the buffer ("Trim under mismatch"). It reaches the trim point at a quarter, so it spread the trimmed R_T at 4 uA by 0.73 % sigma by itself. Fix: the buffer's pair at 256/10 um and its loads at 20/20 and 40/20 um (Readout, above); its error is 0.78 mV sigma in the block record (doc/mismatch.md, Blocks at the trim point).
 
 **The transistor trim bench ran out of time.** With the second search clocked through the first at 100 MHz, each search run took more than 30 minutes under a loaded machine, and signoff stopped both. A free-running 100 MHz pulse source sets a breakpoint at every edge, so the whole run stepped at 0.45 ns on average (66,219 time points in the first 30 us). Fix: the fast clock gives only the 145 pulses of its window (pulse's count argument), and the same 30 us take 2,565 time points and 6 s instead of 81 s.
+
+**Model's R_T in operation below the transistors' at equal codes.** At seeds 1, 2 and 8 the model trimmed to the transistors' codes but read R_T at 4 uA 0.11, 0.19 and 0.07 % below them (doc/mismatch.md, Model against the transistor trim at four seeds). The ladder's conductances came from the macro's trim-mode slopes at the seed, divided by the trim-mode copy error of the core's block deck, and the copy error in operation came from the same block deck. That deck draws its own mismatch, so the model took the block deck's ratio of the copy in operation to the copy in trim mode, not the macro's. Fix: the whole-macro run at the seed reads the copy error in operation (code 32, Rw open, the faradaic current at each point of the loop table). R_T at the transistors' codes now agrees within 0.002 % at the four seeds (records/mismatch.toml, agreement_1 to agreement_8, at 6fa3c56).

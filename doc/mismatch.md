@@ -56,20 +56,49 @@ The mirror's mismatch moves the copy alike in trim mode and in operation, and th
 | Output at zero current | 0.5 mV | 1.00 mV | 0.38 mV |
 | R_T at 50 nA, zero reading subtracted | 1 % | 1.59 % | 0.40 % |
 
-All three budgets are met in the model. The mean of both trip points, 0.49 mV at the tap, is the comparator's systematic offset in these single-strobe trips. It is common to every sample (0.031 mV sigma), so it shifts the mean R_T by about 0.2 % and the spread not at all. The trip-point bench, which strobes a slow ramp, reads 0.05 mV at tt; the transistor trims below show how far the search itself is moved. The zero-current output drifts by at most 0.025 mV between 27 C and either end of 0 to 70 C, so one production reading holds over temperature. Without that reading the 50 nA figure spreads by 7.4 % and 20 of 30 samples fall outside 98 to 102 kOhm.
+All three budgets are met in the model. The mean of both trip points, 0.49 mV at the tap, is the comparator's systematic offset in these single-strobe trips. It is common to every sample (0.031 mV sigma), so it shifts the mean R_T by about 0.2 % and the spread not at all. The transistor search sees this trip and not the 0.05 mV of the trip-point bench, whose comparator lacks the tap's wire load (below, and doc/failures.md, Bias and comparator). The zero-current output drifts by at most 0.025 mV between 27 C and either end of 0 to 70 C, so one production reading holds over temperature. Without that reading the 50 nA figure spreads by 7.4 % and 20 of 30 samples fall outside 98 to 102 kOhm.
 
-### Transistor trims at mismatch seeds
+### Model against the transistor trim at four seeds
 
-The transistor macro with empstat_trim in d_cosim was trimmed at seeds 1 to 3 (`make mismatch_transistors`, `signoff sim -j 3 --out build/records/trim_mm records/mismatch.toml trim_mismatch --samples 3` at fb81829, 2026-12-25 01:05 to 01:11 UTC) and at seed 8 (the trim_seed bench, `signoff sim signoff/empstat.toml trim_seed --corner tt` at fb81829 with seed 8). Transistor figures are from the schematic with the mirror and control amplifier extracted; model figures from the record above.
+The model is compared with the transistor trim at seeds 1, 2, 3 and 8 on two continuous figures (the plan, "Trim under mismatch"): the comparator's trip at the tap in each swap position, within 0.13 mV (0.1 % of R_T), and R_T at 4 uA with the transistors' own stored code, within 0.1 %. Equal codes are not asked for, because a truncating search moves by one code for a small error near a code's edge. Each seed has its bench in records/mismatch.toml (agreement_1 to agreement_8, benches/seed_agreement.sh), which runs three parts in the same run folder:
 
-| Seed | Codes A, B, N, transistors | Codes A, B, N, model | R_T at 4 uA, transistors | R_T at 4 uA, model | Zero reading, transistors | Zero, model |
-|---|---|---|---|---|---|---|
-| 1 | 32, 31, 64 | 32, 31, 64 | 100.19 kOhm | 100.08 kOhm | 0.402 mV | 0.402 mV |
-| 2 | 32, 31, 64 | 32, 31, 64 | 100.40 kOhm | 100.20 kOhm | 0.403 mV | 0.404 mV |
-| 3 | 32, 31, 64 | 33, 32, 66 | 99.91 kOhm | 100.41 kOhm | -0.653 mV | -0.661 mV |
-| 8 | 33, 30, 64 | 33, 30, 64 | 100.08 kOhm | 100.01 kOhm | 0.016 mV | 0.016 mV |
+- The transistor macro with empstat_trim in d_cosim is trimmed at the seed (benches/trim.sh seed N: both searches, then the readings with the stored code).
+- The comparator's trip in both positions is measured on the same macro as the search strobes it (benches/trip_strobe.sp, below), and the decisions of both searches are read from their waveforms, so that each trip is bracketed by the highest tap - TREF that the search found below it and the lowest that it found above it (scripts/search_decisions.py).
+- The model is trimmed at the same seed (benches/model.sh mismatch N, doc/model.md), and then reads R_T at 4 uA with the transistors' stored code loaded through code_in.
 
-At seed 8 the comparator's offset at the tap is 1.21 mV (half the difference of its trips in both positions, measured in the same macro), its searches end three codes apart, and the trimmed R_T at 4 uA is 100.08 kOhm. The model finds the transistors' codes at three of the four seeds. At seed 3 it ends one code higher in both searches. At equal codes R_T at 4 uA agrees within 0.11, 0.19 and 0.07 %, against the plan's 0.1 %. Both misses stay open in signoff/pending (model_seed_agreement). One attempt is recorded: the mismatch-bound keys measured in the whole macro instead of the block decks, which brought seeds 1, 2 and 8 to the transistors' codes.
+scripts/seed_agreement.py prints the differences, model less transistors. The rows are seedN_trip_agreement (the larger trip difference of both positions, at most 0.13 mV) and seedN_rt_agreement (-0.1 to 0.1 %).
+
+#### The trip that the search sees
+
+The search strobes once a trial, one cycle high, and reads cmp_out one cycle after the strobe falls, with 32 idle cycles between strobes. trip_strobe holds the trial code at 32, tmode high and the swap input, drives the pins through the same buffers as the search, and integrates with gear as the search does. From the operating point at a tester current it gives two strobes 34 us apart and reads the second decision, so that the first leaves the comparator and its inputs as a previous trial would. The tester's current is bisected over 3.7 to 4.3 uA in 12 decisions, about 5 uV at the tap.
+
+At tt without mismatch (scratch runs on the netlists of c530e8f, not kept) this reads 0.485 mV in both positions. The single strobe from the operating point that the model's whole-macro run uses (benches/model_seed.sp) reads 0.484 and 0.488 mV, and one strobe 34 us after the operating point with none before it reads 0.440 mV. The trip-point bench's clocked ramp reads 0.048 mV (CI run of c530e8f). The search therefore sees the single-strobe trip of about 0.49 mV, which the model already takes. The 0.44 mV between the two benches comes from the tap's 40 fF wire-load estimate in the macro, which the trip-point bench does not carry (doc/failures.md, Bias and comparator). At every seed below the search's own decisions bracket the strobed trips.
+
+#### Runs and results
+
+All figures below come from
+
+```
+signoff sim -j 1 --out build/records/agreement records/mismatch.toml agreement_1 agreement_2 agreement_3 agreement_8 --corner tt
+```
+
+at commit 6fa3c56, on 2026-12-25 from 06:06 to 06:50 UTC. Transistor figures are from the schematic with the mirror and the control amplifier extracted. Model figures are from the model, with parameters from the block decks and the whole macro at the seed on the same netlists. Trips are tap - TREF in mV, given as transistors / model / difference, and R_T is at 4 uA in kOhm.
+
+| Seed | Codes A, B, N, transistors | Codes A, B, N, model | Trip, inputs in place | Trip, swapped | Search's brackets, in place and swapped | R_T, transistors | R_T, model at that code | Difference (%) | R_T, model at its own code |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 32, 31, 64 | 32, 31, 64 | 0.886 / 0.933 / +0.047 | 0.037 / 0.082 / +0.045 | 0.492 to 1.391, -0.306 to 0.557 | 100.187 | 100.187 | +0.000 | 100.187 |
+| 2 | 32, 31, 64 | 32, 31, 64 | 0.812 / 0.844 / +0.032 | 0.206 / 0.259 / +0.053 | 0.787 to 1.686, -0.008 to 0.850 | 100.397 | 100.395 | -0.002 | 100.395 |
+| 3 | 32, 31, 64 | 33, 32, 66 | 0.848 / 0.880 / +0.032 | 0.033 / 0.102 / +0.069 | 0.038 to 0.933, -0.680 to 0.104 | 99.914 | 99.915 | +0.000 | 100.535 |
+| 8 | 33, 30, 64 | 33, 30, 64 | 1.652 / 1.700 / +0.048 | -0.770 / -0.724 / +0.046 | 1.206 to 2.039, -1.298 to -0.464 | 100.084 | 100.084 | +0.000 | 100.084 |
+
+signoff printed every row met: the larger trip difference is 0.047, 0.053, 0.069 and 0.048 mV at seeds 1, 2, 3 and 8, and R_T at the transistors' codes differs by 0.000, -0.002, 0.000 and 0.000 %. The model's trips sit 0.03 to 0.07 mV above the transistors' in both positions at every seed. Its single strobe from the operating point and the search-timed pair of strobes therefore differ by a shift of the same sign in both positions, which the swap does not cancel but which stays well inside the 0.13 mV. Each strobed trip lies inside the bracket of its search's decisions (trips_in_search is 1 at every seed), and at seed 2 the first decision of search A, 0.025 mV below the trip, was still decided below it. At seed 8 the comparator's offset, half the difference of the two trips, is 1.21 mV, as before. The model ends at the transistors' codes at seeds 1, 2 and 8. At seed 3 it ends one code higher in both searches (33, 32), since the transistors' search A decided its last trial 0.085 mV above the trip and the model's tap at that trial fell below its own trip, so its own trim reads 100.54 kOhm against the transistors' 99.91 kOhm.
+
+#### Attempts
+
+1. The mismatch-bound keys measured in the whole macro instead of the block decks (d81ee67, the earlier record at fb81829). The model found the transistors' codes at seeds 1, 2 and 8 and ended one code higher in both searches at seed 3. At the equal codes R_T at 4 uA was 0.11, 0.19 and 0.07 % below the transistors'.
+2. The copy error in operation measured in the whole macro at the seed (6fa3c56). At seed 1 with the model of attempt 1, the model read 100.075 kOhm at the transistors' stored code 64 against their 100.187 kOhm (-0.11 %), and with the zero reading taken off its readout fell short of theirs by 0.30 % at 50 nA, 0.21 % at 1 uA, 0.11 % at 4 uA and 0.094 % at 5 uA (the same command at 5c9cabb, stopped after seed 1 and not kept). The ladder comes from the macro's trim-mode slopes and the copy error from the core's block deck, whose draws are not the macro's, so the model took the block deck's ratio of the copy in operation to the copy in trim mode. The whole-macro run now reads the copy error in operation itself (doc/model.md, Mismatch mode).
+
+Each of the four seeds stored 64 (code 32, half branch off), which is the code at which the copy error is read, so the R_T figure checks the model's table and its interpolation between 3.2 and 5 uA against a reading through the sensor cell, not the ladder at another code. The 30-sample model record above was not run again after attempt 2, and the transistor record over 30 seeds waits for the assembled, extracted macro.
 
 ### Blocks at the trim point
 

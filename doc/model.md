@@ -60,7 +60,7 @@ Every key is a plain `key value` line. A table has a point count and one key a p
 | rt_tc_per_k | 1/K | model_tnet, code 32 at the far end of 0 to 70 C |
 | loop_points | | model_core |
 | loop_current_N | A | model_core, 50 nA to 5 uA |
-| copy_error_N | | model_core, copy against the forced current, less 1 |
+| copy_error_N | | model_core, copy against the forced current, less 1; in mismatch mode the whole macro at the seed |
 | re_error_N, we_error_N | V | model_core, RE - VSET and WE - VWEB |
 | copy_error_trim | | model_core, trim mode at 4 uA |
 | tia_offset_v, tia_error_per_v | V, V/V | model_readout, summing node against VCM at 0, 2.5 and 5 uA |
@@ -93,7 +93,7 @@ The planted fault tests/faults/ladder_leg_length.patch enters the MSB branch res
 
 ### Mismatch mode
 
-`benches/model.sh mismatch` is the command of the model_mismatch bench in records/mismatch.toml, which signoff runs once for each mismatch sample (`make mismatch_model`). It refuses a header without the kit's mismatch switched on. Each sample runs the five block decks with that sample's mismatch and writes its own parameter file. The block decks draw the seed's mismatch in their own device order, not the macro's, so the keys that mismatch moves most are measured again in the whole macro at that seed (benches/model_seed.sp) and replace those of the block decks (scripts/model_seed.py): the shunt conductances of the ladder from the trim-mode slope between 3 and 4 uA at each branch, the tap's ratio, the comparator's trip in both swap positions by bisection with single strobes, and the TIA's offset and VCM at zero current at the corner's temperature, 0 and 70 C. The transistor trim at the same seed draws the same devices. benches/model_mismatch_tb.sv then trims the model with empstat_trim at 1 MHz as at production test (4.00 uA from the tester, both searches), and reads the trimmed model in operation with Rw at 1 TOhm and the faradaic current at 0, 50 nA, 1 uA, 4 uA and 5 uA, and at zero current at 0 and 70 C. scripts/model_figures.py turns those lines into the sample's figures: code_a, code_b, code_n, flag, the trip points cmp_trip_mv and cmp_trip_swap_mv and their mean cmp_trip_mean_mv, rt_50n_kohm to rt_5u_kohm, zero_mv, zero_drift_0c_mv, zero_drift_70c_mv and rt_50n_sub_kohm (the 50 nA reading less the zero reading). The codes are taken at the controller's pins, from the trial code and the decision of each search's last strobe. The record is in doc/mismatch.md.
+`benches/model.sh mismatch` is the command of the model_mismatch bench in records/mismatch.toml, which signoff runs once for each mismatch sample (`make mismatch_model`). It refuses a header without the kit's mismatch switched on. Each sample runs the five block decks with that sample's mismatch and writes its own parameter file. The block decks draw the seed's mismatch in their own device order, not the macro's, so the keys that mismatch moves most are measured again in the whole macro at that seed (benches/model_seed.sp) and replace those of the block decks (scripts/model_seed.py): the shunt conductances of the ladder from the trim-mode slope between 3 and 4 uA at each branch, the tap's ratio, the comparator's trip in both swap positions by bisection with single strobes, the copy error in operation, and the TIA's offset and VCM at zero current at the corner's temperature, 0 and 70 C. The copy error is read at code 32 without the half branch, with Rw open and a faradaic current at each current of the loop table, as the readout above the zero reading through the model's R_T at code 32. It therefore carries whatever separates the macro's operation from its trim mode at that seed, which the core's block deck, with draws of its own, does not. The transistor trim at the same seed draws the same devices. benches/model_mismatch_tb.sv then trims the model with empstat_trim at 1 MHz as at production test (4.00 uA from the tester, both searches), and reads the trimmed model in operation with Rw at 1 TOhm and the faradaic current at 0, 50 nA, 1 uA, 4 uA and 5 uA, and at zero current at 0 and 70 C. scripts/model_figures.py turns those lines into the sample's figures: code_a, code_b, code_n, flag, the trip points cmp_trip_mv and cmp_trip_swap_mv and their mean cmp_trip_mean_mv, rt_50n_kohm to rt_5u_kohm, zero_mv, zero_drift_0c_mv, zero_drift_70c_mv and rt_50n_sub_kohm (the 50 nA reading less the zero reading). The codes are taken at the controller's pins, from the trial code and the decision of each search's last strobe. Given a stored code (`benches/model.sh mismatch N`), the testbench then loads N through code_in and load, as the host does, and reads once more at 4 uA (code_loaded, rt_4u_loaded_kohm). The record is in doc/mismatch.md.
 
 ## Records
 
@@ -147,5 +147,5 @@ The residual has the same shape at every code, because it comes from the copy er
 - With no sensor and tmode low, the model holds CE at its start value and the copy at zero. The transistors' copy is then large, since MA's gate is driven high, but no reading is taken in that state.
 - The summing-node error of the TIA is one slope from 0 to 5 uA, and the T-network's resistors are read with OUT 0.4 V above VCM.
 - Noise is not modelled, and mismatch enters only through a parameter file for each sample.
-- Each block deck draws its mismatch from the sample's seed in the order of its own netlist. The blocks of one model sample are therefore a valid sample each, but they are not the devices that the transistor macro draws at the same seed, and a model sample can't be compared with the transistor trim of that seed.
+- Each block deck draws its mismatch from the sample's seed in the order of its own netlist. The blocks of one model sample are therefore a valid sample each, but they are not the devices that the transistor macro draws at the same seed. Only the keys that the whole-macro run replaces (Mismatch mode, above) follow the transistor macro at that seed.
 - The zero-current output is the TIA's offset times its noise gain. Leakage into the summing node and the copy of a cell current near zero are not in it.
