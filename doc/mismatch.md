@@ -91,7 +91,7 @@ at commit 6fa3c56, on 2026-12-25 from 06:06 to 06:50 UTC. Transistor figures are
 | 3 | 32, 31, 64 | 33, 32, 66 | 0.848 / 0.880 / +0.032 | 0.033 / 0.102 / +0.069 | 0.038 to 0.933, -0.680 to 0.104 | 99.914 | 99.915 | +0.000 | 100.535 |
 | 8 | 33, 30, 64 | 33, 30, 64 | 1.652 / 1.700 / +0.048 | -0.770 / -0.724 / +0.046 | 1.206 to 2.039, -1.298 to -0.464 | 100.084 | 100.084 | +0.000 | 100.084 |
 
-signoff printed every row met: the larger trip difference is 0.047, 0.053, 0.069 and 0.048 mV at seeds 1, 2, 3 and 8, and R_T at the transistors' codes differs by 0.000, -0.002, 0.000 and 0.000 %. The model's trips sit 0.03 to 0.07 mV above the transistors' in both positions at every seed. Its single strobe from the operating point and the search-timed pair of strobes therefore differ by a shift of the same sign in both positions, which the swap does not cancel but which stays well inside the 0.13 mV. Each strobed trip lies inside the bracket of its search's decisions (trips_in_search is 1 at every seed), and at seed 2 the first decision of search A, 0.025 mV below the trip, was still decided below it. At seed 8 the comparator's offset, half the difference of the two trips, is 1.21 mV, as before. The model ends at the transistors' codes at seeds 1, 2 and 8. At seed 3 it ends one code higher in both searches (33, 32), since the transistors' search A decided its last trial 0.085 mV above the trip and the model's tap at that trial fell below its own trip, so its own trim reads 100.54 kOhm against the transistors' 99.91 kOhm.
+signoff printed every row met: the larger trip difference is 0.047, 0.053, 0.069 and 0.048 mV at seeds 1, 2, 3 and 8, and R_T at the transistors' codes differs by 0.000, -0.002, 0.000 and 0.000 %. The model's trips sit 0.03 to 0.07 mV above the transistors' in both positions at every seed. Its single strobe from the operating point and the search-timed pair of strobes therefore differ by a shift of the same sign in both positions, which the swap does not cancel but which stays well inside the 0.13 mV. Each strobed trip lies inside the bracket of its search's decisions (trips_in_search is 1 at every seed), and at seed 2 the first decision of search A, 0.025 mV below the trip, was still decided below it. At seed 8 the comparator's offset, half the difference of the two trips, is 1.21 mV, as before, and the trim_seed bench, which now takes its trips from the same strobed measurement, gives 100.084 kOhm and 1.211 mV (`signoff sim signoff/empstat.toml trim_seed --corner tt` at b235067, both rows met). The model ends at the transistors' codes at seeds 1, 2 and 8. At seed 3 it ends one code higher in both searches (33, 32), since the transistors' search A decided its last trial 0.085 mV above the trip and the model's tap at that trial fell below its own trip, so its own trim reads 100.54 kOhm against the transistors' 99.91 kOhm.
 
 #### Attempts
 
