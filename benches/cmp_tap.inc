@@ -19,6 +19,8 @@ vout out 0 dc {out_start} pwl(0 {out_start} {ramp_start} {out_start} {ramp_start
 vvcm vcm 0 0.8
 vin in vcm 0
 xnet in out vcm tap 0 0 0 0 0 0 VDD 0 VDD 0 tnet
+* the macro's wire-load estimate of the tap, between the divider and the comparator
+ctap_wire tap 0 40f
 
 * CLOCK AND MODE
 vclk clk_src 0 pulse(0 {vdd} {clock_start} 2n 2n 498n 1u)

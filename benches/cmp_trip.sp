@@ -13,83 +13,43 @@ let half = v(vdd) / 2
 set ratio = "$&ratio"
 set half = "$&half"
 
-* With swap high the gates change places, so q falls as the tap rises through TREF.
+* BISECTION WITH SINGLE STROBES
+* The search strobes once after 32 idle cycles, when the last decision's kickback has decayed
+* (0.6 MOhm with the 4 pF MIM, 2.4 us), so each decision here is one strobe, 30 us after tm
+* rises. A comparator strobed every cycle averages its kickback into a DC shift that is the
+* same on both inputs, and so cannot show an unequal capacitance on them. 13 decisions
+* from -8 to +8 mV at the tap end within 2 uV. With swap high the gates change places, so
+* q high means the tap is below the trip point.
 foreach position 0 1
   alterparam swap=$position
-  if $position = 0
-    set up = rise
-    set down = fall
-  else
-    set up = fall
-    set down = rise
-  end
   echo "case swap $position"
-
-  * COARSE RAMP
-  * Every ramp holds for 40 us first (more than ten tap time constants), so the kickback
-  * ripple on both inputs has reached its periodic state. 6 mV at the tap in 300 cycles
-  * then finds the trip point within 0.02 mV.
-  set span = 6e-3
-  set center = 0
-  let tap_start = 0.4 + $center - $span / 2
-  let tap_end = 0.4 + $center + $span / 2
-  let out_low = tap_start / $ratio
-  let out_high = tap_end / $ratio
-  alterparam out_start=$&out_low
-  alterparam out_end=$&out_high
-  alterparam ramp_time=300u
-  reset
-  tran 1n 340u 0 10n
-  meas tran t_flip when v(q)=$half $up=1 from=40u
-  let edge = 0.5e-6 + floor((t_flip - 0.5e-6) / 1e-6) * 1e-6
-  let coarse = $center - $span / 2 + $span * (edge - 40e-6) / 300e-6
-  set center = "$&coarse"
-
-  * FINE RAMPS, BOTH DIRECTIONS
-  * 3 mV in 600 cycles, 5 uV a decision, started well outside the trip, because a
-  * comparator clocked from power-up inside its trip band keeps alternating. The tap
-  * lags OUT by about 12 uV, which stays in the result. A flip within two cycles of the
-  * ramp start means the trip lies outside the window, and no trip figure is printed.
-  set span = 3e-3
-  let tap_start = 0.4 + $center - $span / 2
-  let tap_end = 0.4 + $center + $span / 2
-  let out_low = tap_start / $ratio
-  let out_high = tap_end / $ratio
-  alterparam out_start=$&out_low
-  alterparam out_end=$&out_high
-  alterparam ramp_time=600u
-  set out_low = "$&out_low"
-  set out_high = "$&out_high"
-  reset
-  tran 1n 640u 0 10n
-  meas tran t_flip when v(q)=$half $up=1 from=40u
-  let edge = 0.5e-6 + floor((t_flip - 0.5e-6) / 1e-6) * 1e-6
-  let trip_up_mv = ($center - $span / 2 + $span * (edge - 40e-6) / 600e-6) * 1e3
-  set trip_up = "$&trip_up_mv"
-  let inside = edge gt 42e-6
-  set inside_up = "$&inside"
-
-  alterparam out_start=$out_high
-  alterparam out_end=$out_low
-  reset
-  tran 1n 640u 0 10n
-  meas tran t_flip when v(q)=$half $down=1 from=40u
-  let edge = 0.5e-6 + floor((t_flip - 0.5e-6) / 1e-6) * 1e-6
-  let trip_down_mv = ($center + $span / 2 - $span * (edge - 40e-6) / 600e-6) * 1e3
-  let trip_up_mv = $trip_up
-  let inside = (edge gt 42e-6) * $inside_up
-  let trip_signed_mv = trip_up_mv
-  if abs(trip_down_mv) > abs(trip_up_mv)
-    let trip_signed_mv = trip_down_mv
+  set low = -8e-3
+  set high = 8e-3
+  alterparam clock_start=30.5u
+  repeat 13
+    let middle = ($low + $high) / 2
+    let level = (0.4 + middle) / $ratio
+    set middle_held = "$&middle"
+    alterparam out_start=$&level
+    alterparam out_end=$&level
+    reset
+    tran 1n 31.5u
+    let last = length(v(q)) - 1
+    let above = v(q)[last] gt $half
+    let too_high = abs(above - $position)
+    if too_high
+      set high = "$middle_held"
+    else
+      set low = "$middle_held"
+    end
   end
+  let trip_signed_mv = ($low + $high) / 2 * 1e3
   let trip_mv = abs(trip_signed_mv)
-  echo "trip_up_mv = $&trip_up_mv"
-  echo "trip_down_mv = $&trip_down_mv"
-  if inside > 0
+  if trip_mv > 7.9
+    echo "Error: trip point at the end of the window in swap position $position"
+  else
     echo "trip_signed_mv = $&trip_signed_mv"
     echo "trip_mv = $&trip_mv"
-  else
-    echo "trip point outside the fine window"
   end
 
   * DECISION TIME AT 1 MV

@@ -14,6 +14,8 @@ vvcm vcm 0 0.8
 vin in vcm 0
 vout out 0 {out_level}
 xnet in out vcm tap VDD 0 0 0 0 0 tm 0 VDD 0 tnet
+* the macro's wire-load estimate of the tap, between the divider and the comparator
+cw_tap tap 0 40f
 
 * ONE STROBE, TRIM MODE THROUGH KIT BUFFERS
 * The search strobes once after 32 idle cycles, in which the kickback of the last decision

@@ -32,6 +32,8 @@ xvcm tref vcm ib_vcm VDD VSS vcm
 xtia sum out vcm third VDD VSS VSS VSS VSS VSS tmode tmb ib_tia VDD VSS tia
 vcopy sum copy 0
 xcmp third tref VSS VSS cmp_out tmode VDD VSS cmp
+* the macro's wire-load estimate of the tap, between the divider and the comparator
+cw_third third 0 40f
 
 .control
 set num_threads=1

@@ -166,6 +166,7 @@ C {devices/lab_pin.sym} -280 50 0 0 {name=l62 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -160 20 0 0 {name=C2 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -160 -10 0 0 {name=l63 lab=innf}
 C {devices/lab_pin.sym} -160 50 0 0 {name=l64 lab=VSS}
+T {C3: 40 fF on the TREF side for the tap's wiring from the divider, so both inputs carry the same load} -300 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -320 0 0 {name=MIA1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -502,3 +503,6 @@ C {devices/lab_pin.sym} -140 370 0 0 {name=ls105 lab=VDD}
 C {devices/lab_pin.sym} -180 400 0 0 {name=ls106 lab=tm}
 C {devices/lab_pin.sym} -140 430 0 0 {name=ls107 lab=g2}
 C {devices/lab_pin.sym} -140 400 0 0 {name=ls108 lab=VDD}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -40 20 0 0 {name=C3 model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -40 -10 0 0 {name=l64a lab=innf}
+C {devices/lab_pin.sym} -40 50 0 0 {name=l64b lab=VSS}
