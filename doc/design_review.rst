@@ -160,7 +160,7 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - low
      - Half-LSB bit instead of rounding; model and transistors compared at equal codes; the zero-current output's drift to 0 and 70 C is measured and stated. Area is taken up when every cell is drawn.
      - model_mismatch (codes and drift), trim_mismatch at three seeds
-     - rounding and drift met in the model record of d81ee67; model against transistors open at seed 3 and in R_T at equal codes (signoff/pending, model_seed_agreement); area open until every cell is drawn
+     - rounding and drift met in the model record of d81ee67; model against transistors closed on continuous figures (K5); area open until every cell is drawn
    * - L1: on a stock Debian python3 `pip install` refuses with externally-managed-environment, so `.ci/run` fails.
      - high
      - The Makefile installs numpy, pytest and matplotlib into build/venv and puts its bin first on PATH; `.ci/run` installs python3-venv.
@@ -196,8 +196,18 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - CC of 51 pF with RZ of 1.7 kOhm gives the driver's output impedance a real part from about 20 kHz to 2 MHz, and CS grows to 29 pF. Each capacitance is read over its own period, taken from the driver's inductance as measured in the same run.
      - we_kick (wedrv_kick_load, 2 pF to 100 nF at 0, 50 nA and 5 uA), we_loop (wedrv_pm, wedrv_zout)
      - met on the schematic at every corner (at most 6.3e-4 mV, `signoff sim` at 73cdab4) and at the ten crossings (at most 1.5e-3 mV, doc/crossings.md)
+   * - K3: only the WE driver had a kick at fine time steps; a phase margin read from the closed loop cannot show an unstable inner loop, and gear at microsecond steps hides one.
+     - medium
+     - The control loop (Rw 100 kOhm and 10 MOhm), the regulated cascode (50 nA and 5 uA), the reference buffer and the TIA (codes 0 and 63, trim mode) are each kicked once at steps of about a thousandth of their crossover period, and ringing is judged on what is left after a fifth-order fit over the window. None rings, so no row was added. The kick found the core bench's own CE oscillating near 840 kHz, because the forced sensor current left CE without the cell; the core bench now keeps Cw.
+     - kick_loop, kick_rgc, kick_vcm, kick_tia (`make kicks`, records/kicks.toml, outside CI)
+     - run once at tt, ss_cold and ff_hot (doc/failures.md, Macro): largest residual with more than 7 crossings 0.0041 uV; rgc_pm 77.9 degrees at tt with the core bench's Cw
    * - K4: `make test` ran the configurations one after another and stopped at the first failure, so each added cell's configuration would add its whole time to CI.
      - medium
      - `make test` runs every configuration in signoff/ at once under `make -k -O`, each to its end, and prints each one's wall time.
      - `.ci/run` on a clean clone
      - CI_K4
+   * - K5: equal codes of model and transistors at every seed cannot be reached, because a model within 0.1 % of R_T still moves a truncating search by one code at about one search in six.
+     - medium
+     - Model and transistors are compared at seeds 1, 2, 3 and 8 on each swap position's trip at the tap (within 0.13 mV), measured on the transistor macro with strobes timed as in the search, and on R_T at 4 uA at the transistors' own stored code (within 0.1 %). The model's copy error in operation is measured in the whole macro at the seed. The strobed trip showed 0.49 mV common to both positions, from the tap's wiring, which the trip-point bench could not see; the comparator's TREF side now carries a matching 40 fF and the trip-point bench strobes once a decision.
+     - agreement_1 to agreement_8 (records/mismatch.toml, outside CI), cmp_trip (cmp_trip_point)
+     - met at all four seeds on the netlists of 4f61bbf (records/mismatch.toml, `signoff sim --out build/records/agreement`): trips within 0.047 mV, R_T at the transistors' codes within 0.001 %; cmp_trip_point CMP_CI

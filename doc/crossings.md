@@ -56,7 +56,7 @@ The figures come from the schematic, except for the mirror and the control ampli
 | vcm | Reference buffer PM (deg) | >= 45 | 68 | 70.1 | 72 | 73.5 | 70.4 | 71.3 | 75.5 | 65 | 62.3 | 78.4 | not run | not run |
 | tia_amp | TIA PM (deg) | >= 45 | 75 | 77.9 | 75.7 | 77.5 | 76.3 | 76.8 | 81.8 | 68.5 | 66.6 | 82.4 | not run | not run |
 | tnet | Ladder DNL (LSB) | <= 0.5 | 0.0101 | 0.00272 | 0.00389 | 0.00467 | 0.0117 | 0.00152 | 0.00442 | 0.0014 | 0.00932 | 0.00567 | not run | not run |
-| cmp | Trip point, both swap positions (mV) | <= 0.33 | 0.0575 | 0.0475 | 0.0275 | 0.0525 | 0.0275 | 0.0675 | 0.0425 | 0.0775 | 0.0875 | 0.0375 | 0.0425 | 0.0575 |
+| cmp | Trip point, both swap positions, single strobes (mV) | <= 0.33 | 0.001 | 0.0068 | 0.0068 | 0.0107 | 0.001 | 0.0068 | 0.0576 | 0.0908 | 0.0576 | 0.0713 | 0.0049 | 0.0068 |
 | empstat | Potential error (mV) | <= 3 | 0.871 | 0.676 | 0.684 | 0.588 | 0.808 | 0.567 | 0.7 | 0.671 | 0.847 | 0.586 | not run | not run |
 | empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | 0.746 | 0.746 | 0.871 | 0.746 | 0.826 | 0.786 | 0.847 | 0.762 | not run | not run |
 
@@ -76,13 +76,21 @@ signoff sim -j 1 --out build/records/crossings_blocks records/crossings.toml vcm
 
 Each line gives the worst value over the bench's points at that crossing. The copy error and the ladder did not move within the table's digits. The skewed corners sf and fs of the copy line are from the first run. The copy line was not run again after the core bench got the cell's Cw (doc/failures.md, Mirror and control loop), which leaves its DC figures alone.
 
-The cmp line comes from a run of the comparator bench in both swap positions, with the 10/0.15 um swap switches, at commit 2a5759f on 2026-12-25 from 02:37 to 03:05 UTC (`signoff sim -j 4 --out build/records/crossings_cmp records/crossings.toml cmp_trip` at the ten crossings and sf and fs); each value is the larger of the two positions. The earlier run of the single-position comparator came from a third run, of the comparator bench alone after the comparator was resized (doc/failures.md, Bias and comparator), at commit a6ca99f on 2026-12-24 from 15:45 to 15:57 UTC, by
+The cmp line comes from a run of the comparator bench after the comparator's TREF side got its 40 fF to balance the tap's wiring, with the tap's wire-load estimate in the bench, and with each trip found by bisection with single strobes as the search decides (doc/failures.md, Bias and comparator), at commit 4f61bbf on 2026-12-25 from 07:02 to 07:27 UTC, by
+
+```
+signoff sim -j 3 --out build/records/crossings_cmp records/crossings.toml cmp_trip --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high,sf,fs,tt,ss_cold,ff_hot
+```
+
+Each value is the larger of the two positions. The same run gives 0.0049, 0.038 and 0.118 mV at tt, ss_cold and ff_hot. The trip grows at the capacitor corners (up to 0.091 mV with typical transistors), because the balancing MIM follows the kit's capacitor corner while the wire-load estimate on the tap does not. The decision takes at most 20.4 ns, at ss with 0 C and 1.62 V.
+
+Before that, the line came from a run of the ramp bench in both swap positions, with the 10/0.15 um swap switches, at commit 2a5759f on 2026-12-25 from 02:37 to 03:05 UTC (`signoff sim -j 4 --out build/records/crossings_cmp records/crossings.toml cmp_trip` at the ten crossings and sf and fs); each value is the larger of the two positions. The earlier run of the single-position comparator came from a third run, of the comparator bench alone after the comparator was resized (doc/failures.md, Bias and comparator), at commit a6ca99f on 2026-12-24 from 15:45 to 15:57 UTC, by
 
 ```
 signoff sim -j 3 --out build/records/crossings_cmp records/crossings.toml cmp_trip --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high,sf,fs
 ```
 
-The first comparator's trip points at the crossings were 0.0275 to 0.117 mV. The decision takes at most 20 ns, at ss with 0 C and 1.62 V.
+The first comparator's trip points at the crossings were 0.0275 to 0.117 mV. The ramp bench read 0.0275 to 0.0875 mV for the two-position comparator, without the tap's wire load.
 
 The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and sweeps codes 16, 32, 53 and 63. At a crossing it therefore takes only the process and the passives of that crossing.
 

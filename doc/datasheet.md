@@ -60,6 +60,7 @@ The controller empstat_trim (rtl/empstat_trim.sv) is placed beside the macro in 
 | Sensor current, sunk at CE | 0.05 | | 5 | uA |
 | Rw, with a 1 uF double layer | 0.1 | | 10 | MOhm |
 | Rc, with 1 nF | | 1 | | kOhm |
+| Capacitance from WE to VSS (leads, shields, protection, board filter) | 0.002 | | 100 | nF |
 | VWEB - VSET | | 0.5 | | V |
 | TREF | | 0.4 | | V |
 | Controller clock | 0.1 | | 1 | MHz |
@@ -153,7 +154,7 @@ Most of the error is res_high_po's sheet resistance, and the rest is its tempera
 
 ## Comparator offset and mismatch
 
-The comparator decides on OUT/3, so an offset at its input moves OUT by three times as much at the trim point, where V(OUT) - V(VCM) is 0.4 V: 0.75 % of R_T a millivolt. The two searches cancel the offset that swaps with the inputs, and what stays is common to every part.
+The comparator decides on OUT/3, so an offset at its input moves OUT by three times as much at the trim point, where V(OUT) - V(VCM) is 0.4 V: 0.75 % of R_T a millivolt. The two searches cancel the offset that swaps with the inputs, and what stays is common to every part. The largest common part was the tap's 40 fF of wiring, which the TREF side did not carry, so each strobe's kickback left 0.49 mV at the tap in both positions (0.37 % of R_T). A matching 40 fF on the TREF side now balances it, and the trip-point bench, which strobes once a decision as the search does, reads 0.001 to 0.118 mV at the three corners and the twelve crossings (doc/crossings.md). The model record below was taken before that change (d81ee67), so its mean of both trip points still holds the 0.49 mV. It was not run again.
 
 Device mismatch is recorded over 30 seeds at tt (doc/mismatch.md). The model record (`make mismatch_model` at d81ee67, model figures, parameters from the schematic with the mirror and control amplifier extracted) gives:
 
@@ -170,7 +171,7 @@ Device mismatch is recorded over 30 seeds at tt (doc/mismatch.md). The model rec
 | Transimpedance at 50 nA, zero reading subtracted | 100.2 | 0.40 | 101.4 | kOhm |
 | Transimpedance at 50 nA, not subtracted | 101.6 | 7.4 | 120.8 | kOhm |
 
-Every sample reads within 98 to 102 kOhm from 1 to 5 uA, and at 50 nA once the zero reading is subtracted. Without the subtraction 20 of the 30 read outside that range at 50 nA, so a system that reads small currents must subtract V_0. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 100.19, 100.40, 99.91 and 100.08 kOhm at 4 uA (schematic with the mirror and control amplifier extracted). Seed 8 has 1.21 mV of comparator offset at the tap, so its two searches end three codes apart, and its trimmed R_T is a row of the sign-off (transimpedance_seed).
+Every sample reads within 98 to 102 kOhm from 1 to 5 uA, and at 50 nA once the zero reading is subtracted. Without the subtraction 20 of the 30 read outside that range at 50 nA, so a system that reads small currents must subtract V_0. The transistor macro trimmed at seeds 1, 2, 3 and 8 read 100.19, 100.40, 99.91 and 100.08 kOhm at 4 uA before the comparator's TREF side was balanced, and reads 99.54, 99.76, 99.91 and 99.77 kOhm with the balance (schematic with the mirror and control amplifier extracted, doc/mismatch.md). Seed 8 has 1.22 mV of comparator offset at the tap, so its two searches end three codes apart, and its trimmed R_T is a row of the sign-off (transimpedance_seed).
 
 | Budget, sigma at tt | Plan | Single search (a6ca99f, transistors) | Two searches (model) |
 |---|---|---|---|

@@ -80,7 +80,15 @@ The kick rows first took min and max through meas, which keeps seven digits, so 
 
 **Wrong first decision in the swapped position after tm rose.** The gates, held at VDD while tm is low, share their charge with the input capacitors when the swap switches close, and the tap recovers through 0.6 MOhm x 4 pF. The bench's decision-time test strobed 0.5 us later. Fix: the bench starts the clock 10 us after tm; the controller's wait before its first strobe must cover the same settling.
 
-**Comparator trip of 0.49 mV at the tap in the macro, common to both swap positions.** In the whole macro at tt without mismatch the comparator trips 0.485 mV above TREF in both positions when it is strobed as the search strobes it (benches/trip_strobe.sp), while the trip-point bench reads 0.048 mV. The cause is the tap's 40 fF wire-load estimate (cw_third in spice/empstat.spice), for which the comparator's TREF side has no counterpart. Each strobe kicks both gates in common mode, and the tap, behind 0.6 MOhm, holds slightly more capacitance than the matched node behind the TREF network. The single-strobe bisection of model_cmp (the comparator on the T-network's divider with an ideal OUT) reads -0.001 and 0.003 mV, and 0.485 and 0.489 mV with 40 fF added on the tap. These are scratch runs on the netlists of c530e8f, not kept. The swapped searches can't cancel it, so by the trim-point relation it raises the trimmed R_T by about 0.36 %, and it exceeds the 0.33 mV that the trip-point row allows, whose bench has no wire load on the tap. Not fixed yet: the comparator's layout must give both high-impedance inputs the same capacitance, and the trip-point bench must carry the tap's wire load.
+**Comparator trip of 0.49 mV at the tap in the macro, common to both swap positions.** In the whole macro at tt without mismatch the comparator trips 0.485 mV above TREF in both positions when it is strobed as the search strobes it (benches/trip_strobe.sp), while the trip-point bench reads 0.048 mV. The cause is the tap's 40 fF wire-load estimate (cw_third in spice/empstat.spice), for which the comparator's TREF side has no counterpart. Each strobe kicks both gates in common mode, and the tap, behind 0.6 MOhm, holds slightly more capacitance than the matched node behind the TREF network. The single-strobe bisection of model_cmp (the comparator on the T-network's divider with an ideal OUT) reads -0.001 and 0.003 mV, and 0.485 and 0.489 mV with 40 fF added on the tap. These are scratch runs on the netlists of c530e8f, not kept. The swapped searches can't cancel it, so by the trim-point relation it raises the trimmed R_T by about 0.36 %, and it exceeds the 0.33 mV that the trip-point row allows.
+
+The trip-point bench missed it twice over. It had no wire load on the tap, and it strobed a slow ramp every 1 us, which averages each decision's kickback into a DC shift of Q f R on each input. That shift is the same on both inputs, whatever their capacitance, so even with 40 fF on the tap the ramp read 0.048 mV (`signoff sim signoff/empstat.toml cmp_trip --corner tt` with the tap's wire load added to the bench, old comparator, not kept). Fix:
+
+- C3, a 40 fF MIM (4.3 x 4.3 um) from the comparator's TREF-side capacitor node to VSS, so both inputs carry the same load. It is the cell's last device, so that the mismatch draws of every device before it are unchanged. When the cells are drawn, C3 must be sized to the tap's extracted wiring.
+- The comparator's block benches (cmp_tap.inc, model_cmp, model_trim) carry the macro's 40 fF wire-load estimate on the tap.
+- cmp_trip finds each swap position's trip by bisection with single strobes, 30 us after tm rises, as the search decides (13 decisions over +-8 mV).
+
+With the new bench the old comparator reads 0.476 mV at tt and misses the row, and the fixed one reads 0.0049 mV in both positions (`signoff sim signoff/empstat.toml cmp_trip --corner tt`, schematic, each with its own comparator under the new bench, before a3e8161 was committed). With C3 and without the tap's wire load it reads -0.47 mV in the model_cmp deck (scratch run), so the balance only holds while the tap's wiring stays near its estimate.
 
 **Start-up pull-up would not release:** one pfet of W/L 0.42/20 out-pulled the W = 1 um sense device at 1.8 V, so the injector kept adding current. Fix: a W = 4 um sense device and three pull-up devices in series.
 
@@ -139,7 +147,7 @@ The control loop's largest residuals are the fit's error on OUT, which moves 46 
 
 **Ladder at its end with low resistors at 0 C.** The first logic bench counted a target beyond code 63 as a failure, and one case hit it: low resistors, 0 C and 2 mV of added comparator offset, where even code 63 leaves OUT/3 below TREF. R_T's +520 ppm/K takes 1.4 % off at 0 C, on top of the low corner's 11.6 %, so the ladder has about three codes left there. The search then ends at 63, which is the best the circuit allows, and the bench now checks exactly that and counts the case as saturated. Not changed in the circuit: the trim is done at 27 C, where low resistors with that offset need code 62, one code from the end. The ladder's upper margin at low resistors is therefore about 1.5 % of R_T, or 2 mV of comparator offset, and the datasheet states it.
 
-**Comparator trip points read from a clocked ramp.** The model bench first took each swap position's trip point from a ramp of the tap with a strobe every 1 us, as the trip-point bench does. The kickback residue of each decision (0.6 MOhm with the 4 pF MIM, 2.4 us) was still on the inputs at the next strobe, so the trip point moved with the ramp's direction. In scratch runs of three mismatch samples (the model bench's deck at seeds 1 to 3 with the ramp reversed, not kept) a rising and a falling ramp differed by 0.24 to 3.0 mV. The search strobes once after 32 idle cycles and sees none of this. Fix: model_cmp finds each trip point by bisection with single strobes from the settled operating point. A second strobe 34 us after the first gave the same trip points within 0.04 mV (seed 1, scratch run).
+**Comparator trip points read from a clocked ramp.** The model bench first took each swap position's trip point from a ramp of the tap with a strobe every 1 us, as the trip-point bench then did. The kickback residue of each decision (0.6 MOhm with the 4 pF MIM, 2.4 us) was still on the inputs at the next strobe, so the trip point moved with the ramp's direction. In scratch runs of three mismatch samples (the model bench's deck at seeds 1 to 3 with the ramp reversed, not kept) a rising and a falling ramp differed by 0.24 to 3.0 mV. The search strobes once after 32 idle cycles and sees none of this. Fix: model_cmp finds each trip point by bisection with single strobes from the settled operating point. A second strobe 34 us after the first gave the same trip points within 0.04 mV (seed 1, scratch run).
 
 **Swap switches set the comparator's offset under mismatch.** Over 30 model samples (at 1fb35c0) the comparator's trip point at the tap had a sigma of 2.52 mV with the inputs in place and 1.75 mV swapped, and the mean of the two, which the trim keeps, 1.64 mV. That mean alone spread the trimmed R_T at 4 uA by 1.24 % sigma. Each position reaches the input pair's gates through its own two switches (nfet_01v8, 1/0.5 um, about 2.3 kOhm), and with the pair's 2.2 pF of gate the kick of a decision still passed through them while the latch regenerated. Their mismatch therefore made an offset of its own in each position, which the mean only averages. Fix: the four switches at 10/0.15 um (about 70 Ohm). In the comparator's own bench (cmp_offset_mc, seeds 1 to 6 at tt, scratch runs on the netlists of 640914c with only the switches changed) the mean of both positions fell from 1.80 to 0.040 mV sigma, and each position's offset from 2.6 and 1.44 to 0.57 and 0.58 mV. cmp_trip_point holds in both positions at every corner (0.0475, 0.0225 and 0.1075 mV at tt, ss_cold and ff_hot, signoff sim at 70d0976).
 

@@ -56,7 +56,7 @@ The mirror's mismatch moves the copy alike in trim mode and in operation, and th
 | Output at zero current | 0.5 mV | 1.00 mV | 0.38 mV |
 | R_T at 50 nA, zero reading subtracted | 1 % | 1.59 % | 0.40 % |
 
-All three budgets are met in the model. The mean of both trip points, 0.49 mV at the tap, is the comparator's systematic offset in these single-strobe trips. It is common to every sample (0.031 mV sigma), so it shifts the mean R_T by about 0.2 % and the spread not at all. The transistor search sees this trip and not the 0.05 mV of the trip-point bench, whose comparator lacks the tap's wire load (below, and doc/failures.md, Bias and comparator). The zero-current output drifts by at most 0.025 mV between 27 C and either end of 0 to 70 C, so one production reading holds over temperature. Without that reading the 50 nA figure spreads by 7.4 % and 20 of 30 samples fall outside 98 to 102 kOhm.
+All three budgets are met in the model. The mean of both trip points, 0.49 mV at the tap, is the comparator's systematic offset in these single-strobe trips. It is common to every sample (0.031 mV sigma), so it shifts the mean R_T by about 0.2 % and the spread not at all. The transistor search saw this trip and not the 0.05 mV that the trip-point bench then read. It came from the tap's wire load, which the comparator's TREF side now matches (below, and doc/failures.md, Bias and comparator), and this record was not run again after that change. The zero-current output drifts by at most 0.025 mV between 27 C and either end of 0 to 70 C, so one production reading holds over temperature. Without that reading the 50 nA figure spreads by 7.4 % and 20 of 30 samples fall outside 98 to 102 kOhm.
 
 ### Model against the transistor trim at four seeds
 
@@ -92,6 +92,19 @@ at commit 6fa3c56, on 2026-12-25 from 06:06 to 06:50 UTC. Transistor figures are
 | 8 | 33, 30, 64 | 33, 30, 64 | 1.652 / 1.700 / +0.048 | -0.770 / -0.724 / +0.046 | 1.206 to 2.039, -1.298 to -0.464 | 100.084 | 100.084 | +0.000 | 100.084 |
 
 signoff printed every row met: the larger trip difference is 0.047, 0.053, 0.069 and 0.048 mV at seeds 1, 2, 3 and 8, and R_T at the transistors' codes differs by 0.000, -0.002, 0.000 and 0.000 %. The model's trips sit 0.03 to 0.07 mV above the transistors' in both positions at every seed. Its single strobe from the operating point and the search-timed pair of strobes therefore differ by a shift of the same sign in both positions, which the swap does not cancel but which stays well inside the 0.13 mV. Each strobed trip lies inside the bracket of its search's decisions (trips_in_search is 1 at every seed), and at seed 2 the first decision of search A, 0.025 mV below the trip, was still decided below it. At seed 8 the comparator's offset, half the difference of the two trips, is 1.21 mV, as before, and the trim_seed bench, which now takes its trips from the same strobed measurement, gives 100.084 kOhm and 1.211 mV (`signoff sim signoff/empstat.toml trim_seed --corner tt` at b235067, both rows met). The model ends at the transistors' codes at seeds 1, 2 and 8. At seed 3 it ends one code higher in both searches (33, 32), since the transistors' search A decided its last trial 0.085 mV above the trip and the model's tap at that trial fell below its own trip, so its own trim reads 100.54 kOhm against the transistors' 99.91 kOhm.
+
+#### After the comparator's TREF side was balanced
+
+The same command with `-j 2` at commit 4f61bbf, on 2026-12-25 from 07:02 to 07:24 UTC, with C3 (40 fF on the comparator's TREF side) in the netlist. C3 is the comparator's last device, so every other device keeps its mismatch draw at each seed. Trips and R_T as above.
+
+| Seed | Codes A, B, N, transistors | Codes A, B, N, model | Trip, inputs in place | Trip, swapped | R_T, transistors | R_T, model at that code | Difference (%) | R_T, model at its own code |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 31, 30, 62 | 32, 31, 64 | 0.417 / 0.455 / +0.038 | -0.428 / -0.396 / +0.032 | 99.541 | 99.541 | -0.000 | 100.19 |
+| 2 | 31, 30, 62 | 31, 31, 63 | 0.338 / 0.368 / +0.030 | -0.264 / -0.219 / +0.045 | 99.756 | 99.755 | -0.001 | 100.07 |
+| 3 | 32, 31, 64 | 32, 31, 64 | 0.359 / 0.382 / +0.022 | -0.431 / -0.396 / +0.035 | 99.914 | 99.915 | +0.000 | 99.915 |
+| 8 | 32, 30, 63 | 33, 30, 64 | 1.192 / 1.221 / +0.029 | -1.249 / -1.201 / +0.047 | 99.770 | 99.771 | +0.001 | 100.08 |
+
+Every row is met again: the larger trip difference is 0.038, 0.045, 0.035 and 0.047 mV, and R_T at the transistors' codes differs by at most 0.001 %. The mean of both trips is now -0.005, 0.037, -0.036 and -0.028 mV at the four seeds, where it was 0.44 to 0.51 mV, so the balance removes the common offset. The transistors' stored codes fall by one or two half-LSB units at seeds 1, 2 and 8, and R_T at 4 uA by 0.31 to 0.64 %, to 99.54 to 99.91 kOhm. At seed 3 the code stays at 64. Each trip still lies inside its search's bracket. At seed 8 the comparator's offset is 1.22 mV. The model now ends one code higher than the transistors in one or both searches at seeds 1, 2 and 8, and at their codes in seed 3, which shows again why equal codes are not asked for.
 
 #### Attempts
 
