@@ -190,12 +190,12 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - high
      - `make main` builds the layout first, and `.ci/run` runs `make main` before `make test`.
      - `.ci/run` on a clean clone
-     - met: `make main` on a fresh clone of 5a49f61 with an empty HOME and the system PATH ended with readout_tt 0.018 %FS and readout_cv 0.375 %FS in 81 s
+     - met: `make main` on a fresh clone of 5a49f61 with an empty HOME and the system PATH ended with readout_tt 0.018 %FS and readout_cv 0.375 %FS in 81 s, and `.ci/run` on a clean clone of 71ecc32 ran it before `make test` (readout_cv 0.382 %FS)
    * - K2: leads, shields, protection devices and a board filter put 2 pF to 100 nF from WE to VSS, and the driver rang with 1 to 30 nF there (0.245, 0.083 and 4.8 mV after a 0.1 mV kick at tt, ss_cold and ff_hot). The kick row read WE from 14 to 19 us after the kick, a fraction of a period at large capacitance.
      - high
      - CC of 51 pF with RZ of 1.7 kOhm gives the driver's output impedance a real part from about 20 kHz to 2 MHz, and CS grows to 29 pF. Each capacitance is read over its own period, taken from the driver's inductance as measured in the same run.
      - we_kick (wedrv_kick_load, 2 pF to 100 nF at 0, 50 nA and 5 uA), we_loop (wedrv_pm, wedrv_zout)
-     - met on the schematic at every corner (at most 6.3e-4 mV, `signoff sim` at 73cdab4) and at the ten crossings (at most 1.5e-3 mV, doc/crossings.md)
+     - met on the schematic at every corner (6.3e-4, 5.6e-4 and 4.0e-4 mV at tt, ss_cold and ff_hot in the CI run of 71ecc32) and at the ten crossings (at most 1.5e-3 mV, doc/crossings.md)
    * - K3: only the WE driver had a kick at fine time steps; a phase margin read from the closed loop cannot show an unstable inner loop, and gear at microsecond steps hides one.
      - medium
      - The control loop (Rw 100 kOhm and 10 MOhm), the regulated cascode (50 nA and 5 uA), the reference buffer and the TIA (codes 0 and 63, trim mode) are each kicked once at steps of about a thousandth of their crossover period, and ringing is judged on what is left after a fifth-order fit over the window. None rings, so no row was added. The kick found the core bench's own CE oscillating near 840 kHz, because the forced sensor current left CE without the cell; the core bench now keeps Cw.
@@ -205,9 +205,9 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - medium
      - `make test` runs every configuration in signoff/ at once under `make -k -O`, each to its end, and prints each one's wall time.
      - `.ci/run` on a clean clone
-     - CI_K4
+     - met: `.ci/run` on a clean clone of 71ecc32 took 15.5 minutes on 8 cores, with empstat (871 s) and core (19 s) side by side, both SIGNOFF PASS
    * - K5: equal codes of model and transistors at every seed cannot be reached, because a model within 0.1 % of R_T still moves a truncating search by one code at about one search in six.
      - medium
      - Model and transistors are compared at seeds 1, 2, 3 and 8 on each swap position's trip at the tap (within 0.13 mV), measured on the transistor macro with strobes timed as in the search, and on R_T at 4 uA at the transistors' own stored code (within 0.1 %). The model's copy error in operation is measured in the whole macro at the seed. The strobed trip showed 0.49 mV common to both positions, from the tap's wiring, which the trip-point bench could not see; the comparator's TREF side now carries a matching 40 fF and the trip-point bench strobes once a decision.
      - agreement_1 to agreement_8 (records/mismatch.toml, outside CI), cmp_trip (cmp_trip_point)
-     - met at all four seeds on the netlists of 4f61bbf (records/mismatch.toml, `signoff sim --out build/records/agreement`): trips within 0.047 mV, R_T at the transistors' codes within 0.001 %; cmp_trip_point CMP_CI
+     - met at all four seeds on the netlists of 4f61bbf (records/mismatch.toml, `signoff sim --out build/records/agreement`): trips within 0.047 mV, R_T at the transistors' codes within 0.001 %; cmp_trip_point 0.0049, 0.038 and 0.118 mV at tt, ss_cold and ff_hot in the CI run of 71ecc32

@@ -67,31 +67,32 @@ The controller empstat_trim (rtl/empstat_trim.sv) is placed beside the macro in 
 
 ## Electrical characteristics
 
-The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit a6ca99f on 2026-12-24, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section.
+The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit 71ecc32 on 2026-12-25, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
 |---|---|---|---|---|---|---|
-| Transimpedance after trim | code found by empstat_trim in d_cosim, reading from 50 nA to 5 uA farthest from 100 kOhm | 99.52 | 99.66 | 100.31 | kOhm | trim, extracted core |
-| Transimpedance in use | trimmed at 27 C and 1.8 V, read at 0 and 70 C, 1.62 and 1.98 V, 50 nA to 5 uA with the temperature code loaded, reading farthest from 100 kOhm | 99.09 | 99.26 | 99.26 | kOhm | trim_drift, extracted core |
+| Transimpedance after trim | code found by empstat_trim in d_cosim, reading from 50 nA to 5 uA farthest from 100 kOhm | 99.64 | 99.83 | 100.45 | kOhm | trim, extracted core |
+| Transimpedance in use | trimmed at 27 C and 1.8 V, read at 0 and 70 C, 1.62 and 1.98 V, 50 nA to 5 uA with the temperature code loaded, reading farthest from 100 kOhm | 99.32 | 99.42 | 101.00 | kOhm | trim_drift, extracted core |
 | Untrimmed transimpedance | code 32, operation | 88.37 | 100.11 | 111.15 | kOhm | ladder, schematic |
 | Trim step | mean over 64 codes | | 0.62 | | kOhm | ladder, schematic |
 | Ladder DNL | 64 codes, trim mode and operation | 0.0024 | 0.0035 | 0.010 | LSB | ladder, schematic |
-| DC error at code 32 | 50 nA to 5 uA, against 100 kOhm x I | | 0.024 | | %FS | dcsweep, extracted core |
-| Error after a gain fit | 0 C, 1.62 V, codes 16, 32, 53 and 63 | 0.0083 | 0.0094 | 0.0096 | %FS | dcsweep, extracted core |
+| DC error at code 32 | 50 nA to 5 uA, against 100 kOhm x I | | 0.018 | | %FS | dcsweep, extracted core |
+| Error after a gain fit | 0 C, 1.62 V, codes 16, 32, 53 and 63 | 0.0072 | 0.0078 | 0.0080 | %FS | dcsweep, extracted core |
 | Non-linearity | every code, 50 nA to 5 uA, after a gain fit | | 0.0149 | | %FS | model, tt |
-| Voltammetry error | +-0.2 V at 1 V/s, Rw 200 kOhm, after a gain fit | 0.31 | 0.39 | 0.49 | %FS | cv, extracted core |
+| Voltammetry error | +-0.2 V at 1 V/s, Rw 200 kOhm, after a gain fit | 0.31 | 0.38 | 0.51 | %FS | cv, extracted core |
 | Potential error, RE against VSET | Rw 100 kOhm to 10 MOhm | 0.60 | 0.69 | 0.89 | mV | potential, extracted core |
 | Potential error at 0 C, 1.62 V | codes 16, 32, 53 and 63 | 0.73 | 0.81 | 0.89 | mV | potential_cold, extracted core |
 | Mirror copy error | 50 nA to 5 uA | 0.027 | 0.155 | 0.285 | % | copy, extracted core |
-| Input current noise | 1 to 10 Hz, 1 uA, Rw 500 kOhm, 1 uF, at 27 C and 70 C | | 73.9 | | pA rms | noise, extracted core (tt only) |
+| Input current noise | 1 to 10 Hz, 1 uA, Rw 500 kOhm, 1 uF, at 27 C and 70 C | | 72.4 | | pA rms | noise, extracted core (tt only) |
 | Supply current | zero sensor current | | 37.4 | | uA | iq, extracted core (tt only) |
-| Bias start-up | to 1 % of final, from the start of a 10 us supply ramp | 10.4 | 10.7 | 12.1 | us | startup, extracted core |
-| Control-loop phase margin | Rw 100 kOhm and 10 MOhm | 72.9 | 74.0 | 76.2 | deg | loop, extracted core |
-| WE driver output impedance | 2.5 kHz, 5 uA | 1.44 | 1.44 | 2.35 | Ohm | we_loop, schematic |
-| Comparator trip point | magnitude, through the OUT/3 tap | 0.018 | 0.068 | 0.138 | mV | cmp_trip, schematic |
-| Model against transistors | DC sweep, code 32 | 0.0065 | 0.0077 | 0.0087 | %FS | model, extracted core and model |
+| Bias start-up | to 1 % of final, from the start of a 10 us supply ramp | 10.4 | 10.7 | 12.2 | us | startup, extracted core |
+| Control-loop phase margin | Rw 100 kOhm and 10 MOhm | 73.3 | 74.3 | 76.4 | deg | loop, extracted core |
+| WE driver output impedance | 2.5 kHz, 5 uA | 2.52 | 2.52 | 3.35 | Ohm | we_loop, schematic |
+| WE ringing after a 0.1 mV step on VWEB | 2 pF to 100 nF from WE to VSS, 0 to 5 uA | | 6.3e-4 | 6.3e-4 | mV | we_kick, schematic |
+| Comparator trip point | magnitude, single strobes, both swap positions, through the OUT/3 tap with its wiring | 0.0049 | 0.0049 | 0.118 | mV | cmp_trip, schematic |
+| Model against transistors | DC sweep, code 32 | 0.0075 | 0.0075 | 0.015 | %FS | model, extracted core and model |
 
-The noise is 72.4 pA at 70 C. The other loops of the macro (TIA, WE driver, reference buffer, regulated cascode) keep a phase margin of at least 61 degrees at every corner (README, Results).
+The noise is 70.9 pA at 70 C. The other loops of the macro (TIA, WE driver, reference buffer, regulated cascode) keep a phase margin of at least 67 degrees at every corner (README, Results), and none of them, nor the control loop, rings after a kick at fine time steps (doc/failures.md, Macro).
 
 ## Trim at production test
 
@@ -183,7 +184,7 @@ The potential error stays below 3 mV in every sample of the record of a6ca99f (w
 
 ## Temperature coefficient and drift
 
-R_T's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k, 520.0 to 522.5 ppm/K). Trimmed once at 27 C and held at that code, R_T would move by -1.4 % at 0 C and +2.2 % at 70 C. With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 0.91 % of 100 kOhm at every corner, the farthest being 99.09 kOhm at ff_hot (trim_drift, the CI run of a6ca99f, extracted core).
+R_T's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k, 520.0 to 522.5 ppm/K). Trimmed once at 27 C and held at that code, R_T would move by -1.4 % at 0 C and +2.2 % at 70 C. With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 1.0 % of 100 kOhm at every corner, the farthest being 101.00 kOhm at ff_hot (trim_drift, the CI run of 71ecc32, extracted core).
 
 ## Voltammetry limits
 
@@ -237,7 +238,7 @@ The -0.2 V step is slew-limited. MA sinks its full-gate current (about 85 uA at 
 
 ![Input-referred current noise](plots/noise_spectrum.png)
 
-The input-referred current noise rises above a few hertz, because the control loop's and the mirror's voltage noise reaches the cell through the 1 uF double layer. Integrated from 1 to 10 Hz it is 73.9 pA rms at 27 C and 72.4 pA at 70 C at 1 uA (noise bench, the CI run of a6ca99f, schematic with extracted core). The control amplifier contributes 36.6 pA, the mirror 46.3 pA, the WE driver 40.8 pA and the TIA 17.3 pA.
+The input-referred current noise rises above a few hertz, because the control loop's and the mirror's voltage noise reaches the cell through the 1 uF double layer. Integrated from 1 to 10 Hz it is 72.4 pA rms at 27 C and 70.9 pA at 70 C at 1 uA (noise bench, the CI run of 71ecc32, schematic with extracted core). At 27 C the control amplifier contributes 36.6 pA, the mirror 46.3 pA, the WE driver 40.8 pA and the TIA 9.3 pA. The plot is from `make datasheet_plots` at b387f43.
 
 ## DC transfer
 
