@@ -84,7 +84,7 @@ The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/
 | Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
 | Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
 
-Every row is met, and no bench's op falls back to ngspice's transient op. The trim bench runs its two searches as two parallel ngspice runs, and both end at the same code at every corner (32, 16 and 53), so N is 65, 33 and 107. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists the cells that are not drawn yet.
+Every row is met, and no bench's op falls back to ngspice's transient op. The trim bench runs its two searches as two parallel ngspice runs, and both end at the same code at every corner (32, 16 and 53), so N is 65, 33 and 107. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists the cells and the assembled macro that are not drawn yet.
 
 Under mismatch, the two swapped searches hold the trim to the plan's budgets in the model record over 30 seeds at tt (`make mismatch_model` at d81ee67, doc/mismatch.md): R_T at 4 uA 0.25 % sigma, the output at zero current 0.38 mV sigma, and R_T at 50 nA with the production zero reading subtracted 0.40 % sigma. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 99.54 to 99.91 kOhm at 4 uA. At those seeds the model's comparator trips agree with the transistors' within 0.047 mV at the tap in both swap positions, against the plan's 0.13 mV, and its R_T at the transistors' stored codes within 0.001 %, against 0.1 % (records/mismatch.toml, agreement_1 to agreement_8, at 4f61bbf, doc/mismatch.md). Before the comparator's TREF side carried 40 fF to match the tap's wiring, the strobed comparator tripped 0.49 mV above TREF in both positions, which the swap cannot cancel and the old ramp bench did not show (doc/failures.md, Bias and comparator).
 

@@ -76,7 +76,7 @@ model_trim is one 100 us transient of the core, the reference buffer, the TIA an
 
 The model bench (benches/model.sh) builds its decks from the corner's header and netlist, runs the five block decks and scripts/model_params.py, runs the model over the DC sweep of the dcsweep bench (code 32, Rw from 10 MOhm to 100 kOhm, VWEB 1.0 V and VSET 0.5 V behind 10 kOhm), and runs the transistor macro over the same points. It prints err_pct_fs, the worst difference of the readouts in % of 0.5 V. Any ngspice error, any op that converged only by the transient fallback, and any macro point outside the working state of benches/state.inc fail the bench. The model starts each DC point from the cell's DC solution, because a 1 uF double layer would otherwise take milliseconds to follow a small step of the target through the clipped loop.
 
-model_cmp reads the tap ratio at the operating point in trim mode, then finds the trip point in each swap position by bisection over +-8 mV at the tap, 13 decisions to about 2 uV. Each decision is a single strobe from the settled operating point, as in the search, which strobes once after 32 idle cycles. A comparator strobed every 1 us instead carries each decision's kickback residue into the next (doc/failures.md, Comparator trip points read from a clocked ramp).
+model_cmp carries the macro's 40 fF wire-load estimate on the tap, reads the tap ratio at the operating point in trim mode, then finds the trip point in each swap position by bisection over +-8 mV at the tap, 13 decisions to about 2 uV. Each decision is a single strobe from the settled operating point, as in the search, which strobes once after 32 idle cycles. A comparator strobed every 1 us instead carries each decision's kickback residue into the next (doc/failures.md, Comparator trip points read from a clocked ramp).
 
 The model_rt bench runs only model_tnet, leaves the other blocks ideal, and reads the model's R_T at all 64 codes in operation with 4 uA of faradaic current and Rw at 1 TOhm. It prints dnl_lsb, nonmonotonic and mid_kohm.
 
