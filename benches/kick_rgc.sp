@@ -5,8 +5,7 @@ vset vset_src 0 {vset}
 
 * KICK
 * A step of 1 % of the cell current into x, where the loop bench's AC probe injects. The macro
-* holds CE through the cell, as in use: the core bench's CE, fed by an ideal current source,
-* is a high-impedance node that makes a loop of its own with the control amplifier.
+* holds CE through the cell and its WE driver, as in use.
 .param kick={0.01*(vweb-vset)/rw}
 ikick 0 xdut.xcore.xmirror.x pwl(0 0 1u 0 1.01u {kick})
 
