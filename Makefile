@@ -29,13 +29,17 @@ build/netlist/sub/%.spice: xschem/%.sch
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $*.spice $<
 	@test -s $@
 
-layout: build/layout/mirror.mag
+# one script a drawn cell, each over layout/lib.tcl
+LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/lib.tcl,$(wildcard layout/*.tcl))))
 
-# one run of the script writes both cells and the generated devices
-build/layout/mirror.mag: layout/core.tcl
-	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
-	@test -s build/layout/mirror.mag && test -s build/layout/ota.mag
+layout: $(LAYOUT_CELLS:%=build/layout/%.mag)
+
+# Magic can end a failed script with exit 0, so the cell is removed first and must come back.
+build/layout/%.mag: layout/%.tcl layout/lib.tcl
+	@mkdir -p build/layout_log
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_log/$*.log 2>&1 || (tail -20 build/layout_log/$*.log; exit 1)
+	@test -s $@ || (tail -20 build/layout_log/$*.log; exit 1)
 
 # needs the klayout module
 layout_plot: layout

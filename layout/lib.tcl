@@ -1,0 +1,208 @@
+# Sourced by every cell script from the project's root. Cells and the kit
+# devices that they place are written to build/layout; the generator names a
+# device by a hash of its parameters, so the scripts can share that folder.
+file mkdir build/layout
+cd build/layout
+drc off
+snap internal
+
+# GEOMETRY HELPERS
+# Internal grid is 5 nm.
+proc i {v} { return [expr {int(round($v * 200.0))}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [i [expr {min($x1, $x2)}]] [i [expr {min($y1, $y2)}]] \
+        [i [expr {max($x1, $x2)}]] [i [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc via1 {x y} {
+    square m1 $x $y 0.36
+    square m2 $x $y 0.36
+    square via1 $x $y 0.26
+}
+
+proc via2 {x y} {
+    square m2 $x $y 0.38
+    square m3 $x $y 0.38
+    square via2 $x $y 0.28
+}
+
+proc via3 {x y} {
+    square m3 $x $y 0.44
+    square m4 $x $y 0.44
+    square via3 $x $y 0.32
+}
+
+proc hwire {layer y x1 x2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+}
+
+proc vwire {layer x y1 y2 {width 0.4}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+}
+
+proc tag {net layer x y {port ""}} {
+    box values [i $x] [i $y] [i $x] [i $y]
+    label $net c $layer
+    if {$port ne ""} {
+        port make $port
+    }
+}
+
+# DEVICES
+# A kit device from its generator, centred on (x, y).
+proc kit_device {name generator x y args} {
+    box values 0 0 0 0
+    set cell [magic::gencell_makecell sky130::$generator {*}$args]
+    box values [i $x] [i $y] [i $x] [i $y]
+    getcell $cell child 0 0
+    identify $name
+}
+
+# A MOSFET with poly contacts at both ends of each finger. Returns its finger
+# pitch.
+proc device {name type w l nf x y} {
+    kit_device $name $type $x $y w $w l $l nf $nf guard 0 topc 1 botc 1
+    return [expr {$l + 0.29}]
+}
+proc strip_x {x pitch nf k} { return [expr {$x + ($k - $nf / 2.0) * $pitch}] }
+proc finger_x {x pitch nf f} { return [expr {$x + ($f - 0.5 - $nf / 2.0) * $pitch}] }
+
+proc gate_offset {type} {
+    if {[string match *pfet* $type]} { return 0.32 }
+    return 0.275
+}
+
+proc ring {kind x y width height {sides {viagl 100}}} {
+    switch $kind {
+        ptap   { set types {plus_diff_type psd plus_contact_type psc sub_type psub} }
+        mvptap { set types {plus_diff_type mvpsd plus_contact_type mvpsc sub_type psub} }
+        ntap   { set types {plus_diff_type nsd plus_contact_type nsc sub_type nwell} }
+    }
+    set params [dict merge $sky130::ruleset $types {full_metal 1} $sides]
+    box values [i $x] [i $y] [i $x] [i $y]
+    sky130::guard_ring $width $height $params
+}
+
+# ROUTING CHANNEL
+# One m2 track a net; pins reach their track by an m3 drop. A track spans only
+# the vias that land on it, which keeps the wiring capacitance down.
+proc channel {nets bottom pitch} {
+    global track
+    array unset track
+    set k 0
+    foreach net [lreverse $nets] {
+        set track($net) [expr {$bottom + $k * $pitch}]
+        incr k
+    }
+}
+
+proc land {net x y} {
+    global span
+    via2 $x $y
+    if {[info exists span($y)]} {
+        lassign $span($y) name low high
+        set span($y) [list $net [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set span($y) [list $net $x $x]
+    }
+}
+
+proc drop_m2 {net x y} {
+    global track
+    via2 $x $y
+    vwire m3 $x $y $track($net)
+    land $net $x $track($net)
+}
+
+proc drop {net x y} {
+    via1 $x $y
+    drop_m2 $net $x $y
+}
+
+# Each net is labelled once, on its lowest track.
+proc tracks {ports inner} {
+    global span
+    foreach y [lsort -real [array names span]] {
+        lassign $span($y) net low high
+        hwire m2 $y [expr {$low - 0.3}] [expr {$high + 0.3}]
+        if {![info exists where($net)]} {
+            set where($net) [list [expr {$low - 0.25}] $y]
+        }
+    }
+    set n 1
+    foreach net $ports {
+        tag $net m2 {*}$where($net) $n
+        incr n
+    }
+    foreach net $inner {
+        tag $net m2 {*}$where($net)
+    }
+    array unset span
+}
+
+# A device above the channel: each strip and the joined gate drop to their
+# tracks. The gate bar runs along the lower poly contacts and out to the right.
+proc row_device {name type w l nf x y strips gate} {
+    set pitch [device $name $type $w $l $nf $x $y]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        if {$net ne ""} {
+            drop $net [strip_x $x $pitch $nf $k] $y
+        }
+    }
+    if {$gate ne ""} {
+        set gy [expr {$y - $w / 2.0 - [gate_offset $type]}]
+        set gx [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
+        set left [expr {[finger_x $x $pitch $nf 1] - $l / 2.0 + 0.02}]
+        hwire m1 $gy $left [expr {$gx + 0.18}] 0.23
+        drop $gate $gx $gy
+    }
+    return [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
+}
+
+# Devices in a row above the channel, inside one ring that is tied to net.
+proc row {kind net specs ring_left base} {
+    set cursor [expr {$ring_left + 2.0}]
+    set tallest 0
+    foreach {name type w l n strips gate} $specs {
+        set x [expr {$cursor + $n / 2.0 * ($l + 0.29)}]
+        set gx [row_device $name $type $w $l $n $x [expr {$base + $w / 2.0}] $strips $gate]
+        set cursor [expr {$gx + 1.5}]
+        set tallest [expr {max($tallest, $w)}]
+    }
+    set ring_right [expr {$cursor - 0.3}]
+    set ring_bottom [expr {$base - 1.4}]
+    set ring_top [expr {$base + $tallest + 0.49 + 1.2}]
+    set cy [expr {($ring_bottom + $ring_top) / 2.0}]
+    ring $kind [expr {($ring_left + $ring_right) / 2.0}] $cy \
+        [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
+    if {$kind eq "ntap"} {
+        rect nwell [expr {$ring_left - 0.6}] [expr {$ring_bottom - 0.6}] \
+            [expr {$ring_right + 0.6}] [expr {$ring_top + 0.6}]
+    }
+    drop $net $ring_left $cy
+    return [list $ring_right $ring_top]
+}
+
+# SAVE
+# Writes the cell, every kit device that it placed, and its GDS for the plots.
+proc finish {cell} {
+    foreach name [cellname list allcells] {
+        if {$name ne "(UNNAMED)"} {
+            load $name
+            save $name
+        }
+    }
+    load $cell
+    gds write $cell.gds
+    quit -noprompt
+}
