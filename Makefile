@@ -11,7 +11,7 @@ CELLS := bias ota mirror wedrv vcm tia_amp tnet cmp
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 SUBCIRCUITS := $(CELLS:%=build/netlist/sub/%.spice)
 
-.PHONY: all netlists layout layout_plot symbols deps test configs main margins crossings mismatch mismatch_transistors mismatch_shares mismatch_blocks mismatch_model kicks datasheet_plots flow model_params model_cv model_linearity clean
+.PHONY: all netlists layout layout_plot symbols deps test configs main margins crossings mismatch mismatch_transistors mismatch_shares mismatch_blocks mismatch_model kicks datasheet_plots flow model_params model_cv model_linearity seed_pick clean
 
 all: netlists
 
@@ -41,9 +41,10 @@ build/layout/%.mag: layout/%.tcl layout/lib.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout_log/$*.log 2>&1 || (tail -20 build/layout_log/$*.log; exit 1)
 	@test -s $@ || (tail -20 build/layout_log/$*.log; exit 1)
 
-# needs the klayout module
+# needs the klayout module; the cells in the order of the signal
 layout_plot: layout
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/plots/core_layout.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/plots/cells_layout.png \
+	  $(filter $(LAYOUT_CELLS),bias wedrv ota mirror vcm tia_amp tnet cmp)
 
 # symbols come from xschem's own make_symbol
 symbols:
@@ -101,6 +102,14 @@ crossings: netlists layout
 
 mismatch: netlists layout
 	signoff sim -j 3 --out build/records/mismatch records/mismatch.toml potential_mismatch cmp_offset_mc --samples 30
+
+# comparator offsets at the first twelve seeds, which pick trim_seed's seed
+seed_pick: netlists layout
+	signoff sim -j 2 --out build/records/seed_pick records/mismatch.toml trip_seeds --corner tt --samples 12
+	@for seed in 1 2 3 4 5 6 7 8 9 10 11 12; do \
+	  awk -v seed=$$seed '$$1 == "cmp_offset_mv" {print "seed", seed, $$3, "mV"; n++} END {exit n != 1}' \
+	    build/records/seed_pick/spec/trip_seeds/tt_sample_$$seed/post.log || exit 1; \
+	done | sort -k3 -g
 
 # the transistor trim at the first three seeds, against the model's codes at the same seeds
 mismatch_transistors: netlists layout

@@ -1,5 +1,6 @@
 """The comparator's trip at the tap in both swap positions, from the strobe_trip lines of benches/trip_strobe.sp."""
 
+import os
 import sys
 
 from model_params import tagged_lines
@@ -19,9 +20,9 @@ def trips(path):
 
 
 def main(argv):
-    if len(argv) != 2:
-        raise SystemExit("usage: trip_strobe.py TRIP_LOG")
-    trip_a, trip_b = trips(argv[1])
+    if len(argv) > 2:
+        raise SystemExit("usage: trip_strobe.py [TRIP_LOG]")
+    trip_a, trip_b = trips(argv[1] if len(argv) == 2 else os.path.join(os.environ["SIGNOFF_DIR"], "run.log"))
     print(f"trip_a_mv = {trip_a * 1e3:.6g}")
     print(f"trip_b_mv = {trip_b * 1e3:.6g}")
     print(f"cmp_offset_mv = {abs(trip_a - trip_b) / 2 * 1e3:.6g}")
