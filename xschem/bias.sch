@@ -11,8 +11,10 @@ T {lvt, L 4 for output resistance} -60 -390 0 0 0.2 0.2 {}
 T {same as MP1} 200 -390 0 0 0.2 0.2 {}
 T {K = 8, weak inversion so the
 current follows kT/q over R} -60 -130 0 0 0.2 0.2 {}
-T {W/L 5, inversion level about 0.3} 220 -130 0 0 0.2 0.2 {}
-T {5 x 45 sq of 1 um, about 73 kOhm} 40 60 0 0 0.2 0.2 {}
+T {W/L 5, inversion level about 0.3,
+20 um fingers, one for MN1} 220 -130 0 0 0.2 0.2 {}
+T {five units of 15.0 kOhm, 75 kOhm in all. The beta multiplier
+needs no ratio, so the narrowest kit width keeps it short} 40 60 0 0 0.2 0.2 {}
 T {three standard pfets, L 20: weak pull-up,
 nearly off once nb rises} 560 -420 0 0 0.2 0.2 {}
 T {strong enough to overcome MS1} 480 -130 0 0 0.2 0.2 {}
@@ -41,7 +43,7 @@ C {devices/lab_pin.sym} 260 -330 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 260 -270 0 0 {name=l7 lab=nb}
 C {devices/lab_pin.sym} 260 -300 0 0 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MN2 L=4 W=160 nf=16 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=MN2 L=4 W=160 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,7 +51,7 @@ C {devices/lab_pin.sym} 20 -90 0 0 {name=l9 lab=pb}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l10 lab=nb}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l11 lab=rs}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MN1 L=4 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 240 -60 0 0 {name=MN1 L=4 W=20 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -57,23 +59,23 @@ C {devices/lab_pin.sym} 260 -90 0 0 {name=l13 lab=nb}
 C {devices/lab_pin.sym} 220 -60 0 0 {name=l14 lab=nb}
 C {devices/lab_pin.sym} 260 -30 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 260 -60 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 40 0 0 {name=R1 W=1 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 40 0 0 {name=R1 W=0.35 L=14.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 10 0 0 {name=l17 lab=rs}
 C {devices/lab_pin.sym} 20 70 0 0 {name=l18 lab=r1}
 C {devices/lab_pin.sym} 0 40 0 0 {name=l19 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 140 0 0 {name=R2 W=1 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 140 0 0 {name=R2 W=0.35 L=14.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 110 0 0 {name=l20 lab=r1}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l21 lab=r2}
 C {devices/lab_pin.sym} 0 140 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 240 0 0 {name=R3 W=1 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 240 0 0 {name=R3 W=0.35 L=14.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 210 0 0 {name=l23 lab=r2}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l24 lab=r3}
 C {devices/lab_pin.sym} 0 240 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 340 0 0 {name=R4 W=1 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 340 0 0 {name=R4 W=0.35 L=14.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 310 0 0 {name=l26 lab=r3}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l27 lab=r4}
 C {devices/lab_pin.sym} 0 340 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 20 440 0 0 {name=R5 W=1 L=45 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 440 0 0 {name=R5 W=0.35 L=14.11 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 410 0 0 {name=l29 lab=r4}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l30 lab=VSS}
 C {devices/lab_pin.sym} 0 440 0 0 {name=l31 lab=VSS}
