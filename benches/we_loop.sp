@@ -1,6 +1,9 @@
 WE driver loop gain and output impedance
 * In unity feedback T = H / (1 - H), with H the closed-loop gain from in to we.
 
+* The bias cell is simulated from its schematic where a configuration does not list it.
+.include ../build/netlist/sub/bias.spice
+
 * SUPPLIES AND BIAS
 * Both drivers are biased from the bias cell: the driver in the loop from ib_we, the bare
 * driver from ib_tia, another 1 uA copy of the same reference. The other outputs see a

@@ -13,17 +13,21 @@ T {tail, 4 uA} 740 340 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 640 140 0 0 0.2 0.2 {}
 T {1000 um2 for 1/f} 840 140 0 0 0.2 0.2 {}
 T {pass device, 5 to 10 uA} 1440 -260 0 0 0.2 0.2 {}
-T {RZ: 1.7 kOhm, down from 3.6 kOhm, so that CC still leads the phase at 1 to 2 MHz} 1240 0 0 0 0.2 0.2 {}
+T {RZ: 1.7 kOhm, down from 3.6 kOhm, so that CC still leads the phase at 1 to 2 MHz.
+1.41 um wide, where the heads are a quarter of it} 1240 0 0 0 0.2 0.2 {}
 T {CC: 51 pF into the cascode source, no right-half-plane zero. It gives Zout a real part from 20 kHz to 2 MHz, where 7.7 pF left 1 to 30 nF at WE ringing} 1240 200 0 0 0.2 0.2 {}
-T {RS, CS: 1.0 kOhm and 29 pF damp the compensation loop, which rang at 5 MHz on a bare WE. CS from 20 pF holds 20 pF at WE to a Q below 3 at ff_hot} 1440 100 0 0 0.2 0.2 {}
+T {RS, CS: 1.0 kOhm and 29 pF damp the compensation loop, which rang at 5 MHz on a bare WE. CS from 20 pF holds 20 pF at WE to a Q below 3 at ff_hot.
+RS is 1.41 um wide like RZ. CS is 90 x 160 so that it stands beside CC at the same height, with the area of 120 x 120} 1440 100 0 0 0.2 0.2 {}
 T {CASCODE BIAS} -60 -900 0 0 0.3 0.3 {}
 T {cascodes lift the first-stage gain} 640 -60 0 0 0.2 0.2 {}
 T {0.125 uA} 40 -560 0 0 0.2 0.2 {}
 T {cascode replica} 440 -560 0 0 0.2 0.2 {}
 T {ncas near 1.1 V} 440 -360 0 0 0.2 0.2 {}
-T {load mirror in weak inversion, saturated at 0.2 V, 1024 um2 for 1/f} 640 -360 0 0 0.2 0.2 {}
+T {load mirror in weak inversion, saturated at 0.2 V, 1024 um2 for 1/f.
+16 um fingers keep the interleaved row under CC} 640 -360 0 0 0.2 0.2 {}
 T {low-voltage cascodes, under the pass device's VSG of 0.46 V at ff} 880 -200 0 0 0.2 0.2 {}
-T {RL: 107 kOhm sets the load mirror's VSD to about 0.2 V} 1040 -400 0 0 0.2 0.2 {}
+T {RL: 107 kOhm sets the load mirror's VSD to about 0.2 V.
+Four units at the narrowest kit width, since it needs no ratio} 1040 -400 0 0 0.2 0.2 {}
 T {0.125 uA reference} 240 -760 0 0 0.2 0.2 {}
 T {0.125 uA into the stack} 440 -760 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=in}
@@ -71,7 +75,7 @@ C {devices/lab_pin.sym} 820 70 0 0 {name=lM2d lab=drain2}
 C {devices/lab_pin.sym} 780 100 0 0 {name=lM2g lab=we}
 C {devices/lab_pin.sym} 820 130 0 0 {name=lM2s lab=tail}
 C {devices/lab_pin.sym} 820 100 0 0 {name=lM2b lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MP1 L=8 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MP1 L=8 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +83,7 @@ C {devices/lab_pin.sym} 620 -270 0 0 {name=lMP1d lab=load1}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=lMP1g lab=pgate}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=lMP1s lab=VDD}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=lMP1b lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MP2 L=8 W=128 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -300 0 0 {name=MP2 L=8 W=128 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -95,18 +99,18 @@ C {devices/lab_pin.sym} 1420 -270 0 0 {name=lMPASSd lab=we}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=lMPASSg lab=stage1}
 C {devices/lab_pin.sym} 1420 -330 0 0 {name=lMPASSs lab=VDD}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=lMPASSb lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RZ W=1 L=4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=RZ W=1.41 L=6.08 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 -30 0 0 {name=lRZp lab=drain1}
 C {devices/lab_pin.sym} 1200 30 0 0 {name=lRZm lab=zero}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lRZb lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=CC model=cap_mim_m3_1 W=160 L=160 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1200 170 0 0 {name=lCCa lab=zero}
 C {devices/lab_pin.sym} 1200 230 0 0 {name=lCCb lab=we}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RS W=1 L=2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=RS W=1.41 L=3.26 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 0 {name=lRSp lab=we}
 C {devices/lab_pin.sym} 1400 30 0 0 {name=lRSm lab=snub}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=lRSb lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CS model=cap_mim_m3_1 W=120 L=120 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 200 0 0 {name=CS model=cap_mim_m3_1 W=90 L=160 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=lCSa lab=snub}
 C {devices/lab_pin.sym} 1400 230 0 0 {name=lCSb lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=MC1 L=1 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
@@ -181,7 +185,19 @@ C {devices/lab_pin.sym} 820 -170 0 0 {name=lMP2Cd lab=pgate}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=lMP2Cg lab=mirror}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=lMP2Cs lab=load2}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=lMP2Cb lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=RL W=1 L=330 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1000 -430 0 0 {name=lRLp lab=pgate}
-C {devices/lab_pin.sym} 1000 -370 0 0 {name=lRLm lab=mirror}
-C {devices/lab_pin.sym} 980 -400 0 0 {name=lRLb lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1000 -400 0 0 {name=RL1 W=0.35 L=26.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 -430 0 0 {name=lRL1p lab=pgate}
+C {devices/lab_pin.sym} 1000 -370 0 0 {name=lRL1m lab=rl1}
+C {devices/lab_pin.sym} 980 -400 0 0 {name=lRL1b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1060 -400 0 0 {name=RL2 W=0.35 L=26.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1060 -430 0 0 {name=lRL2p lab=rl1}
+C {devices/lab_pin.sym} 1060 -370 0 0 {name=lRL2m lab=rl2}
+C {devices/lab_pin.sym} 1040 -400 0 0 {name=lRL2b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1120 -400 0 0 {name=RL3 W=0.35 L=26.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1120 -430 0 0 {name=lRL3p lab=rl2}
+C {devices/lab_pin.sym} 1120 -370 0 0 {name=lRL3m lab=rl3}
+C {devices/lab_pin.sym} 1100 -400 0 0 {name=lRL3b lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1180 -400 0 0 {name=RL4 W=0.35 L=26.06 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1180 -430 0 0 {name=lRL4p lab=rl3}
+C {devices/lab_pin.sym} 1180 -370 0 0 {name=lRL4m lab=mirror}
+C {devices/lab_pin.sym} 1160 -400 0 0 {name=lRL4b lab=VSS}
