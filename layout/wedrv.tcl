@@ -139,14 +139,14 @@ set base [expr {$bottom + ([llength $nets_b] - 1) * $pitch + 2.9}]
 set nfet sky130_fd_pr__nfet_01v8
 set nlvt sky130_fd_pr__nfet_01v8_lvt
 lassign [row ptap VSS [list \
+    xMC1 $nlvt 4 1 1 {stage1 drain1} ncas \
+    xMC2 $nlvt 4 1 1 {mirror drain2} ncas \
+    xMNL $nlvt 1 4 1 {ncas stack} ncas \
+    xMNR $nfet 1 4 1 {stack VSS} stack \
+    xMNB $nfet 0.5 4 1 {pbias VSS} ib \
     xMN0 $nfet 4 4 1 {ib VSS} ib \
     xMNS $nfet 10 4 2 {VSS we VSS} ib \
-    xMNT $nfet 8 4 2 {VSS tail VSS} ib \
-    xMNB $nfet 0.5 4 1 {pbias VSS} ib \
-    xMNR $nfet 1 4 1 {stack VSS} stack \
-    xMNL $nlvt 1 4 1 {ncas stack} ncas \
-    xMC1 $nlvt 4 1 1 {stage1 drain1} ncas \
-    xMC2 $nlvt 4 1 1 {mirror drain2} ncas] \
+    xMNT $nfet 8 4 2 {VSS tail VSS} ib] \
     $left $base] right1 top1
 
 # LOAD MIRROR, CASCODES, PASS DEVICE AND PMOS BIAS
@@ -163,14 +163,14 @@ for {set k 0} {$k <= $mp_nf} {incr k} {
 }
 set plvt sky130_fd_pr__pfet_01v8_lvt
 lassign [row ntap VDD [list \
-    xMP12 $plvt $mp1_w $mp1_l $mp_nf $load_strips pgate \
+    xMPASS $plvt 10 1 1 {we VDD} stage1 \
     xMP1C_1 $plvt $mpc_w $mpc_l 2 {stage1 load1 stage1} mirror \
     xMP2C_1 $plvt $mpc_w $mpc_l 2 {pgate load2 pgate} mirror \
     xMP2C_2 $plvt $mpc_w $mpc_l 2 {pgate load2 pgate} mirror \
     xMP1C_2 $plvt $mpc_w $mpc_l 2 {stage1 load1 stage1} mirror \
-    xMPASS $plvt 10 1 1 {we VDD} stage1 \
     xMPB0 $plvt 1 2 1 {pbias VDD} pbias \
-    xMPB1 $plvt 1 2 1 {ncas VDD} pbias] \
+    xMPB1 $plvt 1 2 1 {ncas VDD} pbias \
+    xMP12 $plvt $mp1_w $mp1_l $mp_nf $load_strips pgate] \
     $left $base] right2 top2
 
 # RESISTORS
@@ -211,16 +211,26 @@ ring ptap [expr {($left + $ring_right) / 2.0}] $cy \
 drop VSS $left $cy
 
 # CHANNEL TIES
-set tie [expr {max($right0, $right1, $right2, $ring_right) + 1.5}]
+# The first two channels are joined right of the pair. The upper three are
+# joined left of the rows, next to the stage1 and mirror devices, which keeps
+# the high-impedance tracks short.
+set right_tie [expr {$right0 + 1.5}]
+set left_tie [expr {$left - 1.5}]
 foreach net [concat $wedrv_ports $wedrv_inner] {
+    if {[info exists first($net)] && [info exists second($net)]} {
+        vwire m2 $right_tie $first($net) $second($net)
+        land $net $right_tie $first($net)
+        land $net $right_tie $second($net)
+        set right_tie [expr {$right_tie + $pitch}]
+    }
     set ys {}
-    foreach name {first second third fourth} {
+    foreach name {second third fourth} {
         if {[info exists ${name}($net)]} { lappend ys [set ${name}($net)] }
     }
     if {[llength $ys] < 2} { continue }
-    vwire m2 $tie [lindex $ys 0] [lindex $ys end]
-    foreach y $ys { land $net $tie $y }
-    set tie [expr {$tie + $pitch}]
+    vwire m2 $left_tie [lindex $ys 0] [lindex $ys end]
+    foreach y $ys { land $net $left_tie $y }
+    set left_tie [expr {$left_tie - $pitch}]
 }
 
 # COMPENSATION AND SNUBBER CAPACITORS
