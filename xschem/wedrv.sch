@@ -24,7 +24,7 @@ T {0.125 uA} 40 -560 0 0 0.2 0.2 {}
 T {cascode replica} 440 -560 0 0 0.2 0.2 {}
 T {ncas near 1.1 V} 440 -360 0 0 0.2 0.2 {}
 T {load mirror in weak inversion, saturated at 0.2 V, 1024 um2 for 1/f.
-16 um fingers keep the interleaved row under CC} 640 -360 0 0 0.2 0.2 {}
+16 um fingers keep the interleaved row within the width of CC and CS} 640 -360 0 0 0.2 0.2 {}
 T {low-voltage cascodes, under the pass device's VSG of 0.46 V at ff} 880 -200 0 0 0.2 0.2 {}
 T {RL: 107 kOhm sets the load mirror's VSD to about 0.2 V.
 Four units at the narrowest kit width, since it needs no ratio} 1040 -400 0 0 0.2 0.2 {}
