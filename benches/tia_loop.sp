@@ -4,6 +4,10 @@ tia_loop: TIA loop gain, broken at the inverting input gate
 * current, so the inductor closes the loop at DC only and the capacitor injects the
 * test signal at the gate.
 
+* The undrawn neighbours are simulated from their schematics.
+.include ../build/netlist/sub/bias.spice
+.include ../build/netlist/sub/vcm.spice
+
 * SUPPLY AND BIAS
 vdd VDD 0 {vdd}
 vss VSS 0 0

@@ -92,6 +92,56 @@ proc ring {kind x y width height {sides {viagl 100}}} {
     sky130::guard_ring $width $height $params
 }
 
+# A row of resistor segments from the kit generator, one key a segment in
+# pattern ("-" is a dummy, shorted). The segments of each key are joined in
+# order, top and bottom heads by turns, on an m2 level of the key's own above
+# and below the heads. Every key needs an even count, so both of its ends are
+# bottom heads. Returns key -> bottom-head points of its ends.
+proc res_array {name generator w l x y pattern} {
+    set n [llength $pattern]
+    set pitch [expr {$w + 0.48}]
+    kit_device $name $generator $x $y w $w l $l nx $n guard 0
+    set top [expr {$y + $l / 2.0 + 1.0}]
+    set bottom [expr {$y - $l / 2.0 - 1.0}]
+    set keys {}
+    set ends(-) {}
+    for {set k 0} {$k < $n} {incr k} {
+        set key [lindex $pattern $k]
+        set sx [expr {$x + ($k - ($n - 1) / 2.0) * $pitch}]
+        if {$key eq "-"} {
+            vwire m1 $sx $bottom $top 0.3
+            lappend ends(-) [list $sx $bottom]
+            continue
+        }
+        if {$key ni $keys} { lappend keys $key }
+        lappend segments($key) $sx
+    }
+    set level 0
+    foreach key $keys {
+        set xs $segments($key)
+        if {[llength $xs] % 2} { error "$key needs an even number of segments" }
+        set ends($key) [list [list [lindex $xs 0] $bottom] [list [lindex $xs end] $bottom]]
+        for {set j 0} {$j < [llength $xs] - 1} {incr j} {
+            if {$j % 2 == 0} {
+                set hy $top
+                set ly [expr {$top + 1.0 + $level * 0.7}]
+            } else {
+                set hy $bottom
+                set ly [expr {$bottom - 1.0 - $level * 0.7}]
+            }
+            set a [lindex $xs $j]
+            set b [lindex $xs [expr {$j + 1}]]
+            foreach sx [list $a $b] {
+                vwire m1 $sx $hy $ly 0.3
+                via1 $sx $ly
+            }
+            hwire m2 $ly $a $b 0.3
+        }
+        incr level
+    }
+    return [array get ends]
+}
+
 # ROUTING CHANNEL
 # One m2 track a net; pins reach their track by an m3 drop. A track spans only
 # the vias that land on it, which keeps the wiring capacitance down.
@@ -105,9 +155,9 @@ proc channel {nets bottom pitch} {
     }
 }
 
-proc land {net x y} {
+proc land {net x y {via via2}} {
     global span
-    via2 $x $y
+    $via $x $y
     if {[info exists span($y)]} {
         lassign $span($y) name low high
         set span($y) [list $net [expr {min($low, $x)}] [expr {max($high, $x)}]]
@@ -126,6 +176,14 @@ proc drop_m2 {net x y} {
 proc drop {net x y} {
     via1 $x $y
     drop_m2 $net $x $y
+}
+
+# From above the channel without m3: an m1 stub to the track, which leaves
+# the space over the channel free for a MIM and for drops from below.
+proc stub {net x y} {
+    global track
+    vwire m1 $x $y $track($net) 0.3
+    land $net $x $track($net) via1
 }
 
 # Each net is labelled once, on its lowest track.
