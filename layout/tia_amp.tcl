@@ -8,8 +8,8 @@ set m6_nf 16
 set mn_w 4                     ;# MB, MT and M7 fingers
 set mn_l 4
 set m7_nf 8
-set rs_l 53.935                ;# eight segments each of RS3, RS4, RD3 and RD4
-set rz_l 11.045
+set rs_l 57.35                 ;# eight segments each of RS3, RS4, RD3 and RD4
+set rz_l 12.285
 set cc_w 30
 set pitch 0.9
 

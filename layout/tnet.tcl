@@ -1,11 +1,11 @@
 # SIZES (um)
-# Segment lengths come from the kit's sized models, which the extraction
-# uses: one segment of an array is one unit of every leg in it.
-set long_l 505.19              ;# RB1, RB0 and RBH, 562.6 kOhm a segment
-set short_l 125.905            ;# RB3, RB2 and RF, 140.65 kOhm a segment
-set high_l 70.77               ;# RB5 and RB4 at 0.69 um, 35.16 kOhm a segment
-set r1_l 12.665
-set r3_l 20.585
+# One segment of an array is one unit of every leg in it. The lengths hold
+# each leg, heads included, at its resistance drawn at W = 1 um.
+set long_l 578.02              ;# RB1, RB0 and RBH, 576.9 kOhm a segment
+set short_l 143.78             ;# RB3, RB2 and RF, 144.2 kOhm a segment
+set high_l 75.33               ;# RB5 and RB4 at 0.69 um, 36.06 kOhm a segment
+set r1_l 14.135
+set r3_l 23.205
 set divider_l 477.3
 set ms_l 0.5
 set msh_l 1

@@ -8,16 +8,18 @@ T {T-NETWORK} -340 -330 0 0 0.3 0.3 {}
 T {SHUNT LADDER} -40 -330 0 0 0.3 0.3 {}
 T {OUT/3 DIVIDER} 1040 -330 0 0 0.3 0.3 {}
 T {R_T = R1 + R3 + R1 R3 G2, code 32 gives 100 kOhm} -340 -300 0 0 0.2 0.2 {}
-T {29.4 kOhm as two segments, sets shunt current I R1 G2;
+T {30.1 kOhm as two segments, sets shunt current I R1 G2;
 0.35 um, since its mismatch is a gain error that the trim takes out} -380 -150 0 0 0.2 0.2 {}
-T {47.0 kOhm as two segments, 0.35 um as R1} -220 -130 0 0 0.2 0.2 {}
-T {fixed G2, six short units (844 kOhm), sets code 32 near 100 kOhm;
-R1 and R3 are 0.17 % above their W = 1 um values to hold code 32 where it was} -60 -40 0 0 0.2 0.2 {}
-T {branch k is 2.25 MOhm / 2^k, one LSB is about 620 Ohm of R_T.
-Each leg is drawn as units of one array, so L here is the units in series with their heads:
-RB5 and RB4 at 0.69 um (2 and 4 units of 70.77 um), since 32 and 16 LSB of step mismatch would be 0.25 and 0.08 LSB sigma at 0.35 um;
-RB3, RB2 and RF at 0.35 um (2, 4 and 6 units of 125.905 um), RB1, RB0 and RBH at 0.35 um (2, 4 and 8 units of 505.19 um),
-where the step error they leave is below 0.03 LSB sigma} 100 -300 0 0 0.2 0.2 {}
+T {48.2 kOhm as two segments, 0.35 um as R1} -220 -130 0 0 0.2 0.2 {}
+T {fixed G2, six short units (865 kOhm), sets code 32 near 100 kOhm;
+R1 and R3 are 0.18 % above their W = 1 um values to hold code 32 where it was} -60 -40 0 0 0.2 0.2 {}
+T {branch k is 2.31 MOhm / 2^k, one LSB is about 630 Ohm of R_T.
+Each leg is drawn as units of one array, so L here is its units in series with the heads between them
+(RB4 in two halves, so that each stays within 1 % of its drawn length).
+RB5 and RB4 at 0.69 um, 2 and 4 units of 75.33 um: RB5 is half a unit of the short array, and at 0.69 um
+the 31 to 32 step keeps 0.07 LSB sigma of mismatch.
+RB3, RB2 and RF at 0.35 um, 2, 4 and 6 units of 143.78 um; RB1, RB0 and RBH at 0.35 um, 2, 4 and 8 units of 578.02 um.
+Their step errors stay below 0.04 LSB sigma, so the narrow width costs the ladder nothing} 100 -300 0 0 0.2 0.2 {}
 T {switches at the VCM end, W/L scaled with the branch so Ron stays near 0.5% of it} 100 120 0 0 0.2 0.2 {}
 T {half-LSB branch, off during the searches; in use it carries the lowest bit of the mean of the two searches} 820 -40 0 0 0.2 0.2 {}
 T {three matched 0.94 MOhm units, 0.63 MOhm at the tap; 0.69 um and 477.3 um a segment, the same as the comparator network it must equal;
@@ -37,19 +39,19 @@ C {devices/ipin.sym} -560 40 0 0 {name=p11 lab=tm}
 C {devices/ipin.sym} -560 70 0 0 {name=p12 lab=half}
 C {devices/iopin.sym} -560 100 0 0 {name=p13 lab=VDD}
 C {devices/iopin.sym} -560 130 0 0 {name=p14 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -340 -200 0 0 {name=R1A L=12.665 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -340 -200 0 0 {name=R1A L=14.135 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -340 -230 0 0 {name=l1 lab=in}
 C {devices/lab_pin.sym} -340 -170 0 0 {name=l2 lab=arm1}
 C {devices/lab_pin.sym} -360 -200 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -200 -200 0 0 {name=R3A L=20.585 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 -200 0 0 {name=R3A L=23.205 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -200 -230 0 0 {name=l4 lab=out}
 C {devices/lab_pin.sym} -200 -170 0 0 {name=l5 lab=arm3}
 C {devices/lab_pin.sym} -220 -200 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -20 -100 0 0 {name=RF L=758.08 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -20 -100 0 0 {name=RF L=867.52 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -20 -130 0 0 {name=l7 lab=t}
 C {devices/lab_pin.sym} -20 -70 0 0 {name=l8 lab=vcm}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 120 -100 0 0 {name=RB5 L=142.33 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 120 -100 0 0 {name=RB5 L=151.78 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=l10 lab=t}
 C {devices/lab_pin.sym} 120 -70 0 0 {name=l11 lab=n5}
 C {devices/lab_pin.sym} 100 -100 0 0 {name=l12 lab=VSS}
@@ -61,9 +63,9 @@ C {devices/lab_pin.sym} 120 10 0 0 {name=l13 lab=n5}
 C {devices/lab_pin.sym} 80 40 0 0 {name=l14 lab=trim5}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l15 lab=vcm}
 C {devices/lab_pin.sym} 120 40 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 260 -100 0 0 {name=RB4 L=285.46 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 260 -100 0 0 {name=RB4A L=151.78 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -130 0 0 {name=l17 lab=t}
-C {devices/lab_pin.sym} 260 -70 0 0 {name=l18 lab=n4}
+C {devices/lab_pin.sym} 260 -70 0 0 {name=l18 lab=leg4}
 C {devices/lab_pin.sym} 240 -100 0 0 {name=l19 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 40 0 0 {name=MS4 L=0.5 W=8 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -73,7 +75,7 @@ C {devices/lab_pin.sym} 260 10 0 0 {name=l20 lab=n4}
 C {devices/lab_pin.sym} 220 40 0 0 {name=l21 lab=trim4}
 C {devices/lab_pin.sym} 260 70 0 0 {name=l22 lab=vcm}
 C {devices/lab_pin.sym} 260 40 0 0 {name=l23 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=RB3 L=252.34 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 -100 0 0 {name=RB3 L=288.53 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 -130 0 0 {name=l24 lab=t}
 C {devices/lab_pin.sym} 400 -70 0 0 {name=l25 lab=n3}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l26 lab=VSS}
@@ -85,7 +87,7 @@ C {devices/lab_pin.sym} 400 10 0 0 {name=l27 lab=n3}
 C {devices/lab_pin.sym} 360 40 0 0 {name=l28 lab=trim3}
 C {devices/lab_pin.sym} 400 70 0 0 {name=l29 lab=vcm}
 C {devices/lab_pin.sym} 400 40 0 0 {name=l30 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 540 -100 0 0 {name=RB2 L=505.21 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 540 -100 0 0 {name=RB2 L=578.02 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 540 -130 0 0 {name=l31 lab=t}
 C {devices/lab_pin.sym} 540 -70 0 0 {name=l32 lab=n2}
 C {devices/lab_pin.sym} 520 -100 0 0 {name=l33 lab=VSS}
@@ -97,7 +99,7 @@ C {devices/lab_pin.sym} 540 10 0 0 {name=l34 lab=n2}
 C {devices/lab_pin.sym} 500 40 0 0 {name=l35 lab=trim2}
 C {devices/lab_pin.sym} 540 70 0 0 {name=l36 lab=vcm}
 C {devices/lab_pin.sym} 540 40 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 680 -100 0 0 {name=RB1 L=1010.91 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 680 -100 0 0 {name=RB1 L=1157.01 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 680 -130 0 0 {name=l38 lab=t}
 C {devices/lab_pin.sym} 680 -70 0 0 {name=l39 lab=n1}
 C {devices/lab_pin.sym} 660 -100 0 0 {name=l40 lab=VSS}
@@ -109,7 +111,7 @@ C {devices/lab_pin.sym} 680 10 0 0 {name=l41 lab=n1}
 C {devices/lab_pin.sym} 640 40 0 0 {name=l42 lab=trim1}
 C {devices/lab_pin.sym} 680 70 0 0 {name=l43 lab=vcm}
 C {devices/lab_pin.sym} 680 40 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 820 -100 0 0 {name=RB0 L=2022.35 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 820 -100 0 0 {name=RB0 L=2314.98 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 820 -130 0 0 {name=l45 lab=t}
 C {devices/lab_pin.sym} 820 -70 0 0 {name=l46 lab=n0}
 C {devices/lab_pin.sym} 800 -100 0 0 {name=l47 lab=VSS}
@@ -121,7 +123,7 @@ C {devices/lab_pin.sym} 820 10 0 0 {name=l48 lab=n0}
 C {devices/lab_pin.sym} 780 40 0 0 {name=l49 lab=trim0}
 C {devices/lab_pin.sym} 820 70 0 0 {name=l50 lab=vcm}
 C {devices/lab_pin.sym} 820 40 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 960 -100 0 0 {name=RBH L=4045.23 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 960 -100 0 0 {name=RBH L=4630.93 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 960 -130 0 0 {name=l52 lab=t}
 C {devices/lab_pin.sym} 960 -70 0 0 {name=l53 lab=nh}
 C {devices/lab_pin.sym} 940 -100 0 0 {name=l54 lab=VSS}
@@ -189,11 +191,15 @@ C {sky130_fd_pr/res_high_po_0p69.sym} 1280 0 0 0 {name=RD3D L=477.3 model=res_hi
 C {devices/lab_pin.sym} 1280 -30 0 0 {name=l233 lab=lower_3}
 C {devices/lab_pin.sym} 1280 30 0 0 {name=l234 lab=d0}
 C {devices/lab_pin.sym} 1260 0 0 0 {name=l235 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -420 -200 0 0 {name=R1B L=12.665 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -420 -200 0 0 {name=R1B L=14.135 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 -230 0 0 {name=l3001 lab=arm1}
 C {devices/lab_pin.sym} -420 -170 0 0 {name=l3002 lab=t}
 C {devices/lab_pin.sym} -440 -200 0 0 {name=l3003 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} -120 -200 0 0 {name=R3B L=20.585 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -120 -200 0 0 {name=R3B L=23.205 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -120 -230 0 0 {name=l3101 lab=arm3}
 C {devices/lab_pin.sym} -120 -170 0 0 {name=l3102 lab=t}
 C {devices/lab_pin.sym} -140 -200 0 0 {name=l3103 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p69.sym} 1400 200 0 0 {name=RB4B L=151.78 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 170 0 0 {name=l320 lab=leg4}
+C {devices/lab_pin.sym} 1400 230 0 0 {name=l321 lab=n4}
+C {devices/lab_pin.sym} 1380 200 0 0 {name=l322 lab=VSS}
