@@ -22,7 +22,7 @@ RB3, RB2 and RF at 0.35 um, 2, 4 and 6 units of 143.78 um; RB1, RB0 and RBH at 0
 Their step errors stay below 0.04 LSB sigma, so the narrow width costs the ladder nothing} 100 -300 0 0 0.2 0.2 {}
 T {switches at the VCM end, W/L scaled with the branch so Ron stays near 0.5% of it} 100 120 0 0 0.2 0.2 {}
 T {half-LSB branch, off during the searches; in use it carries the lowest bit of the mean of the two searches} 820 -40 0 0 0.2 0.2 {}
-T {three matched 0.94 MOhm units, 0.63 MOhm at the tap; 0.69 um and 477.3 um a segment, the same as the comparator network it must equal;
+T {three matched 0.9 MOhm units, 0.6 MOhm at the tap; 0.69 um and 477.3 um a segment, equal to 692.5 um at W = 1 um and to the comparator network it must match;
 each unit is four segments placed A B C A B C A B C A B C between end dummies, so gradients cancel} 1040 -300 0 0 0.2 0.2 {}
 T {Ron near 130 Ohm, 0.01% of the ratio} 1080 200 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -560 -260 0 0 {name=p1 lab=in}
