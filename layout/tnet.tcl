@@ -3,7 +3,7 @@
 # each leg, heads included, at its resistance drawn at W = 1 um.
 set long_l 578.02              ;# RB1, RB0 and RBH, 576.9 kOhm a segment
 set short_l 143.78             ;# RB3, RB2 and RF, 144.2 kOhm a segment
-set high_l 75.33               ;# RB5 and RB4 at 0.69 um, 36.06 kOhm a segment
+set high_l 35.22               ;# RB5 and RB4, 36.06 kOhm a segment
 set r1_l 14.135
 set r3_l 23.205
 set divider_l 477.3
@@ -83,12 +83,12 @@ set right [place_array xR3 sky130_fd_pr__res_high_po_0p35 0.35 $r3_l [expr {$rig
     {R3 R3 -} {R3 {out t}}]
 
 # HIGH-ORDER LEGS
-# RB5 and RB4 at 0.69 um, above the short legs and right of the switch row,
+# RB5 and RB4 above the short legs and right of the switch row,
 # drop over the arrays below on m3.
 set n 8
-set x [expr {max($short_left, $switch_right + 1.5) + ($n - 1) / 2.0 * 1.17}]
+set x [expr {max($short_left, $switch_right + 1.5) + ($n - 1) / 2.0 * 0.83}]
 set y [expr {$heads + $short_l + 2.0 + 3.0 + 6.0 + $high_l / 2.0 + 1.0}]
-set ends [res_array xRHIGH sky130_fd_pr__res_high_po_0p69 0.69 $high_l $x $y \
+set ends [res_array xRHIGH sky130_fd_pr__res_high_po_0p35 0.35 $high_l $x $y \
     {- RB4 RB5 RB4 RB4 RB5 RB4 -}]
 foreach point [dict get $ends -] { drop VSS {*}$point }
 foreach point [dict get $ends RB5] net {t n5} { drop $net {*}$point }

@@ -14,12 +14,12 @@ T {48.2 kOhm as two segments, 0.35 um as R1} -220 -130 0 0 0.2 0.2 {}
 T {fixed G2, six short units (865 kOhm), sets code 32 near 100 kOhm;
 R1 and R3 are 0.18 % above their W = 1 um values to hold code 32 where it was} -60 -40 0 0 0.2 0.2 {}
 T {branch k is 2.31 MOhm / 2^k, one LSB is about 630 Ohm of R_T.
-Each leg is drawn as units of one array, so L here is its units in series with the heads between them
-(RB4 in two halves, so that each stays within 1 % of its drawn length).
-RB5 and RB4 at 0.69 um, 2 and 4 units of 75.33 um: RB5 is half a unit of the short array, and at 0.69 um
-the 31 to 32 step keeps 0.07 LSB sigma of mismatch.
-RB3, RB2 and RF at 0.35 um, 2, 4 and 6 units of 143.78 um; RB1, RB0 and RBH at 0.35 um, 2, 4 and 8 units of 578.02 um.
-Their step errors stay below 0.04 LSB sigma, so the narrow width costs the ladder nothing} 100 -300 0 0 0.2 0.2 {}
+Every leg is 0.35 um, one width, so that the binary ratios hold over the resistor corners, where the
+effective width moves; legs drawn at 0.69 and 0.35 um together left 0.26 LSB of DNL at ss_cold.
+Each leg is drawn as units of one array, so L here is its units in series with the heads between them,
+and legs of short units are entered unit by unit to stay within 1 % of their drawn length:
+RB5 and RB4, 2 and 4 units of 35.22 um, whose 31 to 32 step has 0.15 LSB sigma of mismatch;
+RB3, RB2 and RF, 2, 4 and 6 units of 143.78 um; RB1, RB0 and RBH, 2, 4 and 8 units of 578.02 um}} 100 -300 0 0 0.2 0.2 {}
 T {switches at the VCM end, W/L scaled with the branch so Ron stays near 0.5% of it} 100 120 0 0 0.2 0.2 {}
 T {half-LSB branch, off during the searches; in use it carries the lowest bit of the mean of the two searches} 820 -40 0 0 0.2 0.2 {}
 T {three matched 0.9 MOhm units, 0.6 MOhm at the tap; 0.69 um and 477.3 um a segment, equal to 692.5 um at W = 1 um and to the comparator network it must match;
@@ -51,9 +51,9 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -20 -100 0 0 {name=RF L=867.52 model=res_h
 C {devices/lab_pin.sym} -20 -130 0 0 {name=l7 lab=t}
 C {devices/lab_pin.sym} -20 -70 0 0 {name=l8 lab=vcm}
 C {devices/lab_pin.sym} -40 -100 0 0 {name=l9 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 120 -100 0 0 {name=RB5 L=151.78 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 120 -100 0 0 {name=RB5A L=35.22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 120 -130 0 0 {name=l10 lab=t}
-C {devices/lab_pin.sym} 120 -70 0 0 {name=l11 lab=n5}
+C {devices/lab_pin.sym} 120 -70 0 0 {name=l11 lab=leg5}
 C {devices/lab_pin.sym} 100 -100 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 40 0 0 {name=MS5 L=0.5 W=16 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 120 10 0 0 {name=l13 lab=n5}
 C {devices/lab_pin.sym} 80 40 0 0 {name=l14 lab=trim5}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l15 lab=vcm}
 C {devices/lab_pin.sym} 120 40 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 260 -100 0 0 {name=RB4A L=151.78 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 260 -100 0 0 {name=RB4A L=35.22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -130 0 0 {name=l17 lab=t}
 C {devices/lab_pin.sym} 260 -70 0 0 {name=l18 lab=leg4}
 C {devices/lab_pin.sym} 240 -100 0 0 {name=l19 lab=VSS}
@@ -199,7 +199,19 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -120 -200 0 0 {name=R3B L=23.205 model=res
 C {devices/lab_pin.sym} -120 -230 0 0 {name=l3101 lab=arm3}
 C {devices/lab_pin.sym} -120 -170 0 0 {name=l3102 lab=t}
 C {devices/lab_pin.sym} -140 -200 0 0 {name=l3103 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p69.sym} 1400 200 0 0 {name=RB4B L=151.78 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1400 200 0 0 {name=RB4B L=35.22 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 170 0 0 {name=l320 lab=leg4}
-C {devices/lab_pin.sym} 1400 230 0 0 {name=l321 lab=n4}
+C {devices/lab_pin.sym} 1400 230 0 0 {name=l321 lab=leg4b}
 C {devices/lab_pin.sym} 1380 200 0 0 {name=l322 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1480 200 0 0 {name=RB4C L=35.22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1480 170 0 0 {name=l330 lab=leg4b}
+C {devices/lab_pin.sym} 1480 230 0 0 {name=l331 lab=leg4c}
+C {devices/lab_pin.sym} 1460 200 0 0 {name=l332 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1560 200 0 0 {name=RB4D L=35.22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1560 170 0 0 {name=l333 lab=leg4c}
+C {devices/lab_pin.sym} 1560 230 0 0 {name=l334 lab=n4}
+C {devices/lab_pin.sym} 1540 200 0 0 {name=l335 lab=VSS}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1640 200 0 0 {name=RB5B L=35.22 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1640 170 0 0 {name=l336 lab=leg5}
+C {devices/lab_pin.sym} 1640 230 0 0 {name=l337 lab=n5}
+C {devices/lab_pin.sym} 1620 200 0 0 {name=l338 lab=VSS}
