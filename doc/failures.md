@@ -141,6 +141,18 @@ The control loop's largest residuals are the fit's error on OUT, which moves 46 
 
 **The folding sinks' row grew to about 325 um** once the sinks became 4 fingers of L = 20 um. Fix: the sinks are split into two rows with a channel each, the lower devices one 8-finger ABBA device and the cascodes placed MN1A, MN2A, MN1A, so both stay common-centroid.
 
+**WE driver's kick on 100 nF missed once drawn.** The first wedrv layout read 0.0137 mV on wedrv_kick_load at tt (limit 0.01 mV, at 100 nF and zero load), where its schematic reads 6.2e-4 mV. The extracted wiring raised the driver's inductive output impedance: stage1 carried 79 fF, mostly channel tracks running to ties at the far right of the cell, and the output impedance at 2.5 kHz at zero load rose from 3.92 Ohm without the cell's wiring to 4.39 Ohm with it (ngspice on edited copies of the extracted netlist, tt). Fix: the upper channels are tied left of the rows, and the stage1 and mirror devices (MC1, MC2, MPASS, MP1C and MP2C) sit at the left end of their rows. stage1 fell to 39 fF and the kick to 1.05e-3 mV at tt (`signoff sim signoff/empstat.toml we_kick --corner tt` at 815481f, extracted bias and driver). The 100 nF case stays the one most sensitive to wiring on stage1.
+
+**m3 below its minimum area at the MIM plates' via stacks.** A via3 stack that brings a top plate out leaves a 0.44 um m3 pad, under the 0.24 um2 minimum (KLayout m3.6, Magic met3.6), in the WE driver and the TIA. Fix: a 0.6 um m3 square at each stack.
+
+**T-network first sized on the wrong resistor model.** The segments were first sized on the kit's separate fixed-width models (1112 Ohm/um at 0.35 um), while signoff loads the combined models, where the 0p35 and 0p69 resistors are the generic model at that width (325 Ohm/sq with weff). The ladder bench then read R_T at code 32 of 88.97 kOhm and a DNL of 1.09 LSB at tt, and the model's R_T table fell at 3 steps. Fix: every segment resized on the combined model, so that each leg keeps its earlier resistance with its heads.
+
+**Ladder legs at two widths lost their ratios at the resistor corners.** With RB5 and RB4 at 0.69 um and the other legs at 0.35 um, the ladder's DNL without mismatch was 0.257 LSB at ss_cold, against 0.010 LSB before, because the effective width moves differently at each width. Fix: every leg at 0.35 um. The DNL is 0.0055 LSB at ss_cold and 0.0017 LSB at ff_hot (`signoff sim signoff/empstat.toml ladder` at d2648fa, extracted T-network).
+
+**A resistor entered as one instance for several drawn segments failed LVS.** LVS merges series resistors and compares their lengths within 1 %, and an instance whose length allowed for the heads between the drawn segments was 2 % off for the short legs (R1, R3, RZ). Fix: legs of short segments are entered segment by segment in the schematic, which matches both LVS and the simulation.
+
+**The MIM array's plates were joined column by column only,** so LVS saw six capacitors for the TIA's Miller capacitor, and a first m4 bridge across the top row shorted the top plates to the bottom-plate stubs between units. Fix: the bottom plates are bridged on m3 along the bottom row, and the top-plate stubs rise above the array's edge and join there.
+
 ## Trim controller
 
 **Trim waits counted in clock cycles (review F10).** The 64-cycle wait after tmode rises covers CE's charge through the tester's 200 pF (about 28 us to MA's VGS at tt) and the settling of the copy and the tap (time constants of 4.5 and 4.0 us at tt in the CI run of a6ca99f) only up to about 1.4 MHz. Above that the first decisions see a tap that has not risen, so every bit is kept. Fix: the waits stay at 64 and 32 cycles and the clock range is stated as 100 kHz to 1 MHz. The model carries the trim-mode settling from a block transient, and the logic bench runs at both ends of the range and must see the search miss at 10 MHz.
