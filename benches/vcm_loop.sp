@@ -1,5 +1,9 @@
 vcm_loop: reference buffer loop gain over the shunt current
 .include ../spice/tia.spice
+* undrawn neighbours, from their schematics
+.include ../build/netlist/sub/bias.spice
+.include ../build/netlist/sub/tia_amp.spice
+.include ../build/netlist/sub/tnet.spice
 * The buffer's loop closes inside its cell, so the loop gain is taken from the
 * closed loop: with the test signal at tref, T = v(fb)/(v(tref) - v(fb)), where fb
 * is the string midpoint at the error amplifier's gate. This holds for a single

@@ -81,6 +81,52 @@ proc gate_offset {type} {
     return 0.275
 }
 
+# A row of res_high_po segments centred on (x, y). Each group is a count, a
+# start net and an end net; its segments are joined head to head in m1 so that
+# both of its ends come out on one side (bottom or top), and an even count is
+# needed for that. Each end of the row gets that many dummies, strapped in m1
+# and tied together. Returns the ends as net x y triples, the dummies' ties last
+# under the name dummy.
+proc res_row {name w seg_l x y dummies groups {side bottom}} {
+    set count [expr {2 * $dummies}]
+    foreach {n start end} $groups {
+        if {$n % 2} { error "res_row: $name has a group of odd count" }
+        incr count $n
+    }
+    set generator sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]
+    kit_device $name $generator $x $y w $w l $seg_l nx $count guard 0
+    set pitch [expr {$w + 0.48}]
+    set head [expr {$seg_l / 2.0 + 1.0}]
+    set out [expr {$side eq "bottom" ? $y - $head : $y + $head}]
+    set far [expr {$side eq "bottom" ? $y + $head : $y - $head}]
+    set ends {}
+    set ties {}
+    foreach k [expr {$dummies ? [list 0 [expr {$count - $dummies}]] : {}}] {
+        for {set j 0} {$j < $dummies} {incr j} {
+            set cx [expr {$x + ($k + $j - ($count - 1) / 2.0) * $pitch}]
+            vwire m1 $cx [expr {$y - $head}] [expr {$y + $head}] 0.3
+        }
+        set first [expr {$x + ($k - ($count - 1) / 2.0) * $pitch}]
+        hwire m1 $out [expr {$first - 0.1}] [expr {$first + ($dummies - 1) * $pitch + 0.1}] 0.3
+        lappend ties $first
+    }
+    set c $dummies
+    foreach {n start end} $groups {
+        for {set j 0} {$j < $n} {incr j} {
+            set cx [expr {$x + ($c + $j - ($count - 1) / 2.0) * $pitch}]
+            if {$j == 0} { lappend ends $start $cx $out }
+            if {$j == $n - 1} {
+                lappend ends $end $cx $out
+            } else {
+                hwire m1 [expr {$j % 2 ? $out : $far}] [expr {$cx - 0.1}] [expr {$cx + $pitch + 0.1}] 0.3
+            }
+        }
+        incr c $n
+    }
+    foreach cx $ties { lappend ends dummy $cx $out }
+    return $ends
+}
+
 proc ring {kind x y width height {sides {viagl 100}}} {
     switch $kind {
         ptap   { set types {plus_diff_type psd plus_contact_type psc sub_type psub} }

@@ -24,6 +24,8 @@ T {tm low forces qn high, so q is low} 1160 -620 0 0 0.2 0.2 {}
 T {INN SOURCE RESISTANCE} 40 -60 0 0 0.3 0.3 {}
 T {the T-network's three 0.9 MOhm units in its four segments, 1.8 MOhm in parallel with 0.9 MOhm,
 so inn recovers from each kick as slowly as the 0.6 MOhm tap} 40 100 0 0 0.2 0.2 {}
+T {W 0.69, L 477.3: 220.06 kOhm a segment, the divider's own width and length, so both
+source resistances track over the resistor corners and temperature} 40 150 0 0 0.2 0.2 {}
 T {equalizers: the latch state left a few uV
 between a and b through reset} 240 -280 0 0 0.2 0.2 {}
 T {INPUT SWAP} -300 160 0 0 0.3 0.3 {}
@@ -295,51 +297,51 @@ C {devices/lab_pin.sym} 1560 -470 0 0 {name=l125 lab=q}
 C {devices/lab_pin.sym} 1520 -440 0 0 {name=l126 lab=qn}
 C {devices/lab_pin.sym} 1560 -410 0 0 {name=l127 lab=VSS}
 C {devices/lab_pin.sym} 1560 -440 0 0 {name=l128 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 60 20 0 0 {name=RM1A W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 60 20 0 0 {name=RM1A W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 60 -10 0 0 {name=lm1 lab=inn}
 C {devices/lab_pin.sym} 60 50 0 0 {name=lm2 lab=upper_1}
 C {devices/lab_pin.sym} 40 20 0 0 {name=lm3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 110 20 0 0 {name=RM1B W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 110 20 0 0 {name=RM1B W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 110 -10 0 0 {name=lm4 lab=upper_1}
 C {devices/lab_pin.sym} 110 50 0 0 {name=lm5 lab=upper_2}
 C {devices/lab_pin.sym} 90 20 0 0 {name=lm6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 160 20 0 0 {name=RM1C W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 160 20 0 0 {name=RM1C W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 160 -10 0 0 {name=lm7 lab=upper_2}
 C {devices/lab_pin.sym} 160 50 0 0 {name=lm8 lab=upper_3}
 C {devices/lab_pin.sym} 140 20 0 0 {name=lm9 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 210 20 0 0 {name=RM1D W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 210 20 0 0 {name=RM1D W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 210 -10 0 0 {name=lm10 lab=upper_3}
 C {devices/lab_pin.sym} 210 50 0 0 {name=lm11 lab=mid}
 C {devices/lab_pin.sym} 190 20 0 0 {name=lm12 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 260 20 0 0 {name=RM2A W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 260 20 0 0 {name=RM2A W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 260 -10 0 0 {name=lm13 lab=mid}
 C {devices/lab_pin.sym} 260 50 0 0 {name=lm14 lab=middle_1}
 C {devices/lab_pin.sym} 240 20 0 0 {name=lm15 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 310 20 0 0 {name=RM2B W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 310 20 0 0 {name=RM2B W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 310 -10 0 0 {name=lm16 lab=middle_1}
 C {devices/lab_pin.sym} 310 50 0 0 {name=lm17 lab=middle_2}
 C {devices/lab_pin.sym} 290 20 0 0 {name=lm18 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 360 20 0 0 {name=RM2C W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 360 20 0 0 {name=RM2C W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 360 -10 0 0 {name=lm19 lab=middle_2}
 C {devices/lab_pin.sym} 360 50 0 0 {name=lm20 lab=middle_3}
 C {devices/lab_pin.sym} 340 20 0 0 {name=lm21 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 410 20 0 0 {name=RM2D W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 410 20 0 0 {name=RM2D W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 410 -10 0 0 {name=lm22 lab=middle_3}
 C {devices/lab_pin.sym} 410 50 0 0 {name=lm23 lab=innf}
 C {devices/lab_pin.sym} 390 20 0 0 {name=lm24 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 460 20 0 0 {name=RM3A W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 20 0 0 {name=RM3A W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 -10 0 0 {name=lm25 lab=inn}
 C {devices/lab_pin.sym} 460 50 0 0 {name=lm26 lab=lower_1}
 C {devices/lab_pin.sym} 440 20 0 0 {name=lm27 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 510 20 0 0 {name=RM3B W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 510 20 0 0 {name=RM3B W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 510 -10 0 0 {name=lm28 lab=lower_1}
 C {devices/lab_pin.sym} 510 50 0 0 {name=lm29 lab=lower_2}
 C {devices/lab_pin.sym} 490 20 0 0 {name=lm30 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 560 20 0 0 {name=RM3C W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 560 20 0 0 {name=RM3C W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 560 -10 0 0 {name=lm31 lab=lower_2}
 C {devices/lab_pin.sym} 560 50 0 0 {name=lm32 lab=lower_3}
 C {devices/lab_pin.sym} 540 20 0 0 {name=lm33 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 610 20 0 0 {name=RM3D W=1 L=692.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 610 20 0 0 {name=RM3D W=0.69 L=477.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 610 -10 0 0 {name=lm34 lab=lower_3}
 C {devices/lab_pin.sym} 610 50 0 0 {name=lm35 lab=innf}
 C {devices/lab_pin.sym} 590 20 0 0 {name=lm36 lab=VSS}

@@ -13,9 +13,10 @@ T {diode on the feedback side, so the output at g is non-inverting from fb;
 W/L 1 at 400 um2 for 0.4 mV of e, larger loads would put their pole near crossover} -160 180 0 0 0.2 0.2 {}
 T {pull-up 3 uA, 2 uA above the string current, because the sink alone cannot raise vcm} 340 -270 0 0 0.2 0.2 {}
 T {sink takes the rest, 2 uA plus the shunt current, 2 x MLF at 2 x current so g matches fbd at zero shunt} 340 190 0 0 0.2 0.2 {}
-T {two matched 400 kOhm units, vcm = 2 x tref; 1230 um2 each for 0.33 mV of e} 600 -170 0 0 0.2 0.2 {}
-T {7.2 pF Miller cap for the larger pair's gm; 65 kOhm puts its zero where the lead
-offsets the 9 pF gate of the TIA's pair on vcm} 440 -60 0 0 0.2 0.2 {}
+T {two matched 391 kOhm units, vcm = 2 x tref; W 0.69 at 585 um2 each, 0.15 % sigma a unit,
+because the 1.41 width doubles the string's area and puts the cell over its budget} 600 -170 0 0 0.2 0.2 {}
+T {7.2 pF Miller cap for the larger pair's gm; 64 kOhm puts its zero where the lead
+offsets the 9 pF gate of the TIA's pair on vcm; W 0.69 as the string, L for the same 63.8 kOhm} 440 -60 0 0 0.2 0.2 {}
 T {4.6 pF across the upper unit matches the gate of MF, so the string has no pole near crossover} 640 40 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -600 -220 0 0 {name=p1 lab=tref}
 C {devices/iopin.sym} -600 -190 0 0 {name=p2 lab=vcm}
@@ -102,15 +103,15 @@ C {devices/lab_pin.sym} 380 90 0 0 {name=lMSKd lab=vcm}
 C {devices/lab_pin.sym} 340 120 0 0 {name=lMSKg lab=g}
 C {devices/lab_pin.sym} 380 150 0 0 {name=lMSKs lab=VSS}
 C {devices/lab_pin.sym} 380 120 0 0 {name=lMSKb lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 -100 0 0 {name=RT W=1 L=1230.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 -100 0 0 {name=RT W=0.69 L=848.21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l1 lab=vcm}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l2 lab=fb}
 C {devices/lab_pin.sym} 600 -100 0 0 {name=l3 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 620 20 0 0 {name=RB W=1 L=1230.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 620 20 0 0 {name=RB W=0.69 L=848.21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 620 -10 0 0 {name=l4 lab=fb}
 C {devices/lab_pin.sym} 620 50 0 0 {name=l5 lab=VSS}
 C {devices/lab_pin.sym} 600 20 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 480 -20 0 0 {name=RZ W=1 L=200 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 480 -20 0 0 {name=RZ W=0.69 L=137.62 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 480 -50 0 0 {name=l7 lab=vcm}
 C {devices/lab_pin.sym} 480 10 0 0 {name=l8 lab=z}
 C {devices/lab_pin.sym} 460 -20 0 0 {name=l9 lab=VSS}
