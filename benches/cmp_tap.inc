@@ -12,6 +12,8 @@ vtref tref 0 0.4
 rtref tref inn 10k
 
 * OUT/3 DIVIDER
+* undrawn neighbour, from its schematic
+.include ../build/netlist/sub/tnet.spice
 * The T-network cell itself, so the tap has the divider's own segments, 0.6 MOhm of source
 * resistance and strip capacitance. Its switch is held on from the start, and the shunt
 * leg sits at the bench's VCM with the code at zero.

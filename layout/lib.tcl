@@ -198,12 +198,17 @@ proc tracks {ports inner} {
 # A device above the channel: each strip and the joined gate drop to their
 # tracks. The gate bar runs along the lower poly contacts and out to the right.
 proc row_device {name type w l nf x y strips gate} {
-    set pitch [device $name $type $w $l $nf $x $y]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set net [lindex $strips $k]
-        if {$net ne ""} {
-            drop $net [strip_x $x $pitch $nf $k] $y
+    set pitch [expr {$l + 0.29}]
+    if {$pitch >= 0.7} {
+        device $name $type $w $l $nf $x $y
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [lindex $strips $k]
+            if {$net ne ""} {
+                drop $net [strip_x $x $pitch $nf $k] $y
+            }
         }
+    } else {
+        short_strips $name $type $w $l $nf $x $y $strips
     }
     if {$gate ne ""} {
         set gy [expr {$y - $w / 2.0 - [gate_offset $type]}]
@@ -213,6 +218,43 @@ proc row_device {name type w l nf x y strips gate} {
         drop $gate $gx $gy
     }
     return [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
+}
+
+# Strips of a short-channel device sit too close for two m3 drops side by
+# side. With one finger the gate is contacted below only, and the second strip
+# is taken up in m1 and dropped from above the device. With two fingers (both
+# outer strips on one net) the outer strips join in m2 above the centre and the
+# middle strip is taken below it. The first strip drops 0.5 um to the left.
+proc short_strips {name type w l nf x y strips} {
+    set pitch [expr {$l + 0.29}]
+    set x0 [strip_x $x $pitch $nf 0]
+    set x1 [strip_x $x $pitch $nf 1]
+    if {$nf == 1} {
+        set shift [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
+        kit_device $name $type $x [expr {$y - $shift}] w $w l $l nf 1 guard 0 topc 0 botc 1
+        set outer_y $y
+        set top [expr {$y + $w / 2.0 + 0.5}]
+        vwire m1 $x1 $y $top 0.23
+        via1 $x1 $top
+        drop_m2 [lindex $strips 1] $x1 $top
+    } elseif {$nf == 2 && [lindex $strips 0] eq [lindex $strips 2]} {
+        # the generator contacts the two gates at opposite ends, so both
+        # rows of contacts are joined to the gate bar on the right
+        device $name $type $w $l 2 $x $y
+        set offset [expr {$w / 2.0 + [gate_offset $type]}]
+        set gx [expr {[strip_x $x $pitch 2 2] + 0.8}]
+        hwire m1 [expr {$y + $offset}] [expr {[finger_x $x $pitch 2 1] - $l / 2.0 + 0.02}] [expr {$gx + 0.115}] 0.23
+        vwire m1 $gx [expr {$y - $offset}] [expr {$y + $offset + 0.115}] 0.23
+        set outer_y [expr {$y + $w / 4.0}]
+        via1 [strip_x $x $pitch 2 2] $outer_y
+        set inner_y [expr {$y - $w / 4.0}]
+        drop [lindex $strips 1] $x1 $inner_y
+    } else {
+        error "short_strips: $name needs one finger, or two with equal outer strips"
+    }
+    via1 $x0 $outer_y
+    hwire m2 $outer_y [expr {$x0 - 0.5}] [expr {$nf == 1 ? $x0 : [strip_x $x $pitch 2 2]}]
+    drop_m2 [lindex $strips 0] [expr {$x0 - 0.5}] $outer_y
 }
 
 # Devices in a row above the channel, inside one ring that is tied to net.
