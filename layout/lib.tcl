@@ -154,11 +154,12 @@ proc channel {nets bottom pitch} {
 proc land {net x y} {
     global span
     via2 $x $y
-    if {[info exists span($y)]} {
-        lassign $span($y) name low high
-        set span($y) [list $net [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    set key [list $y $net]
+    if {[info exists span($key)]} {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
     } else {
-        set span($y) [list $net $x $x]
+        set span($key) [list $x $x]
     }
 }
 
@@ -174,11 +175,13 @@ proc drop {net x y} {
     drop_m2 $net $x $y
 }
 
-# Each net is labelled once, on its lowest track.
+# Each net is labelled once, on its lowest track. Two nets may share a track
+# when their spans do not meet.
 proc tracks {ports inner} {
     global span
-    foreach y [lsort -real [array names span]] {
-        lassign $span($y) net low high
+    foreach key [lsort -real -index 0 [array names span]] {
+        lassign $key y net
+        lassign $span($key) low high
         hwire m2 $y [expr {$low - 0.3}] [expr {$high + 0.3}]
         if {![info exists where($net)]} {
             set where($net) [list [expr {$low - 0.25}] $y]
@@ -196,8 +199,13 @@ proc tracks {ports inner} {
 }
 
 # A device above the channel: each strip and the joined gate drop to their
-# tracks. The gate bar runs along the lower poly contacts and out to the right.
+# tracks. The gate bar runs along the lower poly contacts and out to the right,
+# or to the left for a device named in the flipped array, which then mirrors
+# an unflipped one. A one-finger short device flipped to "centre" drops its
+# gate from below its centre, halfway between its two strips.
 proc row_device {name type w l nf x y strips gate} {
+    global flipped
+    set flip [expr {[info exists flipped($name)] ? $flipped($name) : 0}]
     set pitch [expr {$l + 0.29}]
     if {$pitch >= 0.7} {
         device $name $type $w $l $nf $x $y
@@ -208,13 +216,24 @@ proc row_device {name type w l nf x y strips gate} {
             }
         }
     } else {
-        short_strips $name $type $w $l $nf $x $y $strips
+        short_strips $name $type $w $l $nf $x $y $strips $flip
     }
     if {$gate ne ""} {
         set gy [expr {$y - $w / 2.0 - [gate_offset $type]}]
-        set gx [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
         set left [expr {[finger_x $x $pitch $nf 1] - $l / 2.0 + 0.02}]
-        hwire m1 $gy $left [expr {$gx + 0.18}] 0.23
+        set right [expr {[finger_x $x $pitch $nf $nf] + $l / 2.0 - 0.02}]
+        if {$flip eq "centre"} {
+            # the via sits just below the bar, clear of the strips above it
+            set gx $x
+            hwire m1 $gy $left $right 0.23
+            set gy [expr {$gy - 0.25}]
+        } elseif {$flip} {
+            set gx [expr {[strip_x $x $pitch $nf 0] - 0.8}]
+            hwire m1 $gy [expr {$gx - 0.18}] $right 0.23
+        } else {
+            set gx [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
+            hwire m1 $gy $left [expr {$gx + 0.18}] 0.23
+        }
         drop $gate $gx $gy
     }
     return [expr {[strip_x $x $pitch $nf $nf] + 0.8}]
@@ -224,37 +243,68 @@ proc row_device {name type w l nf x y strips gate} {
 # side. With one finger the gate is contacted below only, and the second strip
 # is taken up in m1 and dropped from above the device. With two fingers (both
 # outer strips on one net) the outer strips join in m2 above the centre and the
-# middle strip is taken below it. The first strip drops 0.5 um to the left.
-proc short_strips {name type w l nf x y strips} {
+# middle strip is taken below it. The first strip drops 0.5 um to the left. A
+# flipped device is the mirror image of this.
+proc short_strips {name type w l nf x y strips {flip 0}} {
     set pitch [expr {$l + 0.29}]
     set x0 [strip_x $x $pitch $nf 0]
     set x1 [strip_x $x $pitch $nf 1]
+    set xn [strip_x $x $pitch $nf $nf]
+    if {$flip eq "centre"} {
+        # both strips taken up, to two heights, and dropped 0.5 um outwards
+        # unless first_jog moves the first strip's drop further out
+        global first_jog
+        set jog [expr {[info exists first_jog($name)] ? $first_jog($name) : 0.5}]
+        set shift [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
+        kit_device $name $type $x [expr {$y - $shift}] w $w l $l nf 1 guard 0 topc 0 botc 1
+        foreach k {0 1} sx [list $x0 $x1] out [list [expr {-$jog}] 0.5] {
+            set top [expr {$y + $w / 2.0 + 0.5 + 0.6 * $k}]
+            vwire m1 $sx $y $top 0.23
+            via1 $sx $top
+            hwire m2 $top [expr {min($sx, $sx + $out)}] [expr {max($sx, $sx + $out)}]
+            drop_m2 [lindex $strips $k] [expr {$sx + $out}] $top
+        }
+        return
+    }
+    set step [expr {$flip ? 0.5 : -0.5}]
+    set near [expr {$flip ? $xn : $x0}]
     if {$nf == 1} {
         set shift [expr {[string match *pfet* $type] ? 0.18 : 0.155}]
         kit_device $name $type $x [expr {$y - $shift}] w $w l $l nf 1 guard 0 topc 0 botc 1
+        set far [expr {$flip ? $x0 : $x1}]
         set outer_y $y
         set top [expr {$y + $w / 2.0 + 0.5}]
-        vwire m1 $x1 $y $top 0.23
-        via1 $x1 $top
-        drop_m2 [lindex $strips 1] $x1 $top
+        vwire m1 $far $y $top 0.23
+        via1 $far $top
+        drop_m2 [lindex $strips [expr {$flip ? 0 : 1}]] $far $top
+        set outer_net [lindex $strips [expr {$flip ? 1 : 0}]]
     } elseif {$nf == 2 && [lindex $strips 0] eq [lindex $strips 2]} {
         # the generator contacts the two gates at opposite ends, so both
-        # rows of contacts are joined to the gate bar on the right
+        # rows of contacts are joined to the gate bar
         device $name $type $w $l 2 $x $y
         set offset [expr {$w / 2.0 + [gate_offset $type]}]
-        set gx [expr {[strip_x $x $pitch 2 2] + 0.8}]
-        hwire m1 [expr {$y + $offset}] [expr {[finger_x $x $pitch 2 1] - $l / 2.0 + 0.02}] [expr {$gx + 0.115}] 0.23
+        set left [expr {[finger_x $x $pitch 2 1] - $l / 2.0 + 0.02}]
+        set right [expr {[finger_x $x $pitch 2 2] + $l / 2.0 - 0.02}]
+        if {$flip} {
+            set gx [expr {$x0 - 0.8}]
+            hwire m1 [expr {$y + $offset}] [expr {$gx - 0.115}] $right 0.23
+        } else {
+            set gx [expr {$xn + 0.8}]
+            hwire m1 [expr {$y + $offset}] $left [expr {$gx + 0.115}] 0.23
+        }
         vwire m1 $gx [expr {$y - $offset}] [expr {$y + $offset + 0.115}] 0.23
         set outer_y [expr {$y + $w / 4.0}]
-        via1 [strip_x $x $pitch 2 2] $outer_y
+        via1 [expr {$flip ? $x0 : $xn}] $outer_y
         set inner_y [expr {$y - $w / 4.0}]
         drop [lindex $strips 1] $x1 $inner_y
+        set outer_net [lindex $strips 0]
     } else {
         error "short_strips: $name needs one finger, or two with equal outer strips"
     }
-    via1 $x0 $outer_y
-    hwire m2 $outer_y [expr {$x0 - 0.5}] [expr {$nf == 1 ? $x0 : [strip_x $x $pitch 2 2]}]
-    drop_m2 [lindex $strips 0] [expr {$x0 - 0.5}] $outer_y
+    via1 $near $outer_y
+    set reach [expr {$nf == 1 ? $near : ($flip ? $x0 : $xn)}]
+    hwire m2 $outer_y [expr {min($near + $step, $reach)}] [expr {max($near + $step, $reach)}]
+    drop_m2 $outer_net [expr {$near + $step}] $outer_y
 }
 
 # Devices in a row above the channel, inside one ring that is tied to net.
