@@ -228,8 +228,8 @@ lassign [row ntap VDD $specs_p [centre_left $specs_p xMT] $base_p] right_p top_p
 # INPUT PAIR
 # ABBA ABBA ABBA ABBA by finger pairs in its own well, so both drains have four
 # strips and every even strip is the tail. M1 (g1) gates are taken at the upper
-# poly contacts, M2 (g2) at the lower ones, and the risers run left of the PMOS
-# row.
+# poly contacts, M2 (g2) at the lower ones, and the risers run down beside the
+# PMOS row.
 set p [expr {$m1_l + 0.29}]
 set nf [expr {2 * $m1_nf}]
 set ring_h [expr {$m1_w + 0.98 + 2.4}]
