@@ -32,7 +32,10 @@ cmirror in 0 0.1p
 * TIA AND THE COMPARATOR ON ITS TAP
 * The comparator is idle with its clock low; in trim mode its swap switch joins the tap
 * to a gate.
-xdut in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm half ibt VDD VSS tia
+xdut in out vcm_pin third trim5 trim4 trim3 trim2 trim1 trim0 tm half ibt VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 vclk clk 0 0
 vswap swap 0 0
 xcmp third tref swap clk q tm VDD VSS cmp

@@ -33,7 +33,10 @@ xdut vset re ce out tm tmb ib_ota ib_mir VDD VSS core
 vtref tref_src 0 0.4
 rtref tref_src tref 10k
 xvcm tref vcm ib_vcm VDD VSS vcm
-xtia tia tia_out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+xtia tia tia_out vcm_pin third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 vcopy tia out 0
 .nodeset v(vcm)=0.8 v(tia)=0.8 v(out)=0.8
 * expected state of the core, since a failed op silently falls back to a transient op

@@ -32,7 +32,10 @@ cmirror in 0 0.1p
 
 * TIA
 .include ../spice/tia.spice
-xtia in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb ibt VDD VSS tia
+xtia in out vcm_pin third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb ibt VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 .nodeset v(out)={0.8+isense*1e5} v(in)=0.8 v(vcm)=0.8
 
 * The run steps at 2 ns, under 1/1700 of the crossover period (56 to 286 kHz), and reads 90 us

@@ -18,7 +18,10 @@ xvcm tref vcm ibv VDD VSS vcm
 .param ishunt=0
 ishunt 0 vcm {ishunt}
 cwire vcm 0 0.5p
-xtia in out vcm third VDD VDD VDD VDD VDD VDD 0 VDD ibt VDD VSS tia
+xtia in out vcm_pin third VDD VDD VDD VDD VDD VDD 0 VDD ibt VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 cmirror in 0 0.1p
 .nodeset v(out)=0.8 v(in)=0.8 v(vcm)=0.8
 

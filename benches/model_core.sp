@@ -32,7 +32,10 @@ xdut vset re ce tia tm tmb ib_ota ib_mir VDD VSS core
 
 * TIA LOAD WITH VCM FROM THE REFERENCE BUFFER
 xvcm tref vcm ib_vcm VDD VSS vcm
-xtia sum out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+xtia sum out vcm_pin third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 vcopy sum tia 0
 
 * expected state, since a failed op silently falls back to a transient op

@@ -20,7 +20,10 @@ vshunt vcm_buf vcm 0
 isum sum 0 0
 vtm tm 0 0
 vtmb tmb 0 {vdd}
-xtia sum out vcm third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+xtia sum out vcm_pin third VDD VSS VSS VSS VSS VSS tm tmb ib_tia VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 
 .nodeset v(vcm_buf)=0.8 v(vcm)=0.8 v(sum)=0.8 v(out)=0.8 v(xtia.xnet.t)=0.8
 

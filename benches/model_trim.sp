@@ -29,7 +29,10 @@ xtmb tmode VSS VSS VDD VDD tmb sky130_fd_sc_hd__inv_2
 * CORE AND READOUT, MID-SCALE CODE
 xdut vset re ce copy tmode tmb ib_ota ib_mir VDD VSS core
 xvcm tref vcm ib_vcm VDD VSS vcm
-xtia sum out vcm third VDD VSS VSS VSS VSS VSS tmode tmb ib_tia VDD VSS tia
+xtia sum out vcm_pin third VDD VSS VSS VSS VSS VSS tmode tmb ib_tia VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 vcopy sum copy 0
 xcmp third tref VSS VSS cmp_out tmode VDD VSS cmp
 * the macro's wire-load estimate of the tap, between the divider and the comparator

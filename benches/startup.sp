@@ -68,7 +68,10 @@ vclk cmp_clk 0 0
 .nodeset v(WE)={vweb} v(RE)={vset} v(CE)={vset} v(VCM)={2*tref} v(xdut.copy)={2*tref}
 .nodeset v(OUT)={2*tref} v(xdut.xtia.xnet.t)={2*tref}
 .nodeset v(xdut.xcore.xmirror.x)={vset} v(xdut.xcore.xmirror.mid)={vset+0.05} v(xdut.xvcm.fb)={tref} v(xdut.xvcm.z)={2*tref}
-xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat_probed
+xdut VDD VSS WE RE CE VSET VWEB TREF OUT vcm_pin trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat_probed
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches VCM through 0 V.
+vvcm_pin vcm_pin VCM 0
 ccmp cmp_out VSS 5f
 
 .option method=gear

@@ -30,7 +30,10 @@ vtmb tmb 0 {(1-mode)*vdd}
 * SENSOR CURRENT
 * 0.1 uA/ms ramp, slow enough to read as DC
 isens in 0 pwl(0 0 1m 0 51m 5u)
-xdut in out vcm third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb ibt VDD VSS tia
+xdut in out vcm_pin third trim5 trim4 trim3 trim2 trim1 trim0 tm tmb ibt VDD VSS tia
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches vcm through 0 V.
+vvcm_pin vcm_pin vcm 0
 
 * guesses for the working state, without which the op at high codes can fail
 .nodeset v(out)=0.8 v(in)=0.8 v(vcm)=0.8

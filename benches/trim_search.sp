@@ -55,7 +55,10 @@ aout [t5 t4 t3 t2 t1 t0 hf sw tm cc dn fl] [t5_a t4_a t3_a t2_a t1_a t0_a hf_a s
 * MACRO
 * The macro comes before every other kit device, so a mismatch seed draws the same devices
 * here as in the readings and the model's block runs at that seed.
-xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat
+xdut VDD VSS WE RE CE VSET VWEB TREF OUT vcm_pin trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches VCM through 0 V.
+vvcm_pin vcm_pin VCM 0
 
 * OUTPUT BUFFERS
 xb5 t5_a VSS VSS VDD VDD trim5 sky130_fd_sc_hd__buf_2

@@ -43,7 +43,10 @@ vcc cc_a 0 pulse(0 {vdd} 1u 1n 1n 999n 34u 2)
 * MACRO
 * The macro comes before every other kit device, so that a mismatch seed draws the same
 * devices as in the trim search, whose buffers follow in the same order.
-xdut VDD VSS WE RE CE VSET VWEB TREF OUT VCM trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat
+xdut VDD VSS WE RE CE VSET VWEB TREF OUT vcm_pin trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat
+* signoff reads a net named after a drawn cell in an instance line as an instance of
+* that cell and rewrites the probes below it, so this pin reaches VCM through 0 V.
+vvcm_pin vcm_pin VCM 0
 
 * OUTPUT BUFFERS
 xb5 t5_a VSS VSS VDD VDD trim5 sky130_fd_sc_hd__buf_2
