@@ -78,11 +78,11 @@ foreach name {xM6 xMR4 xMR2 xMIB2 xMSA2 xMSB1 xMNB3 xM4 xMIB1 xMPG2 xMI3} {
 set flipped(xMEQ1) centre
 set flipped(xMEQ2) centre
 
-# MEQ2's p1 drop sits 0.03 um further out than its p2 drop, which trims the
-# coupling of p1 and p2 to the reset line. With both at 0.5 um the extracted
-# comparator tripped 0.44 mV off at tt, and at 0.65 um 0.43 mV the other way
-# at ff_hot.
-set first_jog(xMEQ2) 0.53
+# MEQ2's p1 drop sits 0.07 um further out than its p2 drop, which trims the
+# coupling of p1 and p2 to the reset line. The extracted comparator tripped
+# 0.44 mV off at tt with both at 0.5 um, 0.60 mV off at ff_hot with 0.65 um,
+# and 0.37 mV off at ff_hot with 0.53 um.
+set first_jog(xMEQ2) 0.57
 
 # TAIL, CROSS-COUPLED PMOS AND PMOS LOGIC
 set specs_p [list \
