@@ -153,6 +153,18 @@ The control loop's largest residuals are the fit's error on OUT, which moves 46 
 
 **The MIM array's plates were joined column by column only,** so LVS saw six capacitors for the TIA's Miller capacitor, and a first m4 bridge across the top row shorted the top plates to the bottom-plate stubs between units. Fix: the bottom plates are bridged on m3 along the bottom row, and the top-plate stubs rise above the array's edge and join there.
 
+**The drawn comparator tripped 7 mV off at tt.** The first extraction of cmp tripped at -7 mV with the inputs in place, and a second at about 1.6 mV either side, against 0.0049 mV on the schematic. The trip moved by about 2 to 3 mV for each femtofarad of imbalance between p1 and p2, or of their coupling to rst: g2 ran beside p1 and p2 beside rst, the risers sat on one side only, ties crossed the ends of the rows, and the pair's drains had five strips against four. Fix: every device mirrored about the centre line (the right-hand ones flipped so that their gates drop on the left), g1 and g2 and p1 and p2 each on one shared track split at the centre, quiet full-width tracks beside them where no tie crosses, mirrored risers and tail and VDD drops, the pair as ABBA by finger pairs so that each drain has four strips, and the equalizer gates dropped from their centre with MEQ2's p1 drop trimmed to 0.57 um. The extracted trip is +0.048 and +0.007 mV at tt, -0.048 and -0.095 mV at ss_cold and +0.196 mV at ff_hot (inputs in place), against the 0.33 mV row (`signoff run signoff/cmp.toml` at 6048476).
+
+**The comparator's trip moved by 0.45 mV with the T-network's divider at W = 1 um.** The matched network had moved to W = 0.69 um while the divider in the comparator's bench was still at W = 1 um, and the trip at tt read 0.456 mV on the comparator's schematic. Both are now 12 segments of 0.69/477.3 um (220.06 kOhm at tt), equal to the old 692.5 um at W = 1 um.
+
+**Reference buffer's pair failed latch-up spacing (LU.3)** with four rows of fingers in one well. Fix: well taps between the rows.
+
+**MIM rules set the comparator's and the buffer's floor plans.** No via2 may sit under a MIM, unrelated m3 must stay 1.34 um from a MIM (the neighbouring MIM included) and 1.2 um from its bottom plate. The via stacks, the spacing between C1 and C2 and the risers' positions follow from these. A strap of CC's bottom plates first landed in the gap between two rows of units and left them open.
+
+**A two-finger short device had one gate floating.** The kit's generator contacts alternate fingers at opposite ends. Fix: both rows of contacts are joined to the gate bar.
+
+**Macro benches lost their nodesets once the reference buffer was drawn.** With vcm's layout key in the macro's configuration, every deck on benches/macro.inc failed with a .nodeset syntax error: signoff had rewritten v(xdut.xtia.xnet.t) to v(xdut.xtia_xnet_t) and v(xdut.xcore.xmirror.x) to v(xdut.xcore_xmirror_x), as for probes into a flat extracted cell. signoff reads a net named like a drawn cell (VCM) in an instance line as an instance of that cell, here of vcm. The same deck with that pin's net renamed ran and met its rows. Fix: in every deck whose macro or TIA instance has a VCM pin, the pin's net is vcm_pin, tied to VCM through a 0 V source, so the probes and nodesets stay as they were.
+
 ## Trim controller
 
 **Trim waits counted in clock cycles (review F10).** The 64-cycle wait after tmode rises covers CE's charge through the tester's 200 pF (about 28 us to MA's VGS at tt) and the settling of the copy and the tap (time constants of 4.5 and 4.0 us at tt in the CI run of a6ca99f) only up to about 1.4 MHz. Above that the first decisions see a tap that has not risen, so every bit is kept. Fix: the waits stay at 64 and 32 cycles and the clock range is stated as 100 kHz to 1 MHz. The model carries the trim-mode settling from a block transient, and the logic bench runs at both ends of the range and must see the search miss at 10 MHz.
