@@ -190,7 +190,16 @@ proc res_array {name generator w l x y pattern} {
 
 # ROUTING CHANNEL
 # One m2 track a net; pins reach their track by an m3 drop. A track spans only
-# the vias that land on it, which keeps the wiring capacitance down.
+# the vias that land on it, which keeps the wiring capacitance down. A cell
+# under MIMs, whose bottom plates are m3, calls low_routing first for m1
+# tracks and m2 drops.
+set track_layer m2
+
+proc low_routing {} {
+    global track_layer
+    set track_layer m1
+}
+
 proc channel {nets bottom pitch} {
     global track
     array unset track
@@ -201,8 +210,11 @@ proc channel {nets bottom pitch} {
     }
 }
 
-proc land {net x y {via via2}} {
-    global span
+proc land {net x y {via ""}} {
+    global span track_layer
+    if {$via eq ""} {
+        set via [expr {$track_layer eq "m1" ? "via1" : "via2"}]
+    }
     $via $x $y
     set key [list $y $net]
     if {[info exists span($key)]} {
@@ -221,8 +233,14 @@ proc drop_m2 {net x y} {
 }
 
 proc drop {net x y} {
+    global track track_layer
     via1 $x $y
-    drop_m2 $net $x $y
+    if {$track_layer eq "m1"} {
+        vwire m2 $x $y $track($net)
+        land $net $x $track($net)
+    } else {
+        drop_m2 $net $x $y
+    }
 }
 
 # From above the channel without m3: an m1 stub to the track, which leaves
@@ -236,22 +254,22 @@ proc stub {net x y} {
 # Each net is labelled once, on its lowest track. Two nets may share a track
 # when their spans do not meet.
 proc tracks {ports inner} {
-    global span
+    global span track_layer
     foreach key [lsort -real -index 0 [array names span]] {
         lassign $key y net
         lassign $span($key) low high
-        hwire m2 $y [expr {$low - 0.3}] [expr {$high + 0.3}]
+        hwire $track_layer $y [expr {$low - 0.3}] [expr {$high + 0.3}]
         if {![info exists where($net)]} {
             set where($net) [list [expr {$low - 0.25}] $y]
         }
     }
     set n 1
     foreach net $ports {
-        tag $net m2 {*}$where($net) $n
+        tag $net $track_layer {*}$where($net) $n
         incr n
     }
     foreach net $inner {
-        tag $net m2 {*}$where($net)
+        tag $net $track_layer {*}$where($net)
     }
     array unset span
 }

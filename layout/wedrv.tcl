@@ -18,45 +18,9 @@ set pitch 0.9
 source layout/lib.tcl
 
 # TWO-LAYER ROUTING
-# CC and CS cover the device rows, and their bottom plates are m3, so here
-# the tracks run on m1 and every drop is an m2 line.
-proc land {net x y} {
-    global span
-    via1 $x $y
-    if {[info exists span($y)]} {
-        lassign $span($y) name low high
-        set span($y) [list $net [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set span($y) [list $net $x $x]
-    }
-}
-
-proc drop {net x y} {
-    global track
-    via1 $x $y
-    vwire m2 $x $y $track($net)
-    land $net $x $track($net)
-}
-
-proc tracks {ports inner} {
-    global span
-    foreach y [lsort -real [array names span]] {
-        lassign $span($y) net low high
-        hwire m1 $y [expr {$low - 0.3}] [expr {$high + 0.3}]
-        if {![info exists where($net)]} {
-            set where($net) [list [expr {$low - 0.25}] $y]
-        }
-    }
-    set n 1
-    foreach net $ports {
-        tag $net m1 {*}$where($net) $n
-        incr n
-    }
-    foreach net $inner {
-        tag $net m1 {*}$where($net)
-    }
-    array unset span
-}
+# CC and CS cover the device rows, so the tracks run on m1 and every drop is
+# an m2 line.
+low_routing
 
 load wedrv
 set wedrv_ports {in we ib VDD VSS}
