@@ -116,12 +116,12 @@ Both targets first install numpy, pytest and matplotlib into a virtual environme
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, one schematic and symbol a cell |
-| layout/ | core.tcl, the Magic script that draws mirror and ota into build/layout (`make layout`, `make layout_plot`) |
+| layout/ | one Magic script a leaf cell over lib.tcl, the shared drawing helpers; each draws its cell into build/layout (`make layout`, `make layout_plot`) |
 | spice/ | hand-written parents: core, tia, empstat |
 | rtl/ | empstat_trim, the SAR controller, and empstat_model, the real-number model of the macro |
 | benches/ | ngspice decks, the command benches (trim, model, logic, flow) and their testbenches |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow |
 | records/ | configurations for the crossings, mismatch and kick records, outside CI |
 | scripts/ | copy error, trim residual, ladder DNL, temperature code, noise share, block share, model parameter, seed-parameter and kick residual scripts, plots |
-| signoff/ | the sign-off configurations (empstat, and core for the drawn cells), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (empstat for the macro, and one for each drawn cell: core, bias, wedrv, vcm, tia, cmp), the locked limits and the pending list |
 | doc/ | datasheet, design review table, design failures, crossings, mismatch and model records, plots |
