@@ -39,58 +39,73 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 
 ## Results
 
-The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit 71ecc32 on 2026-12-25, with an empty HOME and only the system folders on PATH (build/signoff/empstat/spec/values.csv). The whole CI took 15.5 minutes on 8 cores, with `make test` running both configurations side by side: empstat took 871 s and core 19 s, and both ended in SIGNOFF PASS. The mirror and the control amplifier are drawn in Magic (layout/core.tcl), and every bench that holds them simulates their netlist as extracted by Magic, with capacitance only. The other blocks are simulated from their xschem schematics. signoff labels each row "on the schematic", because the configuration is of kind models. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
+The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit fddcdbe on 2026-12-25 from 12:12 to 12:50 UTC, with an empty HOME and only the system folders on PATH (build/signoff/empstat/spec/table.md). Every leaf cell is drawn, and every bench simulates the macro with all eight cells as extracted by Magic, with capacitance only, and with the wire-load estimates between the cells. signoff labels most rows "on the schematic" because the configuration is of kind models; the netlists it simulated are the extracted ones. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
 
-| Row | Limit | tt | ss_cold | ff_hot | State |
-|---|---|---|---|---|---|
-| Copy error, 50 nA to 5 uA (copy) | <= 1 % | 0.155 | 0.027 | 0.285 | met, extracted core |
-| Potential error, Rw 100 k to 10 M (potential) | <= 3 mV | 0.69 | 0.89 | 0.60 | met |
-| Potential error at 0 C, 1.62 V, codes 16 to 63 (potential_cold) | <= 3 mV | 0.81 | 0.89 | 0.73 | met |
-| Transimpedance after both searches (trim) | 98 to 102 kOhm | 99.83 | 99.64 | 100.45 | met |
-| Transimpedance in use, trimmed at 27 C, 1.8 V (trim_drift) | 98 to 102 kOhm | 99.42 | 99.32 | 101.0 | met |
-| Transimpedance at 4 uA, mismatch seed 8 (trim_seed) | 99.5 to 100.5 kOhm | 99.77 | | | met |
-| That seed's comparator offset at the tap (trim_seed) | >= 1 mV | 1.22 | | | met |
-| Noise, 1 to 10 Hz at 1 uA (noise) | <= 100 pA | 72.4 (27 C), 70.9 (70 C) | | | met |
-| Control-loop PM, Rw 100 k and 10 M (loop) | >= 45 deg | 74.3 | 73.3 | 76.4 | met, extracted core |
-| Bias start-up, whole macro as load (startup) | <= 20 us | 10.7 | 12.2 | 10.4 | met |
-| Quiescent current (iq) | <= 50 uA | 37.4 | | | met |
-| DC sweep at mid-scale (dcsweep) | <= 2 %FS | 0.018 | | | met |
-| DC sweep at 0 C, 1.62 V after a gain fit (readout_cold) | <= 2 %FS | 0.0078 | 0.0080 | 0.0072 | met |
-| Voltammetry cycle (cv) | <= 2 %FS | 0.38 | 0.51 | 0.31 | met |
-| TIA PM, codes 0 and 63 and trim mode (tia_loop) | >= 45 deg | 76.7 | 80.5 | 69.7 | met |
-| WE driver PM, 0 to 5 uA (we_loop) | >= 45 deg | 113.8 | 115.5 | 111.0 | met |
-| WE driver output impedance at 2.5 kHz (we_loop) | <= 13 Ohm | 2.52 | 3.35 | 2.83 | met |
-| WE driver ringing after a 0.1 mV kick (we_loop) | <= 0.01 mV | 9.9e-6 | 5.2e-5 | 1.1e-6 | met |
-| WE driver ringing with 2 pF to 100 nF at WE (we_kick) | <= 0.01 mV | 6.3e-4 | 5.6e-4 | 4.0e-4 | met |
-| Reference buffer PM, 0 to 4.3 uA shunt (vcm_loop) | >= 45 deg | 70.7 | 72.8 | 67.7 | met |
-| Regulated-cascode PM, 50 nA to 5 uA (rgc_loop) | >= 45 deg | 77.9 | 79.1 | 77.0 | met, extracted core |
-| Comparator trip point, both swap positions, single strobes (cmp_trip) | <= 0.33 mV | 0.0049 | 0.038 | 0.118 | met |
-| Trim ladder DNL, 64 codes in both modes (ladder) | <= 0.5 LSB | 0.0035 | 0.010 | 0.0024 | met |
-| Supply step, readout back within 1 % (supply_step) | <= 2 ms | 1.01 | 1.05 | 0.99 | met |
-| Supply step, WE peak-to-peak over the last ms (supply_step) | <= 1 mV | 4.0e-8 | 2.4e-8 | 2.5e-8 | met |
-| Supply step's first edge at 2 ns steps, WE (supply_step) | <= 1 mV | 3.1e-4 | 5.4e-3 | 9.5e-5 | met |
-| Setpoint steps, overshoot (setpoint_step) | <= 30 % | 5.6 | 5.5 | 6.0 | met |
-| Setpoint steps, swing over the last ms (setpoint_step) | <= 1 % | 0.0088 | 0.0084 | 0.012 | met |
-| Setpoint steps settled within 1 % (setpoint_step) | 1 | 1 | 1 | 1 | met |
-| Model against transistors, DC sweep (model) | <= 1 %FS | 0.0075 | 0.0079 | 0.015 | met, model and extracted core |
-| Model's R_T table DNL (model_rt) | <= 0.5 LSB | 0.0035 | 0.010 | 0.0024 | met, model |
-| Model's R_T table, falling steps (model_rt) | 0 | 0 | 0 | 0 | met, model |
-| Model's R_T at code 32 (model_rt) | 85 to 115 kOhm | 100.1 | 111.2 | 88.4 | met, model |
-| Controller bench failures (logic) | 0 | 0 | | | met, model |
-| Outputs unknown after reset, Icarus (logic) | 0 | 0 | | | met |
-| Flow violations, DRC, routing and antenna (flow) | 0 | 0 | | | met |
-| Worst setup slack, slow and fast, 5 % derate (flow) | >= 0 ns | 693.7 | | | met |
-| Worst hold slack, slow and fast, 5 % derate (flow) | >= 0 ns | 0.180 | | | met |
-| Copy-error sigma at 50 nA, 30 samples (copy_mc) | <= 1 % | 0.60 | | | met (stretch) |
-| Control-amplifier offset sigma, 30 samples (offset_mc) | <= 2 mV | 0.55 | | | met (stretch) |
+Every row was met at every corner. That run still failed, and took 38 minutes on 8 cores against the plan's 30: empstat took 2165 s, cmp 1121 s, and the other configurations 23 to 66 s, each ending in SIGNOFF PASS. empstat's two planted ladder faults could no longer be applied, because they patched the T-network's schematic line that the drawing had replaced; they are now a layout slip in layout/tnet.tcl, and were run again on their own afterwards (below). The comparator's trip bench dominates the time: each of its six runs took 14 to 16 minutes with every cell extracted.
 
-Every row is met, and no bench's op falls back to ngspice's transient op. The trim bench runs its two searches as two parallel ngspice runs, and both end at the same code at every corner (32, 16 and 53), so N is 65, 33 and 107. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists the cells and the assembled macro that are not drawn yet.
+| Row | Limit | Worst | Unit | Where | Least | Greatest |
+|---|---|---|---|---|---|---|
+| mirror copy error, 50 nA to 5 uA, no mismatch, on the extracted core once drawn | at most 1 | 0.28524 | % | ff_hot | 0.026988 | 0.28524 |
+| cell potential error against the setpoint, untrimmed, no mismatch, across the Rw range | at most 3 | 0.873 | mV | ss_cold rw=100000.0 | 0.051805 | 0.873 |
+| transimpedance after the SAR trim, controller in d_cosim, no mismatch | at least 98, at most 102 | 99.53 | kOhm | ss_cold | 99.53 | 100.43 |
+| input-referred current noise, 1 to 10 Hz, 1 uA, Rw 500 kOhm with 1 uF, from .noise on the schematic | at most 100 | 72.429 | pA | tt temp=27 | 70.862 | 72.429 |
+| control-loop phase margin at both Rw extremes, transistor WE driver in the loop, on the extracted core once drawn | at least 45 | 73.113 | deg | ss_cold rw=100000.0 | 73.113 | 89.868 |
+| bias within 1% of its final value, from the start of a 10 us supply ramp | at most 20 | 12.707 | us | ss_cold | 10.535 | 12.707 |
+| supply current at zero sensor current, from a transient | at most 50 | 37.368 | uA | tt | 37.368 | 37.368 |
+| mismatch sigma of the copy error at 50 nA | at most 1 | 0.64696 | % | tt, sigma of 30 samples | 0.64696 | 0.64696 |
+| mismatch sigma of the control-amplifier offset | at most 2 | 0.74483 | mV | tt, sigma of 30 samples | 0.74483 | 0.74483 |
+| whole macro, DC current sweep 50 nA to 5 uA, mid-scale code, error of V(OUT)-V(VCM) against 100 kOhm x I, share of 0.5 V | at most 2 | 0.022501 | %FS | tt | 0.00055217 | 0.022501 |
+| whole macro, one triangular cycle of +-0.2 V at 1 V/s, Rw 200 kOhm, readout against the cell current after one gain fit, share of 5 uA | at most 2 | 0.52986 | %FS | ss_cold | 0.32784 | 0.52986 |
+| TIA loop phase margin, trim codes 0 and 63 | at least 45 | 72.009 | deg | ff_hot | 72.009 | 95.272 |
+| WE driver loop phase margin at 0, 50 nA and 5 uA load | at least 45 | 111.14 | deg | ff_hot | 111.14 | 116.13 |
+| reference buffer loop phase margin from zero to the largest shunt current | at least 45 | 69.919 | deg | ff_hot | 69.919 | 96.694 |
+| regulated-cascode local loop phase margin, 50 nA to 5 uA | at least 45 | 77.091 | deg | ff_hot | 77.091 | 82.825 |
+| real-number model against the transistor macro over the DC sweep, share of 5 uA full scale | at most 1 | 0.01507 | %FS | ff_hot | 0.007293 | 0.01507 |
+| self-checking bench of the SAR controller around the model | at most 0 | 0 |  | tt | 0 | 0 |
+| outputs left unknown after reset, in Icarus | at most 0 | 0 |  | tt | 0 | 0 |
+| DRC and routing violations of the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 |
+| worst setup slack at slow and fast corners, 5% derate | at least 0 | 693.71 | ns | tt | 693.71 | 693.71 |
+| worst hold slack at slow and fast corners, 5% derate | at least 0 | 0.1801 | ns | tt | 0.1801 | 0.1801 |
+| transimpedance at 4 uA after both searches, with mismatch at one fixed seed, against the plan's 0.5 % sigma at the trim point | at least 99.5, at most 100.5 | 100.29 | kOhm | tt | 100.29 | 100.29 |
+| the seed's comparator offset at the tap, half the difference of its trips in both swap positions, measured in the same macro | at least 1 | 1.6391 | mV | tt | 1.6391 | 1.6391 |
+| the model's R_T over all 64 codes in operation, from the T-network's block run, worst step against the mean step | at most 0.5 | 0.0056836 | LSB | ss_cold | 0.001026 | 0.0056836 |
+| steps of the model's R_T table that do not rise | at most 0 | 0 |  | tt | 0 | 0 |
+| the model's untrimmed R_T at code 32, which the resistor corners and 0 to 70 C of drift may move this far | at least 85, at most 115 | 90.451 | kOhm | ff_hot | 90.451 | 108.8 |
+| comparator trip point against TREF through the OUT/3 tap and 10 kOhm, magnitude | at most 0.33 | 0.26465 | mV | ff_hot | 0.024414 | 0.26465 |
+| code trimmed at 27 C and 1.8 V on each process and resistor corner, read at 0 and 70 C and 1.62 and 1.98 V, 50 nA to 5 uA | at least 98, at most 102 | 99.071 | kOhm | ff_hot | 99.071 | 99.51 |
+| trim ladder, all 64 codes in trim mode and in operation, worst step against the mean step | at most 0.5 | 0.00549 | LSB | ss_cold | 0.000959 | 0.00549 |
+| cell potential error at 0 C and 1.62 V, at the trimmed codes and code 63, across the Rw range | at most 3 | 0.873 | mV | ss_cold code=19 rw=100000.0 temp=0 vdd=1.62 | 0.077583 | 0.873 |
+| whole macro at 0 C and 1.62 V, DC sweep 50 nA to 5 uA at the trimmed codes and code 63, error after one gain fit, share of 5 uA | at most 2 | 0.0081069 | %FS | ss_cold code=63 temp=0 vdd=1.62 | 0.0029983 | 0.0081069 |
+| WE driver on the cell with 2 pF pads, peak-to-peak from 14 to 19 us after a 0.1 mV step on VWEB, at 0, 50 nA and 5 uA load | at most 0.01 | 6.1407e-05 | mV | ss_cold | 1.8755e-06 | 6.1407e-05 |
+| WE driver on the cell with 2 pF, 20 pF, 200 pF, 1, 3, 10, 30 and 100 nF from WE to VSS, at 0, 50 nA and 5 uA load, worst peak-to-peak after a 0.1 mV step on VWEB, read from five periods after the step for five periods (at least 12 and 5 us) at steps of a 200th of the period, which is 2 pi sqrt(L C) with L the largest Im(Zout)/w of the driver from 1 kHz to 2 MHz at that load | at most 0.01 | 0.0010528 | mV | tt | 0.00070685 | 0.0010528 |
+| WE driver output impedance at 2.5 kHz with 5 uA load, a fifth of the cell's impedance at the control loop's crossover | at most 13 | 3.584 | Ohm | ss_cold | 2.747 | 3.584 |
+| readout back within 1 % of its value before each supply step (10 us edges, 1.62 to 1.98 V both ways and from the corner's own supply), 1 uA, Rw 500 kOhm with 1 uF | at most 2 | 1.0303 | ms | ss_cold | 0.27101 | 1.0303 |
+| WE peak-to-peak over the last millisecond after each supply step, so no sustained swing | at most 1 | 6.4874e-08 | mV | ff_hot | 2.9052e-08 | 6.4874e-08 |
+| WE peak-to-peak over the last 10 us of a 40 us run across the first supply step, at 2 ns time steps, so no swing of the WE driver's own loop | at most 1 | 0.0057106 | mV | ss_cold | 3.621e-05 | 0.0057106 |
+| RE overshoot beyond a falling VSET step, as a share of the step: -10 mV at Rw 100 kOhm and 10 MOhm, -0.2 V at Rw 200 kOhm | at most 30 | 5.9987 | % | ff_hot | 0 | 5.9987 |
+| RE peak-to-peak over the last millisecond after each setpoint step, as a share of the step; 1 % is the settling band, so a swing inside it cannot be told from settling and one above it would never settle | at most 1 | 0.013332 | % | ff_hot | 1.45e-08 | 0.013332 |
+| RE within 1 % of the step around its expected final value (before the step plus the step) through the last millisecond of each run, from a working state | at least 1 | 1 |  | tt | 1 | 1 |
+
+The trim ends at codes 32, 19 and 49 at tt, ss_cold and ff_hot in both searches (N = 65, 39 and 99), and no bench's op falls back to ngspice's transient op. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists only the assembled macro, which is not drawn yet.
 
 Under mismatch, the two swapped searches hold the trim to the plan's budgets in the model record over 30 seeds at tt (`make mismatch_model` at d81ee67, doc/mismatch.md): R_T at 4 uA 0.25 % sigma, the output at zero current 0.38 mV sigma, and R_T at 50 nA with the production zero reading subtracted 0.40 % sigma. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 99.54 to 99.91 kOhm at 4 uA. At those seeds the model's comparator trips agree with the transistors' within 0.047 mV at the tap in both swap positions, against the plan's 0.13 mV, and its R_T at the transistors' stored codes within 0.001 %, against 0.1 % (records/mismatch.toml, agreement_1 to agreement_8, at 4f61bbf, doc/mismatch.md). Before the comparator's TREF side carried 40 fF to match the tap's wiring, the strobed comparator tripped 0.49 mV above TREF in both positions, which the swap cannot cancel and the old ramp bench did not show (doc/failures.md, Bias and comparator).
 
-signoff/empstat.toml plants four faults, each caught in the run above: RB5 of the trim ladder entered 18 um short, once against ladder_dnl and once against the model's model_rt_dnl, a controller that drops the LSB trial of its search, and one whose second search does not invert the swapped comparator's decisions, both against logic_bench. The drawn core passes `signoff run signoff/core.toml` (kind analog): zero DRC errors, an LVS match for mirror and ota, and two planted layout and schematic faults caught by LVS. The mirror is 10,201 um2 and the control amplifier 27,970 um2 (0.038 mm2 together).
+signoff/empstat.toml plants four faults: the unit length of RB5 and RB4 in the drawn T-network entered as 32.52 um instead of 35.22 um, once against ladder_dnl and once against the model's model_rt_dnl, a controller that drops the LSB trial of its search, and one whose second search does not invert the swapped comparator's decisions, both against logic_bench. In the CI run of fddcdbe both controller faults were caught, and the two ladder faults, then still written against the T-network's old schematic line, could not be applied. Rewritten as the layout slip above, both were caught by `signoff run signoff/empstat.toml --only faults` on the tree as committed after that run (ladder_dnl and model_rt_dnl read 1.15 LSB at ff_hot against 0.5 LSB, extracted T-network). Every leaf cell is drawn in Magic, each by its own script under layout/, and passes its own configuration (kind analog) in the same CI run: zero DRC errors in Magic and KLayout, an LVS match, and its locked row on the extracted cell (bias_startup, wedrv_pm, vcm_pm, tia_pm, and the project's own cmp_trip_point on the comparator). The core's and the TIA's configurations each plant a layout fault, an MB drain strip without its via and a ladder leg's unit left out, both caught by LVS.
 
-![Drawn core](doc/plots/core_layout.png)
+| Cell | Configuration | Area (um2) | Wiring (fF) | Row on the extracted cell | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| bias | bias | 3,883 | 285 | bias_startup (us, <= 20) | 10.9 | 12.6 | 10.6 |
+| wedrv | wedrv | 42,028 | 5,382 | wedrv_pm (deg, >= 45) | 113.9 | 115.8 | 111.1 |
+| ota | core | 27,970 | 1,428 | core_copy_error with mirror (%, <= 1) | 0.155 | 0.027 | 0.285 |
+| mirror | core | 10,201 | 320 | | | | |
+| vcm | vcm | 20,624 | 2,756 | vcm_pm (deg, >= 45) | 74.2 | 76.4 | 70.7 |
+| tia_amp | tia | 20,495 | 2,796 | tia_pm with tnet (deg, >= 45) | 80.5 | 84.8 | 73.1 |
+| tnet | tia | 33,397 | 252 | | | | |
+| cmp | cmp | 15,721 | 1,432 | cmp_trip_point (mV, <= 0.33) | 0.048 | 0.095 | 0.196 |
+
+The leaf cells take 0.174 mm2 together, inside the plan's 0.20 mm2 and above its 0.15 mm2 aim (doc/datasheet.md, Layout).
+
+![Drawn leaf cells](doc/plots/cells_layout.png)
 
 The trim is done once at 27 C and 1.8 V, with a controller clock of 100 kHz to 1 MHz (doc/datasheet.md, Trim at production test). The host stores the 7-bit code and the zero-current reading, subtracts that reading from every reading, and in use loads the stored code plus two units for each code of temperature offset (one code for each 12 K, scripts/trim_temperature.py), because the T-network's untrimmed coefficient is +520 ppm/K at every corner.
 

@@ -67,6 +67,8 @@ The controller empstat_trim (rtl/empstat_trim.sv) is placed beside the macro in 
 
 ## Electrical characteristics
 
+The table below predates the drawing of the other six leaf cells. The same rows with every cell drawn and extracted, from the CI run of fddcdbe, are in the README's results table, and every row there is met; this table was not redone in that run.
+
 The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit 71ecc32 on 2026-12-25, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
@@ -246,8 +248,33 @@ The input-referred current noise rises above a few hertz, because the control lo
 
 ## Layout
 
-The mirror (10,201 um2) and the control amplifier (27,970 um2) are drawn in Magic (layout/core.tcl) and pass DRC and LVS in `signoff run signoff/core.toml`. MA and MB are a common-centroid ABBA array with dummies.
+Every leaf cell is drawn in Magic by its own script under layout/, over the drawing helpers in layout/lib.tcl, with no router or generator beyond the kit's device generators. Each cell has its own sign-off configuration in signoff/ (the TIA's lists tia_amp and tnet), which runs Magic's and KLayout's DRC, LVS and its locked row on the extracted cell. The macro's configuration simulates every cell from its extracted netlist, with capacitance only, and the wire-load estimates between the cells stay in the macro's netlist until the top cell is drawn. Areas are bounding boxes and wiring is the extracted capacitance, both as printed by each cell's configuration in the CI run of fddcdbe.
 
-![Drawn core](plots/core_layout.png)
+| Cell | Configuration | Area (um2) | Wiring (fF) | Matching |
+|---|---|---|---|---|
+| bias | bias | 3,883 | 285 | MN1 between the two halves of MN2, R1 to R5 in the same ring, the output mirrors interleaved with MP1 |
+| wedrv | wedrv | 42,028 | 5,382 | input pair ABBA with dummies, load mirror ABBA, its cascodes 1C 2C 2C 1C, CC and CS over the device rows |
+| ota | core | 27,970 | 1,428 | input pair ABBA with dummies, sinks and cascodes in common-centroid rows |
+| mirror | core | 10,201 | 320 | MA and MB ABBA ABBA ABBA ABBA with dummies, native pair interleaved |
+| vcm | vcm | 20,624 | 2,756 | input pair in four rows (ABBA, BAAB, BAAB, ABBA), string as RT/2, RB, RT/2 with two dummies at each end, CC and CF over the pair |
+| tia_amp | tia | 20,495 | 2,796 | input pair in four rows of twelve fingers (ABBA, BAAB, BAAB, ABBA) with dummies, loads M3, M4, M4, M3, Miller MIM over the pair beside the second stage |
+| tnet | tia | 33,397 | 252 | ladder legs as unit segments (RB1, RB0 and RBH 1 : 2 : 4 about one centre), the OUT/3 divider's twelve units interleaved, dummies at both ends of each array |
+| cmp | cmp | 15,721 | 1,432 | input pair ABBA by finger pairs, latch and reset devices mirrored about the centre line, g1 and g2 and p1 and p2 on shared tracks, both input paths equal |
+| all leaf cells | | 174,319 | | |
+
+The leaf cells take 0.174 mm2, inside the plan's 0.20 mm2 and above its 0.15 mm2 aim. The WE driver's compensation capacitors (CC 51 pF and CS 29 pF) are 40,000 um2 of MIM on their own. The T-network is 578 um tall, set by its long-leg array, and most of its box beside the short arrays is empty.
+
+Every res_high_po is drawn at one of the kit's widths, and resistors that ratio share one width:
+
+| Resistors | Width | Reason |
+|---|---|---|
+| T-network's ladder legs, R1, R3 and RF | 0.35 um | area; one width keeps the binary ratios at the resistor corners; the ladder's DNL is 0.31 LSB at worst over 30 mismatch samples at tt (`signoff sim signoff/empstat.toml ladder --corner tt --samples 30` at d2648fa, extracted T-network) |
+| OUT/3 divider and the comparator's matched network | 0.69 um | twelve units of 477.3 um (220 kOhm at tt) on both sides, so the two input paths stay equal; the divider's ratio error reaches R_T three times |
+| reference buffer's string RT and RB, and RZ | 0.69 um | VCM = 2 x TREF rests on RT = RB |
+| TIA's degeneration resistors | 0.69 um | at 0.35 um their share of the TIA's offset would double, by the kit's mismatch coefficient |
+| bias resistor, WE driver's RL, TIA's RZ | 0.35 um | no ratio; area |
+| WE driver's RZ and RS | 1.41 um | a few squares only |
+
+![Drawn leaf cells](plots/cells_layout.png)
 
 The controller routed through the stock OpenROAD flow on sky130hd fits an 80 x 80 um die with 37 flip-flops (2,163 um2 after synthesis). At a 1 MHz clock with a 5 % derate its worst setup slack is 693.7 ns and its worst hold slack 0.180 ns over the slow and fast corners, with no routing or antenna violation (`make flow` at 1fb35c0, 125 s).

@@ -113,6 +113,16 @@ Every row is met again: the larger trip difference is 0.038, 0.045, 0.035 and 0.
 
 Each of the four seeds stored 64 (code 32, half branch off), which is the code at which the copy error is read, so the R_T figure checks the model's table and its interpolation between 3.2 and 5 uA against a reading through the sensor cell, not the ladder at another code. The 30-sample model record above was not run again after attempt 2, and the transistor record over 30 seeds waits for the assembled, extracted macro.
 
+### The trim at one seed, after the cells were drawn
+
+Extraction reorders each cell's kit devices, and the drawn resistors are entered segment by segment, so once every leaf cell was drawn each seed became a new sample. trim_seed's seed was therefore picked again by its own criterion, the largest comparator offset at the tap among the first twelve seeds, on the netlists as simulated with every cell extracted. The offset is half the difference of the comparator's strobed trips in both swap positions, timed as the search strobes it (benches/trip_strobe.sp). Command: `signoff sim -j 6 --out build/records/seed_pick records/mismatch.toml trip_seeds --corner tt --samples 12` at 060a0d1, 2026-12-25 from 11:29 to 11:56 UTC (`make seed_pick` runs the same with -j 2 and prints the table). Extracted layout for every cell:
+
+| Seed | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Offset at the tap (mV) | 0.999 | 0.333 | 0.505 | 0.807 | 0.902 | 0.025 | 0.506 | 1.323 | 0.269 | 0.257 | 0.552 | 1.639 |
+
+Seed 12 has the largest offset and now stands for the record in CI. At seed 12 the two searches end at codes 31 and 35 and store 67 (half-LSB units), and R_T at 4 uA reads 100.29 kOhm, inside 99.5 to 100.5 kOhm, with the offset measured again in the same run at 1.639 mV (`signoff sim signoff/empstat.toml trim_seed --corner tt` at fddcdbe, extracted). Seed 8, which gave 1.21 mV on the schematics, now gives 1.32 mV. The agreement rows at seeds 1, 2, 3 and 8 above and the 30-sample model record were not run again on the drawn cells.
+
 ### Blocks at the trim point
 
 The search ends where the comparator's two inputs meet, so R_T I = TREF + 3 V_c - 3 eps TREF - e - V_o at the trim point (the plan, "Trim under mismatch"). Besides the comparator's V_c, three block errors enter it, and each is held by design to a sigma in the plan's budget:
