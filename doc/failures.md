@@ -165,6 +165,8 @@ The control loop's largest residuals are the fit's error on OUT, which moves 46 
 
 **Macro benches lost their nodesets once the reference buffer was drawn.** With vcm's layout key in the macro's configuration, every deck on benches/macro.inc failed with a .nodeset syntax error: signoff had rewritten v(xdut.xtia.xnet.t) to v(xdut.xtia_xnet_t) and v(xdut.xcore.xmirror.x) to v(xdut.xcore_xmirror_x), as for probes into a flat extracted cell. signoff reads a net named like a drawn cell (VCM) in an instance line as an instance of that cell, here of vcm. The same deck with that pin's net renamed ran and met its rows. Fix: in every deck whose macro or TIA instance has a VCM pin, the pin's net is vcm_pin, tied to VCM through a 0 V source, so the probes and nodesets stay as they were.
 
+**The planted ladder fault stopped applying once the T-network was drawn.** It patched RB5's line in the T-network's schematic, which the drawing replaced by two segments, and the macro's configuration simulates the extracted cell, so a schematic slip could no longer reach the ladder bench at all. The CI run of fddcdbe failed on it. Fix: the slip is now in layout/tnet.tcl (the RB5 and RB4 unit entered as 32.52 um instead of 35.22 um) and is built with `make layout`. ladder_dnl and model_rt_dnl then read 1.15 LSB at ff_hot (`signoff run signoff/empstat.toml --only faults` at d39ba16).
+
 ## Trim controller
 
 **Trim waits counted in clock cycles (review F10).** The 64-cycle wait after tmode rises covers CE's charge through the tester's 200 pF (about 28 us to MA's VGS at tt) and the settling of the copy and the tap (time constants of 4.5 and 4.0 us at tt in the CI run of a6ca99f) only up to about 1.4 MHz. Above that the first decisions see a tap that has not risen, so every bit is kept. Fix: the waits stay at 64 and 32 cycles and the clock range is stated as 100 kHz to 1 MHz. The model carries the trim-mode settling from a block transient, and the logic bench runs at both ends of the range and must see the search miss at 10 MHz.
