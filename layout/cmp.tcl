@@ -258,17 +258,7 @@ for {set f 1} {$f <= $nf} {incr f} {
     }
 }
 set edge [expr {[strip_x 0 $p $nf $nf] + 0.59 + $p / 2.0}]
-foreach side {-1 1} {
-    set dx [expr {$side * $edge}]
-    device xDUMMY[expr {$side < 0 ? "L" : "R"}] $pfet $m1_w $m1_l 1 $dx $pair_y
-    via1 [expr {$dx - $p / 2.0}] $pair_y
-    via1 [expr {$dx + $p / 2.0}] $pair_y
-    set outer [expr {$dx + $side * $p / 2.0}]
-    foreach gy [list $g1_rail $g2_rail] {
-        hwire m1 $gy $dx [expr {$outer + $side * 0.115}] 0.23
-        vwire m1 $outer $gy [expr {$gy > $pair_y ? $pair_y + $m1_w / 2.0 - 0.5 : $pair_y - $m1_w / 2.0 + 0.5}] 0.23
-    }
-}
+end_dummies xDUMMY $pfet $m1_w $m1_l $p 0 $pair_y $edge [list $g1_rail $g2_rail]
 set outer [expr {$edge + $p / 2.0 + 0.145}]
 set ring_w [expr {2 * ($outer + 1.2)}]
 ring ntap 0 $pair_y $ring_w $ring_h

@@ -127,6 +127,23 @@ proc res_row {name w seg_l x y dummies groups {side bottom}} {
     return $ends
 }
 
+# One-finger dummies at both ends of a row of fingers centred on (x, y), edge
+# out from the centre. Drain and source sit on the row's centre rail and the
+# gate is strapped to both of the row's gate rails.
+proc end_dummies {name type w l pitch x y edge rails} {
+    foreach side {-1 1} {
+        set dx [expr {$x + $side * $edge}]
+        device $name[expr {$side < 0 ? "L" : "R"}] $type $w $l 1 $dx $y
+        via1 [expr {$dx - $pitch / 2.0}] $y
+        via1 [expr {$dx + $pitch / 2.0}] $y
+        set outer [expr {$dx + $side * $pitch / 2.0}]
+        foreach gy $rails {
+            hwire m1 $gy $dx [expr {$outer + $side * 0.115}] 0.23
+            vwire m1 $outer $gy [expr {$gy > $y ? $y + $w / 2.0 - 0.5 : $y - $w / 2.0 + 0.5}] 0.23
+        }
+    }
+}
+
 proc ring {kind x y width height {sides {viagl 100}}} {
     switch $kind {
         ptap   { set types {plus_diff_type psd plus_contact_type psc sub_type psub} }

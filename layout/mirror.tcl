@@ -54,17 +54,7 @@ for {set f 1} {$f <= $nf} {incr f} {
 
 # end dummies, every terminal on VSS
 set edge [expr {[strip_x 0 $p $nf $nf] + 0.59 + $p / 2.0}]
-foreach side {-1 1} {
-    set dx [expr {$side * $edge}]
-    device xDUMMY[expr {$side < 0 ? "L" : "R"}] sky130_fd_pr__nfet_01v8 $ma_w $ma_l 1 $dx 0
-    via1 [expr {$dx - $p / 2.0}] 0
-    via1 [expr {$dx + $p / 2.0}] 0
-    set outer [expr {$dx + $side * $p / 2.0}]
-    foreach gy [list $ga_rail [expr {-$ga_rail}]] {
-        hwire m1 $gy $dx [expr {$outer + $side * 0.115}] 0.23
-        vwire m1 $outer $gy [expr {$gy > 0 ? $ma_w / 2.0 - 0.5 : -$ma_w / 2.0 + 0.5}] 0.23
-    }
-}
+end_dummies xDUMMY sky130_fd_pr__nfet_01v8 $ma_w $ma_l $p 0 0 $edge [list $ga_rail [expr {-$ga_rail}]]
 set outer [expr {$edge + $p / 2.0 + 0.145}]
 set ring_w [expr {2 * ($outer + 1.2)}]
 set ring_h [expr {$ma_w + 0.88 + 2.4}]

@@ -65,17 +65,7 @@ for {set f 1} {$f <= $nf} {incr f} {
     }
 }
 set edge [expr {[strip_x 0 $p $nf $nf] + 0.59 + $p / 2.0}]
-foreach side {-1 1} {
-    set dx [expr {$side * $edge}]
-    device xDUMMY[expr {$side < 0 ? "L" : "R"}] sky130_fd_pr__pfet_01v8_lvt $m1_w $m1_l 1 $dx 0
-    via1 [expr {$dx - $p / 2.0}] 0
-    via1 [expr {$dx + $p / 2.0}] 0
-    set outer [expr {$dx + $side * $p / 2.0}]
-    foreach gy [list $inp_rail $inn_rail] {
-        hwire m1 $gy $dx [expr {$outer + $side * 0.115}] 0.23
-        vwire m1 $outer $gy [expr {$gy > 0 ? $m1_w / 2.0 - 0.5 : -$m1_w / 2.0 + 0.5}] 0.23
-    }
-}
+end_dummies xDUMMY sky130_fd_pr__pfet_01v8_lvt $m1_w $m1_l $p 0 0 $edge [list $inp_rail $inn_rail]
 set outer [expr {$edge + $p / 2.0 + 0.145}]
 set ring_w [expr {2 * ($outer + 1.2)}]
 set ring_h [expr {$m1_w + 0.98 + 2.4}]

@@ -124,17 +124,7 @@ foreach row {1 2 3 4} a_drain {d1 d2 d2 d1} b_drain {d2 d1 d1 d2} a_gate {inn in
         }
     }
     set dedge [expr {[strip_x 0 $p $n2 $n2] + 0.59 + $p / 2.0}]
-    foreach side {-1 1} {
-        set dx [expr {$px + $side * $dedge}]
-        device xDUMMY${row}[expr {$side < 0 ? "L" : "R"}] sky130_fd_pr__nfet_01v8_lvt $m1_w $m1_l 1 $dx $py
-        via1 [expr {$dx - $p / 2.0}] $py
-        via1 [expr {$dx + $p / 2.0}] $py
-        set dout [expr {$dx + $side * $p / 2.0}]
-        foreach gy [list [expr {$py + $gate_y}] [expr {$py - $gate_y}]] {
-            hwire m1 $gy $dx [expr {$dout + $side * 0.115}] 0.23
-            vwire m1 $dout $gy [expr {$gy > $py ? $py + $m1_w / 2.0 - 0.5 : $py - $m1_w / 2.0 + 0.5}] 0.23
-        }
-    }
+    end_dummies xDUMMY$row sky130_fd_pr__nfet_01v8_lvt $m1_w $m1_l $p $px $py $dedge [list [expr {$py + $gate_y}] [expr {$py - $gate_y}]]
     set row_right [expr {$px + $dedge + $p / 2.0 + 0.145}]
     set width [expr {2 * ($row_right - $px + 1.2)}]
     ring ptap $px $py $width $pair_h

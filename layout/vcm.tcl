@@ -91,17 +91,7 @@ for {set r 0} {$r < $ma_rows} {incr r} {
     }
 
     # end dummies, every terminal on tail
-    foreach side {-1 1} {
-        set dx [expr {$side * $edge}]
-        device xDUMMY${r}[expr {$side < 0 ? "L" : "R"}] sky130_fd_pr__pfet_01v8_lvt $ma_w $ma_l 1 $dx $y
-        via1 [expr {$dx - $p / 2.0}] $y
-        via1 [expr {$dx + $p / 2.0}] $y
-        set out_x [expr {$dx + $side * $p / 2.0}]
-        foreach gy [list $tref_rail $fb_rail] {
-            hwire m1 $gy $dx [expr {$out_x + $side * 0.115}] 0.23
-            vwire m1 $out_x $gy [expr {$gy > $y ? $y + $ma_w / 2.0 - 0.5 : $y - $ma_w / 2.0 + 0.5}] 0.23
-        }
-    }
+    end_dummies xDUMMY$r sky130_fd_pr__pfet_01v8_lvt $ma_w $ma_l $p 0 $y $edge [list $tref_rail $fb_rail]
 
     set rails [list tail $y tref $tref_rail fb $fb_rail]
     if {$flipped} {

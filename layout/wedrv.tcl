@@ -68,17 +68,7 @@ for {set f 1} {$f <= $nf} {incr f} {
         via1 [finger_x $px $p $nf $f] $we_rail
     }
 }
-foreach side {-1 1} {
-    set dx [expr {$px + $side * $edge}]
-    device xDUMMY[expr {$side < 0 ? "L" : "R"}] sky130_fd_pr__nfet_01v8 $m1_w $m1_l 1 $dx $py
-    via1 [expr {$dx - $p / 2.0}] $py
-    via1 [expr {$dx + $p / 2.0}] $py
-    set strip [expr {$dx + $side * $p / 2.0}]
-    foreach gy [list $in_rail $we_rail] {
-        hwire m1 $gy $dx [expr {$strip + $side * 0.115}] 0.23
-        vwire m1 $strip $gy [expr {$gy > $py ? $py + $m1_w / 2.0 - 0.5 : $py - $m1_w / 2.0 + 0.5}] 0.23
-    }
-}
+end_dummies xDUMMY sky130_fd_pr__nfet_01v8 $m1_w $m1_l $p $px $py $edge [list $in_rail $we_rail]
 ring ptap $px $py $ring_w $ring_h
 set ring_bottom [expr {$py - $ring_h / 2.0}]
 drop VSS $px $ring_bottom
