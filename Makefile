@@ -92,12 +92,16 @@ flow:
 # RECORDS OUTSIDE CI
 CROSSINGS := ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
 CROSSING_BENCHES := startup copy loop we_loop we_kick vcm_loop tia_loop ladder cmp_trip potential
+# The in-use trim is done at 27 C and 1.8 V whatever a corner's own, so one crossing stands for each
+# process and resistor corner that tt, ss_cold and ff_hot leave out.
+TRIM_CROSSINGS := ss_0c_1v62,ff_70c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high,sf,fs
 
-# Both runs go ahead even when the first fails, and the target fails if either did.
+# Every run goes ahead even when one before it fails, and the target fails if any did.
 crossings: netlists layout
 	status=0; \
 	signoff sim -j 3 --out build/records/crossings records/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) || status=1; \
 	signoff sim -j 3 --out build/records/crossings_skew records/crossings.toml copy cmp_trip --corner sf,fs || status=1; \
+	signoff sim -j 3 --out build/records/crossings_trim records/crossings.toml trim_drift --corner $(TRIM_CROSSINGS) || status=1; \
 	exit $$status
 
 mismatch: netlists layout

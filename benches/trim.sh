@@ -9,12 +9,12 @@ fail() { echo "Error: $*"; exit 1; }
 
 iverilog -g2012 -o empstat_trim.vvp "$root/rtl/empstat_trim.sv"
 
-# nominal: trim at 27 C and 1.8 V on this corner's process and resistors, then read at the range's ends
+# nominal: trim at 27 C and 1.8 V on this corner's process and resistors, then read there and at the range's ends
 conditions="$SIGNOFF_TEMP:$SIGNOFF_VDD"
 at_trim=""
 if [ "$mode" = nominal ]; then
   at_trim=$'.temp 27\n.param vdd=1.8'
-  conditions="0:1.62 0:1.98 70:1.62 70:1.98"
+  conditions="27:1.8 0:1.62 0:1.98 70:1.62 70:1.98"
 fi
 
 source "$root/benches/deck.sh"
