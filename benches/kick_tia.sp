@@ -25,8 +25,11 @@ vtm tm 0 {mode*vdd}
 vtmb tmb 0 {(1-mode)*vdd}
 
 * MIRROR LOAD AT THE SUMMING NODE, WITH THE KICK
+* A kit device sinks the copy, as in tia_loop, so that the summing node can't be pulled below VSS.
 .param isense=0
-isens in 0 {isense}
+iref VDD nref {isense}
+xmref nref nref VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xmsink in nref VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
 ikick in 0 pwl(0 0 1u 0 1.01u 1n)
 cmirror in 0 0.1p
 

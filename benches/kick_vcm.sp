@@ -1,4 +1,4 @@
-reference buffer kicked by 0.1 mV on TREF through 10 kOhm, at no shunt current and at 4.3 uA
+reference buffer kicked by 0.1 mV on TREF through 10 kOhm, at no shunt current and at 5.7 uA
 .include ../spice/tia.spice
 
 * SUPPLY AND BIAS
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vcm) v(xvcm.fb) v(xvcm.g) v(out)
 
-foreach current 0 4.3u
+foreach current 0 5.7u
   alterparam ishunt = $current
   reset
   op

@@ -33,8 +33,12 @@ vtm tm 0 {mode*vdd}
 vtmb tmb 0 {(1-mode)*vdd}
 
 * MIRROR LOAD AT THE SUMMING NODE
+* A kit device sinks the copy, as MB does, so that the summing node can't be pulled below
+* VSS. With an ideal sink the op fell into a dead state at code 63 and 5 uA at ss and 0 C.
 .param isense=0
-isens in 0 {isense}
+iref VDD nref {isense}
+xmref nref nref VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
+xmsink in nref VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=2 nf=1
 cmirror in 0 0.1p
 
 * TIA WITH THE LOOP OPENED
@@ -44,8 +48,7 @@ lbreak in gate 1G
 cbreak inject gate 1
 vinject inject 0 dc 0 ac 1
 
-* Guesses for the working state. At high codes and 5 uA the op otherwise lands in a
-* dead state with vcm near VSS and the summing node pulled below VSS by the ideal sink.
+* guesses for the working state, away from the dead state at high codes
 .nodeset v(out)={0.8+isense*1e5} v(in)=0.8 v(vcm)=0.8 v(gate)=0.8
 
 .control

@@ -39,8 +39,8 @@ cmirror in 0 0.1p
 set num_threads=1
 save v(tref) v(xvcm.fb) v(vcm)
 
-* SHUNT CURRENTS: 0, 1, 3 uA and 4.3 uA, the most at code 63 and 5 uA
-compose currents values 0 1e-6 3e-6 4.3e-6
+* SHUNT CURRENTS: 0, 1, 3 uA and 5.7 uA, the most at code 63 and 5 uA
+compose currents values 0 1e-6 3e-6 5.7e-6
 let k = 0
 while k < 4
   let i = currents[k]

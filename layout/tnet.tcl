@@ -1,11 +1,10 @@
 # SIZES (um)
-# One segment of an array is one unit of every leg in it. The lengths hold
-# each leg, heads included, at its resistance drawn at W = 1 um.
-set long_l 578.02              ;# RB1, RB0 and RBH, 576.9 kOhm a segment
-set short_l 143.78             ;# RB3, RB2 and RF, 144.2 kOhm a segment
-set high_l 35.22               ;# RB5 and RB4, 36.06 kOhm a segment
-set r1_l 14.135
-set r3_l 23.205
+# One segment of an array is one unit of every leg in it; values at tt, heads included.
+set long_l 447.433             ;# RB1, RB0 and RBH, 446.1 kOhm a segment
+set short_l 111.136            ;# RB3, RB2 and RF, 111.5 kOhm a segment
+set high_l 27.052              ;# RB5 and RB4, 27.88 kOhm a segment
+set r1_l 30.838                ;# 0.69 um, 15.05 kOhm a segment
+set r3_l 45.637                ;# 0.69 um, 22.02 kOhm a segment
 set divider_l 477.3
 set ms_l 0.5
 set msh_l 1
@@ -29,13 +28,13 @@ set bottom [expr {$ring_top + 2.4}]
 channel {VDD third d2 out in t d0 nh n0 n1 n2 n3 n4 n5 vcm VSS tm half trim0 trim1 trim2 trim3 trim4 trim5} $bottom $pitch
 set channel_top [expr {$bottom + 23 * $pitch}]
 lassign [row ptap VSS [list \
-    xMS5 sky130_fd_pr__nfet_01v8_lvt 2 $ms_l 8 {n5 vcm n5 vcm n5 vcm n5 vcm n5} trim5 \
-    xMS4 sky130_fd_pr__nfet_01v8_lvt 2 $ms_l 4 {n4 vcm n4 vcm n4} trim4 \
-    xMS3 sky130_fd_pr__nfet_01v8_lvt 2 $ms_l 2 {n3 vcm n3} trim3 \
-    xMS2 sky130_fd_pr__nfet_01v8_lvt 2 $ms_l 1 {n2 vcm} trim2 \
-    xMS1 sky130_fd_pr__nfet_01v8_lvt 1 $ms_l 1 {n1 vcm} trim1 \
-    xMS0 sky130_fd_pr__nfet_01v8_lvt 0.5 $ms_l 1 {n0 vcm} trim0 \
-    xMSH sky130_fd_pr__nfet_01v8_lvt 0.5 $msh_l 1 {nh vcm} half \
+    xMS5 sky130_fd_pr__nfet_01v8_lvt 4 $ms_l 8 {n5 vcm n5 vcm n5 vcm n5 vcm n5} trim5 \
+    xMS4 sky130_fd_pr__nfet_01v8_lvt 4 $ms_l 4 {n4 vcm n4 vcm n4} trim4 \
+    xMS3 sky130_fd_pr__nfet_01v8_lvt 4 $ms_l 2 {n3 vcm n3} trim3 \
+    xMS2 sky130_fd_pr__nfet_01v8_lvt 4 $ms_l 1 {n2 vcm} trim2 \
+    xMS1 sky130_fd_pr__nfet_01v8_lvt 2 $ms_l 1 {n1 vcm} trim1 \
+    xMS0 sky130_fd_pr__nfet_01v8_lvt 1 $ms_l 1 {n0 vcm} trim0 \
+    xMSH sky130_fd_pr__nfet_01v8_lvt 1 $msh_l 1 {nh vcm} half \
     xMD sky130_fd_pr__nfet_01v8 $md_w $md_l 4 {d0 VSS d0 VSS d0} tm] \
     0 $base] switch_right
 
@@ -77,9 +76,9 @@ set right [place_array xRSHORT sky130_fd_pr__res_high_po_0p35 0.35 $short_l $sho
     [concat - $half [lreverse $half] -] {RF {t vcm} RB3 {t n3} RB2 {t n2}}]
 
 # T-network arms
-set right [place_array xR1 sky130_fd_pr__res_high_po_0p35 0.35 $r1_l [expr {$right + 2.5}] \
+set right [place_array xR1 sky130_fd_pr__res_high_po_0p69 0.69 $r1_l [expr {$right + 2.5}] \
     {- R1 R1} {R1 {in t}}]
-set right [place_array xR3 sky130_fd_pr__res_high_po_0p35 0.35 $r3_l [expr {$right + 1.8}] \
+set right [place_array xR3 sky130_fd_pr__res_high_po_0p69 0.69 $r3_l [expr {$right + 1.8}] \
     {R3 R3 -} {R3 {out t}}]
 
 # HIGH-ORDER LEGS

@@ -8,23 +8,22 @@ import math
 import sys
 
 # T-NETWORK AND LADDER
-TC_PPM_K = 520.0  # R_T at code 32, untrimmed, ladder bench at every corner
-LSB_OHM = 621.0  # ladder bench at tt
+TC_PPM_K = 513.0  # R_T at code 32, untrimmed, ladder bench at every corner
+LSB_OHM = 741.0  # ladder bench at tt, trim mode
 TARGET_OHM = 100e3
 TRIM_TEMP_C = 27.0
 CODES_PER_K = TC_PPM_K * 1e-6 * TARGET_OHM / LSB_OHM
 
 # BAND TABLE
-# Lowest temperature of each band and its offset. The edges sit 12 K apart, about one LSB of
+# Lowest temperature of each band and its offset. The edges sit 14.4 K apart, about one LSB of
 # drift, centred on the trim temperature. R_T rises with temperature, so the offset falls.
 BANDS = (
     (0.0, 2),
-    (9.0, 1),
-    (21.0, 0),
-    (33.0, -1),
-    (45.0, -2),
-    (57.0, -3),
-    (69.0, -4),
+    (5.0, 1),
+    (20.0, 0),
+    (34.0, -1),
+    (49.0, -2),
+    (63.0, -3),
 )
 TEMP_MAX_C = 70.0
 CODE_MAX = 127

@@ -9,12 +9,12 @@ sys.path.insert(0, str(SCRIPTS))
 import trim_temperature  # noqa: E402
 
 
-@pytest.mark.parametrize("temp_c, expected", [(0, 2), (15, 1), (27, 0), (37, -1), (50, -2), (63, -3), (70, -4)])
+@pytest.mark.parametrize("temp_c, expected", [(0, 2), (15, 1), (27, 0), (37, -1), (50, -2), (63, -3), (70, -3)])
 def test_known_temperatures(temp_c, expected):
     assert trim_temperature.offset(temp_c) == expected
 
 
-@pytest.mark.parametrize("lowest, below, inside", [(9.0, 2, 1), (21.0, 1, 0), (33.0, 0, -1), (69.0, -3, -4)])
+@pytest.mark.parametrize("lowest, below, inside", [(5.0, 2, 1), (20.0, 1, 0), (34.0, 0, -1), (63.0, -2, -3)])
 def test_band_edges(lowest, below, inside):
     assert trim_temperature.offset(lowest - 0.01) == below
     assert trim_temperature.offset(lowest) == inside
@@ -22,12 +22,12 @@ def test_band_edges(lowest, below, inside):
 
 def test_range_ends_are_inside():
     assert trim_temperature.offset(0.0) == 2
-    assert trim_temperature.offset(70.0) == -4
+    assert trim_temperature.offset(70.0) == -3
 
 
 def test_table_follows_the_coefficient_and_lsb():
-    # 520 ppm/K of 100 kOhm against a 621 Ohm LSB is one code for each 11.9 K
-    assert trim_temperature.CODES_PER_K == pytest.approx(0.0837, abs=1e-4)
+    # 513 ppm/K of 100 kOhm against a 741 Ohm LSB is one code for each 14.4 K
+    assert trim_temperature.CODES_PER_K == pytest.approx(0.0692, abs=1e-4)
     edges = [lowest for lowest, _ in trim_temperature.BANDS[1:]] + [trim_temperature.TEMP_MAX_C]
     for (lowest, code_offset), highest in zip(trim_temperature.BANDS, edges):
         middle = (lowest + highest) / 2
@@ -37,8 +37,8 @@ def test_table_follows_the_coefficient_and_lsb():
 
 def test_both_signs_on_the_stored_code():
     assert trim_temperature.code_in(81, 2.5) == 85
-    assert trim_temperature.code_in(81, 68.9) == 75
-    assert trim_temperature.code_in(81, 69.0) == 73
+    assert trim_temperature.code_in(81, 62.9) == 77
+    assert trim_temperature.code_in(81, 63.0) == 75
     assert trim_temperature.code_in("33", "27") == 33
 
 
