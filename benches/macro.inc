@@ -49,7 +49,7 @@ vclk cmp_clk 0 pulse(0 {vdd} {strobe_delay} 2n 2n 1u 10u 1)
 * Only nodes whose working value follows from the bench are set: the loop targets, the
 * TIA output from the cell current and a rough R_T(code), the tap and the copy drain.
 .nodeset v(WE)={vweb} v(RE)={vset} v(CE)={vset} v(VCM)={2*tref} v(xdut.copy)={2*tref}
-.nodeset v(OUT)={2*tref + (vweb-vset)/rw*(80e3+630*code)} v(xdut.xtia.xnet.t)={2*tref + (vweb-vset)/rw*30e3}
+.nodeset v(OUT)={2*tref + (vweb-vset)/rw*(76e3+740*code)} v(xdut.xtia.xnet.t)={2*tref + (vweb-vset)/rw*30e3}
 .nodeset v(xdut.xcore.xmirror.x)={vset} v(xdut.xcore.xmirror.mid)={vset+0.05} v(xdut.xvcm.fb)={tref} v(xdut.xvcm.z)={2*tref}
 
 xdut VDD VSS WE RE CE VSET VWEB TREF OUT vcm_pin trim5 trim4 trim3 trim2 trim1 trim0 half tmode swap cmp_clk cmp_out empstat

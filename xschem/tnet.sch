@@ -12,7 +12,7 @@ T {30.1 kOhm as two segments, sets shunt current I R1 G2;
 0.69 um as R3} -380 -150 0 0 0.2 0.2 {}
 T {44.0 kOhm as two segments. R1 and R3 are 0.69 um: the process corners move poly width,
 which shifts them half as far as the 0.35 um legs, so R1 R3 G2 holds and R_T moves 1.2 % from tt to ss or ff
-(3.3 % with both arms at 0.35 um)} -220 -130 0 0 0.2 0.2 {}
+(3.4 % with both arms at 0.35 um)} -220 -130 0 0 0.2 0.2 {}
 T {fixed G2, six short units (669 kOhm), sets code 32 near 100 kOhm} -60 -40 0 0 0.2 0.2 {}
 T {branch k is 1.78 MOhm / 2^k, one LSB is 741 Ohm of R_T (0.74 %).
 Codes 0 to 63 span 76 to 123 kOhm, so that the code found at 27 C stays between 3 and 61

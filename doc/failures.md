@@ -66,6 +66,10 @@ The kick rows first took min and max through meas, which keeps seven digits, so 
 
 **TIA phase margin of 49.5 degrees at ff_hot** with the larger pair, whose 9 pF gate lowered the summing-node pole, and with the degenerated mirror's pole near 600 kHz. Fix: the zero-nulling resistor from 6.5 to 26 kOhm, whose zero leads the phase at crossover; tia_pm is at least 69.7 degrees.
 
+**The trim ran out of ladder at ss with low resistors.** Trimmed at 27 C and 1.8 V on ss transistors with the kit's low resistors and capacitors, both searches ended at code 63 (N = 127, flag high) and the transimpedance in use read 96.26 kOhm at 0 C, 1.62 V and 50 nA, against 98 to 102 kOhm (`signoff sim records/crossings.toml trim_drift --corner ss_0c_1v62_rc_low` at 40e02d4, every cell extracted). No bench trimmed there: trim and trim_drift ran only at tt, ss_cold (ss with high resistors) and ff_hot (ff with low resistors), and the crossings ran the ladder for its DNL only. The ladder's switches (lvt nfets, gate at VDD, source at VCM) were suspected first. The ladder bench with every switch gate at 3.3 V shows that they cost at most 0.46 % of R_T at code 63 (fs, low resistors, 0 C, 1.62 V) and 0.16 % at 1.8 V. The larger part is the kit's process corner itself: ss widens poly by 11 nm, which lowers every 0.35 um res_high_po by 3.2 % on top of the resistor corner's -14.8 %, and ff raises it by 3.4 %. The ladder had been sized for the resistor corners alone and left three codes at low resistors. Mid-scale must stay at 100 kOhm at tt (readout_tt), and R_T can't fall below R1 + R3, so neither re-centring nor a wider ladder alone could reach. Fix: R1 and R3 at 0.69 um and 30.1 and 44.0 kOhm, where the process corner's poly width moves them half as far as the 0.35 um legs, so R1 R3 G2 holds and R_T moves 1.2 % from tt to ss or ff instead of 3.4 %. Every leg and RF are 0.77 times as long, which makes one LSB 741 Ohm (0.74 %) and codes 0 to 63 76 to 123 kOhm in trim mode, with code 32 at 100.2 kOhm at tt. The switches are twice as wide, so Ron is 0.3 % of its branch at tt and 0.7 % at ss, 0 C and 1.62 V, and the temperature table follows the new LSB (one code each 14.4 K). The shunt current at code 63 and 5 uA rose from 4.3 to 5.7 uA, and the reference buffer's benches load it with that. The in-use trim now runs at every process and resistor corner in the crossings record, and two own rows fail when a search ends at code 0 or 63.
+
+**tia_loop fell into a dead state at code 63 and 5 uA at ss and 0 C** once the ladder was widened. Its op settled with VCM near VSS and the summing node pulled below VSS by the bench's ideal current sink, and ngspice's nodesets did not move it. A transient with the loop closed and the current ramped to 5 uA held the working state (OUT 1.401 V, VCM 0.801 V), and the macro's DC sweep at code 63 at that crossing stays linear to 5 uA (0.012 %FS after a gain fit). Fix: tia_loop and kick_tia sink the copy through a kit nfet mirror, as MB does, so the summing node can't go below VSS, and the op finds the working state.
+
 ## Bias and comparator
 
 **Comparator kickback left about 5 mV of offset with equal input capacitors alone.** The tap recovers through 0.6 MOhm x 4 pF (2.4 us) and TREF through 10 kOhm (40 ns), so the tap kept about half of each 8 mV kick as a shift that TREF did not have. Fix: a matched 0.6 MOhm res_high_po network in series with the inverting input inside the comparator, so that both inputs recover alike.
@@ -171,7 +175,7 @@ The control loop's largest residuals are the fit's error on OUT, which moves 46 
 
 **Trim waits counted in clock cycles (review F10).** The 64-cycle wait after tmode rises covers CE's charge through the tester's 200 pF (about 28 us to MA's VGS at tt) and the settling of the copy and the tap (time constants of 4.5 and 4.0 us at tt in the CI run of a6ca99f) only up to about 1.4 MHz. Above that the first decisions see a tap that has not risen, so every bit is kept. Fix: the waits stay at 64 and 32 cycles and the clock range is stated as 100 kHz to 1 MHz. The model carries the trim-mode settling from a block transient, and the logic bench runs at both ends of the range and must see the search miss at 10 MHz.
 
-**Ladder at its end with low resistors at 0 C.** The first logic bench counted a target beyond code 63 as a failure, and one case hit it: low resistors, 0 C and 2 mV of added comparator offset, where even code 63 leaves OUT/3 below TREF. R_T's +520 ppm/K takes 1.4 % off at 0 C, on top of the low corner's 11.6 %, so the ladder has about three codes left there. The search then ends at 63, which is the best the circuit allows, and the bench now checks exactly that and counts the case as saturated. Not changed in the circuit: the trim is done at 27 C, where low resistors with that offset need code 62, one code from the end. The ladder's upper margin at low resistors is therefore about 1.5 % of R_T, or 2 mV of comparator offset, and the datasheet states it.
+**Ladder at its end with low resistors at 0 C.** The first logic bench counted a target beyond code 63 as a failure, and one case hit it: low resistors, 0 C and 2 mV of added comparator offset, where even code 63 leaves OUT/3 below TREF. R_T's +520 ppm/K takes 1.4 % off at 0 C, on top of the low corner's 11.6 %, so the ladder has about three codes left there. The search then ends at 63, which is the best the circuit allows, and the bench now checks exactly that and counts the case as saturated. Not changed in the circuit then: the trim is done at 27 C, where low resistors with that offset needed code 62, one code from the end. The ladder was later widened (Readout, the trim ran out of ladder at ss with low resistors).
 
 **Comparator trip points read from a clocked ramp.** The model bench first took each swap position's trip point from a ramp of the tap with a strobe every 1 us, as the trip-point bench then did. The kickback residue of each decision (0.6 MOhm with the 4 pF MIM, 2.4 us) was still on the inputs at the next strobe, so the trip point moved with the ramp's direction. In scratch runs of three mismatch samples (the model bench's deck at seeds 1 to 3 with the ramp reversed, not kept) a rising and a falling ramp differed by 0.24 to 3.0 mV. The search strobes once after 32 idle cycles and sees none of this. Fix: model_cmp finds each trip point by bisection with single strobes from the settled operating point. A second strobe 34 us after the first gave the same trip points within 0.04 mV (seed 1, scratch run).
 
