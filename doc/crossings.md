@@ -19,7 +19,7 @@ The sign-off corners pair slow process with cold and low supply and fast process
 | sf | sf | 27 C | 1.8 V | typical |
 | fs | fs | 27 C | 1.8 V | typical |
 
-The skewed corners sf and fs bear on the mirror and the comparator only, so the other benches are not run there.
+The skewed corners sf and fs bear on the mirror and the comparator only, so the other block benches are not run there. The in-use trim (trim_drift) is run there as well, because the trim must find its code on every process corner.
 
 | Block | Bench | Row |
 |---|---|---|
@@ -32,6 +32,9 @@ The skewed corners sf and fs bear on the mirror and the comparator only, so the 
 | tnet | ladder | ladder_dnl |
 | cmp | cmp_trip | cmp_trip_point |
 | empstat | potential (Rw 100 kOhm, 1 MOhm and 10 MOhm) | potential_error, potential_cold |
+| empstat | trim_drift (SAR trim in d_cosim at 27 C and 1.8 V, then read with the temperature table's code) | transimpedance_in_use, trim_in_range_in_use |
+
+trim_drift trims at 27 C and 1.8 V whatever the crossing's own temperature and supply, and reads at 27 C and 1.8 V and at 0 and 70 C with 1.62 and 1.98 V. It therefore runs at one crossing for each process and resistor corner that the sign-off corners leave out (ss_0c_1v62 for ss, ff_70c_1v98 for ff, tt_rc_high, tt_rc_low, ss_0c_1v62_rc_low, ff_70c_1v98_rc_high, sf and fs); tt, ss_cold and ff_hot run in CI.
 
 ## Results
 
@@ -53,22 +56,30 @@ The figures come from the schematic, except for the mirror and the control ampli
 | wedrv | WE driver output impedance at 2.5 kHz (Ohm) | <= 13 | 2.72 | 2.12 | 4.51 | 3.59 | 3.02 | 2.45 | 3.14 | 1.99 | 2.19 | 4.49 | not run | not run |
 | wedrv | WE ring after a 0.1 mV kick (mV) | <= 0.01 | 8.3e-6 | 6.9e-6 | 1.5e-5 | 1.3e-5 | 1.1e-5 | 9.9e-6 | 5.8e-5 | 7.7e-7 | 6.2e-7 | 7.3e-5 | not run | not run |
 | wedrv | WE ring with 2 pF to 100 nF at WE (mV) | <= 0.01 | 9.2e-4 | 6.6e-4 | 1.7e-4 | 2.0e-4 | 5.7e-4 | 5.9e-4 | 3.8e-4 | 1.1e-3 | 1.5e-3 | 1.9e-4 | not run | not run |
-| vcm | Reference buffer PM (deg) | >= 45 | 68 | 70.1 | 72 | 73.5 | 70.4 | 71.3 | 75.5 | 65 | 62.3 | 78.4 | not run | not run |
-| tia_amp | TIA PM (deg) | >= 45 | 75 | 77.9 | 75.7 | 77.5 | 76.3 | 76.8 | 81.8 | 68.5 | 66.6 | 82.4 | not run | not run |
-| tnet | Ladder DNL (LSB) | <= 0.5 | 0.0101 | 0.00272 | 0.00389 | 0.00467 | 0.0117 | 0.00152 | 0.00442 | 0.0014 | 0.00932 | 0.00567 | not run | not run |
+| vcm | Reference buffer PM (deg) | >= 45 | 71.5 | 73.8 | 75.1 | 76.8 | 74 | 74.6 | 79.2 | 68.2 | 65.6 | 81.9 | not run | not run |
+| tia_amp | TIA PM (deg) | >= 45 | 77.5 | 80.5 | 79.2 | 81.1 | 79 | 80.3 | 85.9 | 70.5 | 68.2 | 87 | not run | not run |
+| tnet | Ladder DNL (LSB) | <= 0.5 | 0.00315 | 0.00218 | 0.0158 | 0.0154 | 0.0114 | 0.00426 | 0.00877 | 0.00289 | 0.00684 | 0.0189 | not run | not run |
 | cmp | Trip point, both swap positions, single strobes (mV) | <= 0.33 | 0.001 | 0.0068 | 0.0068 | 0.0107 | 0.001 | 0.0068 | 0.0576 | 0.0908 | 0.0576 | 0.0713 | 0.0049 | 0.0068 |
-| empstat | Potential error (mV) | <= 3 | 0.871 | 0.676 | 0.684 | 0.588 | 0.808 | 0.567 | 0.7 | 0.671 | 0.847 | 0.586 | not run | not run |
-| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.871 | 0.871 | 0.746 | 0.746 | 0.871 | 0.746 | 0.826 | 0.786 | 0.847 | 0.762 | not run | not run |
+| empstat | Potential error (mV) | <= 3 | 0.855 | 0.661 | 0.699 | 0.593 | 0.791 | 0.583 | 0.7 | 0.672 | 0.831 | 0.591 | not run | not run |
+| empstat | Potential error at 0 C, 1.62 V (mV) | <= 3 | 0.855 | 0.855 | 0.765 | 0.765 | 0.855 | 0.765 | 0.827 | 0.788 | 0.831 | 0.78 | not run | not run |
 
-The bias, ota, wedrv and empstat lines come from a run of the five benches that hold the WE driver, after its compensation was enlarged for 2 pF to 100 nF at WE (doc/failures.md, WE driver), at commit ab3dc3c on 2026-12-25 from 05:46 to 05:54 UTC, by
+The vcm, tia_amp, tnet and empstat lines come from a run after the ladder was widened and R1 and R3 were drawn at 0.69 um, with the reference buffer's benches loaded by the new largest shunt current of 5.7 uA and tia_loop's copy sunk through a kit device (doc/failures.md, Readout), at commit 2fdeecb on 2026-12-26 from 00:31 to 00:50 UTC, by
+
+```
+signoff sim -j 3 --out build/records/crossings_blocks2 records/crossings.toml vcm_loop tia_loop ladder potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
+```
+
+Against the run before the change, the TIA's margin rose by 1.6 to 4.6 degrees and the reference buffer's by 3.1 to 3.7 degrees, the ladder's DNL without mismatch is at most 0.019 LSB, and the potential error moved by at most 0.02 mV. With its ideal sink, tia_loop's op had fallen into a dead state at code 63 and 5 uA at ss_0c_1v62, ss_0c_1v98 and ss_0c_1v62_rc_low once the ladder was widened.
+
+The bias, ota and wedrv lines come from a run of the five benches that hold the WE driver, after its compensation was enlarged for 2 pF to 100 nF at WE (doc/failures.md, WE driver), at commit ab3dc3c on 2026-12-25 from 05:46 to 05:54 UTC, by
 
 ```
 signoff sim -j 3 --out build/records/crossings_wedrv records/crossings.toml startup loop we_loop we_kick potential --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
 ```
 
-Against the run before the change (9bdb0a1), start-up moved by at most 0.1 us, the control-loop margin rose by up to 0.4 degrees, the potential error did not move within the table's digits, and the WE driver's margin rose from 68 to 79 degrees to 112 to 115, because its own crossover fell. The output impedance at 2.5 kHz rose to at most 4.5 Ohm (ff_70c_1v62). The ring line is the loop bench's kick at 2 ns steps, at 0, 50 nA and 5 uA of load, now read as a peak-to-peak to the last digit. The line below it is the kick sweep of we_kick, the worst of 2 pF to 100 nF at WE and 0, 50 nA and 5 uA, each read over its own period. These benches were run after the readout's resizing as well, so the empstat lines are current.
+Against the run before the change (9bdb0a1), start-up moved by at most 0.1 us, the control-loop margin rose by up to 0.4 degrees, the potential error did not move within the table's digits, and the WE driver's margin rose from 68 to 79 degrees to 112 to 115, because its own crossover fell. The output impedance at 2.5 kHz rose to at most 4.5 Ohm (ff_70c_1v62). The ring line is the loop bench's kick at 2 ns steps, at 0, 50 nA and 5 uA of load, now read as a peak-to-peak to the last digit. The line below it is the kick sweep of we_kick, the worst of 2 pF to 100 nF at WE and 0, 50 nA and 5 uA, each read over its own period. These benches were run after the readout's resizing as well.
 
-The mirror, vcm, tia_amp and tnet lines come from a run after the reference buffer, the TIA and the OUT/3 divider were resized for their mismatch budgets (doc/failures.md, Readout), at commit 2a5759f on 2026-12-25 from 02:29 to 02:42 UTC, by
+The mirror line comes from a run after the reference buffer, the TIA and the OUT/3 divider were resized for their mismatch budgets (doc/failures.md, Readout), at commit 2a5759f on 2026-12-25 from 02:29 to 02:42 UTC, by
 
 ```
 signoff sim -j 1 --out build/records/crossings_blocks records/crossings.toml vcm_loop tia_loop ladder copy --corner ss_0c_1v62,ss_0c_1v98,ff_70c_1v62,ff_70c_1v98,ss_70c_1v62,ff_0c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high
@@ -92,14 +103,39 @@ signoff sim -j 3 --out build/records/crossings_cmp records/crossings.toml cmp_tr
 
 The first comparator's trip points at the crossings were 0.0275 to 0.117 mV. The ramp bench read 0.0275 to 0.0875 mV for the two-position comparator, without the tap's wire load.
 
-The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and sweeps codes 16, 32, 53 and 63. At a crossing it therefore takes only the process and the passives of that crossing.
+The bench potential also answers to the row potential_cold, which fixes 0 C and 1.62 V and sweeps codes 19, 32, 50 and 63. At a crossing it therefore takes only the process and the passives of that crossing.
+
+## In-use trim
+
+The trim line comes from the third run of `make crossings`, after the ladder was widened and R1 and R3 were drawn at 0.69 um (doc/failures.md, Readout), at commit c2b74f0 from 2026-12-25 23:36 to 2026-12-26 00:11 UTC, every cell extracted, by
+
+```
+signoff sim -j 4 --out build/records/crossings_trim records/crossings.toml trim_drift --corner ss_0c_1v62,ff_70c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high,sf,fs
+```
+
+Each search runs the controller in d_cosim at 27 C and 1.8 V, and the code is then read with the temperature table's offset at 27 C and 1.8 V and at 0 and 70 C with 1.62 and 1.98 V, from 50 nA to 5 uA, without the zero reading subtracted. The sign-off corners' lines come from the CI run named in the README.
+
+| Crossing | Process, resistors | Codes A and B | N | flag | R_T at 27 C, 1.8 V (kOhm) | Reading farthest from 100 kOhm (kOhm) |
+|---|---|---|---|---|---|---|
+| ss_0c_1v62 | ss, typical | 33, 33 | 67 | 0 | 99.38 to 99.64 | 99.19 |
+| ff_70c_1v98 | ff, typical | 30, 30 | 61 | 0 | 99.66 to 99.73 | 99.54 |
+| tt_rc_high | tt, high | 15, 15 | 31 | 0 | 99.52 to 99.61 | 99.30 |
+| tt_rc_low | tt, low | 55, 55 | 111 | 0 | 99.42 to 99.74 | 98.96 |
+| ss_0c_1v62_rc_low | ss, low | 57, 57 | 115 | 0 | 99.60 to 100.03 | 99.07 |
+| ff_70c_1v98_rc_high | ff, high | 14, 14 | 29 | 0 | 100.11 to 100.13 | 100.58 |
+| sf | sf, typical | 32, 32 | 65 | 0 | 99.85 to 100.05 | 99.67 |
+| fs | fs, typical | 32, 32 | 65 | 0 | 99.93 to 100.02 | **104.62** (70 C, 1.98 V, 50 nA) |
+
+Every search ends inside the ladder, between codes 14 and 57, and every reading from 1 to 5 uA lies within 99.3 to 100.6 kOhm. Before the change the same bench at ss_0c_1v62_rc_low ended both searches at code 63 (N = 127, flag high) and read 96.26 kOhm at worst (40e02d4).
+
+At fs and 70 C the zero-current output is +0.18 and +0.25 mV at 1.62 and 1.98 V, against -0.008 mV at 27 C, so 50 nA reads 103.2 and 104.6 kOhm. In a scratch op of the same deck the TIA's input sits 0.137 mV above VCM there, and the noise gain of 1.8 takes it to OUT, while the T-network leaks only picoamperes. With the T-network of 6ffab35 in its place (code 57 in half-LSB units, the old table's code at 70 C) the same reading is 104.0 kOhm, so the drift is the TIA's and predates the ladder change. The production zero reading at 27 C does not remove it. This miss is listed in signoff/pending.
 
 ## Failures
 
-The block rows and potential_error are met at every crossing where they were run. The bias started everywhere, and none of their runs took its operating point from ngspice's transient fallback (no such note in the log of any run above).
+The block rows and potential_error are met at every crossing where they were run. The in-use trim misses its row at fs only, at 50 nA and 70 C (In-use trim, above). The bias started everywhere, and none of their runs took its operating point from ngspice's transient fallback (no such note in the log of any run above).
 
 In the first run, with ngspice's default 100 Newton iterations, potential_cold fell back to the transient op at seven points at codes 52 and 63 (ff with typical passives, tt with passives high and low, ff with passives high). With 500 iterations one point was left, ff_70c_1v98_rc_high (ff transistors with high resistors and capacitors) at 0 C, 1.62 V, code 63 and Rw 100 kOhm. There the op converged only by the transient fallback, into a false state (VCM 220 mV low, 44 uA in the sensor), and the bench printed 1000 mV. 1000 iterations did not clear it either, and a 30 ms fallback pseudo-transient (`optran 0 0 0 1u 30m 0`) had not finished after 15 minutes.
 
 A supply ramp decides whether the circuit or the solver is at fault. The power-up bench ramps VDD over 10 us from a discharged cell and runs 10 ms with gear. At that point it ends in the working state, with RE 0.50076 V (0.76 mV from its target), VCM 0.80105 V, 4.992 uA in the sensor and the readout at 675 mV (`signoff sim records/crossings.toml powerup --corner ff_70c_1v98_rc_high --at temp=0 --at vdd=1.62` at commit 9bdb0a1, code 63 and Rw 100 kOhm as the bench sets them). The false state was therefore the solver's. At 9bdb0a1 Newton reaches the same state from the bench's nodesets, through gmin stepping, and the potential bench prints 0.762 mV there. All 120 values of potential_cold at the crossings lie between 0.0865 and 0.871 mV, and no point of the run above took the transient fallback. The path that Newton takes still depends on its start, so the bench keeps its state check, which prints 1000 mV when VCM, the summing node or RE is off its target.
 
-The lowest phase margins come with low resistors and capacitors: 65 degrees for the reference buffer at ss_0c_1v62_rc_low and 62.7 degrees for the TIA at tt_rc_low.
+The lowest phase margins come with low resistors and capacitors: 65.6 degrees for the reference buffer and 68.2 degrees for the TIA, both at ss_0c_1v62_rc_low.
