@@ -68,7 +68,7 @@ for corner in typical high low; do
 done
 
 # Input-pair mismatch moves the two positions in opposite directions, and their mean must
-# stay put: 5 mV at the tap moves each search by about six codes.
+# stay put: 5 mV at the tap moves each search by about five codes.
 split_cases=()
 for corner in typical high low; do
   for split in "-5e-3 5e-3" "5e-3 -5e-3"; do
@@ -78,8 +78,9 @@ for corner in typical high low; do
   done
 done
 
-# 30 mV in one position alone drives that search to the top of the ladder.
-offset_case typical_end res_typical 30e-3 0
+# 45 mV in one position alone puts that search's target beyond the top of the ladder, which
+# the tap reaches 30 mV above TREF at tt.
+offset_case typical_end res_typical 45e-3 0
 
 # CONTROLLER AROUND THE MODEL
 iverilog -g2012 -o logic.vvp "$root/rtl/empstat_trim.sv" "$root/rtl/empstat_model.sv" "$root/benches/logic_tb.sv"
