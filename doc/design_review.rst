@@ -211,3 +211,8 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - Model and transistors are compared at seeds 1, 2, 3 and 8 on each swap position's trip at the tap (within 0.13 mV), measured on the transistor macro with strobes timed as in the search, and on R_T at 4 uA at the transistors' own stored code (within 0.1 %). The model's copy error in operation is measured in the whole macro at the seed. The strobed trip showed 0.49 mV common to both positions, from the tap's wiring, which the trip-point bench could not see; the comparator's TREF side now carries a matching 40 fF and the trip-point bench strobes once a decision.
      - agreement_1 to agreement_8 (records/mismatch.toml, outside CI), cmp_trip (cmp_trip_point)
      - met at all four seeds on the netlists of 4f61bbf (records/mismatch.toml, `signoff sim --out build/records/agreement`): trips within 0.047 mV, R_T at the transistors' codes within 0.001 %; cmp_trip_point 0.0049, 0.038 and 0.118 mV at tt, ss_cold and ff_hot in the CI run of 71ecc32
+   * - T1: ss with low resistors trimmed beyond code 63 (96.3 kOhm in use); ss poly lowers 0.35 um res_high_po 3.2 %.
+     - high
+     - R1, R3 at 0.69 um; LSB 0.74 %; switches doubled.
+     - trim_drift at the crossings
+     - met: codes 14 to 57 (c2b74f0, 8aeffb0)

@@ -122,13 +122,13 @@ The controller's waits are counted in clock cycles and sized for a clock of at m
 9. Switch the 4.00 uA off, keep the code applied, and bring the cell current to zero. Read V(OUT) - V(VCM) and store it with N as the part's zero reading V_0. The tester closes the cell path for this reading: with no sensor and tmode low the control amplifier drives MA's gate high and the mirror copies a large current. The trim bench reads V_0 with RE tied to CE through the cell's 1 kOhm and 1 nF and no path from WE (its zero_mv), and the model with a cell that carries no current.
 10. At every power-up the host applies the stored code through code_in[6:0] with one clock of load, and again whenever its temperature band changes (below).
 
-In use the host takes the current as I = (V(OUT) - V(VCM) - V_0) / 100 kOhm. V_0 is the TIA's offset times its noise gain, about 1.7. Its sigma of 1.0 mV under mismatch (model) is 0.2 % of full scale but 20 % of the 5 mV signal at 50 nA, so without the subtraction small currents read far from their value (Comparator offset and mismatch, below).
+In use the host takes the current as I = (V(OUT) - V(VCM) - V_0) / 100 kOhm. V_0 is the TIA's offset times its noise gain, about 1.9 at mid-scale. Its sigma of 1.0 mV under mismatch (model) is 0.2 % of full scale but 20 % of the 5 mV signal at 50 nA, so without the subtraction small currents read far from their value (Comparator offset and mismatch, below).
 
 R_T rises with temperature, so away from 27 C the host loads the stored code plus the offset of the temperature band. The offsets below are in codes of the ladder, which are two units of N. N is clamped to 0 and 127.
 
-| Temperature (C) | 0 to 8 | 9 to 20 | 21 to 32 | 33 to 44 | 45 to 56 | 57 to 68 | 69 to 70 |
-|---|---|---|---|---|---|---|---|
-| Offset (codes) | +2 | +1 | 0 | -1 | -2 | -3 | -4 |
+| Temperature (C) | 0 to 4 | 5 to 19 | 20 to 33 | 34 to 48 | 49 to 62 | 63 to 70 |
+|---|---|---|---|---|---|---|
+| Offset (codes) | +2 | +1 | 0 | -1 | -2 | -3 |
 
 The logic bench runs empstat_trim around the model (`signoff sim signoff/empstat.toml logic --corner tt` at commit 1fb35c0, model from block runs at tt, with the T-network also at the kit's high and low resistors). It covers 56 cases:
 
@@ -145,15 +145,27 @@ On the transistor macro at tt, with empstat_trim in d_cosim, both searches end a
 
 ## Untrimmed gain error
 
-The transimpedance at mid-scale before the trim, from the T-network alone (ladder bench at the CI run of a6ca99f, schematic). The trim range is R_T at codes 0 and 63 in operation.
+The transimpedance at mid-scale before the trim, from the T-network alone (ladder bench in the CI run of 8aeffb0, extracted T-network). The trim range is R_T at codes 0 and 63 in operation. The codes found are those of both searches of the trim bench at the corner's own temperature and supply, in the same run, with N = c_A + c_B + 1 in half-LSB units.
 
-| Corner | R_T at code 32 (kOhm) | Gain error | Code 0 (kOhm) | Code 63 (kOhm) | Code found |
+| Corner | R_T at code 32 (kOhm) | Gain error | Code 0 (kOhm) | Code 63 (kOhm) | Codes found (N) |
 |---|---|---|---|---|---|
-| tt | 100.11 | +0.1 % | 80.21 | 119.39 | 32 |
-| ss_cold | 111.15 | +11.2 % | 89.16 | 132.45 | 16 |
-| ff_hot | 88.37 | -11.6 % | 70.79 | 105.40 | 54 |
+| tt | 100.20 | +0.2 % | 76.50 | 123.16 | 32, 32 (65) |
+| ss_cold | 111.25 | +11.3 % | 84.67 | 137.00 | 19, 18 (38) |
+| ff_hot | 88.48 | -11.5 % | 67.81 | 108.49 | 50, 50 (101) |
 
-Most of the error is res_high_po's sheet resistance, and the rest is its temperature coefficient between 0 and 70 C. The ladder is centred on typical resistors, so it has less room at the low resistor corner than at the high one. In the logic bench of the CI run of a6ca99f (model from block runs at tt, with the T-network also at the kit's high and low resistors), a trim at 27 C needs code 12 at high resistors and code 60 at low resistors. With 2 mV added to the comparator's offset, low resistors need code 62 at 27 C, and at 0 C the target lies beyond code 63, where the search then ends. The trim must therefore be done near 27 C, and the upper margin at low resistors is about 2 mV of comparator offset (1.5 % of R_T).
+Most of the error is res_high_po's sheet resistance, which the kit's resistor corners move by -14.8 to +13.8 %, and the rest is its temperature coefficient between 0 and 70 C. The process corners move it too: ss widens poly by 11 nm, which lowers a 0.35 um resistor by 3.2 % and a 0.69 um one by half as much, and ff narrows it. R1 and R3 are drawn at 0.69 um and the ladder at 0.35 um, so the term R1 R3 G2 holds and R_T moves by 1.2 % from tt to ss or ff. The ladder spans 76.1 to 122.8 kOhm in trim mode at tt, one LSB being 741 Ohm (0.74 %), so that the code found at 27 C stays between 3 and 61 at every process and resistor corner and leaves room for the temperature table's -3 to +2 codes.
+
+The trim at 27 C and 1.8 V (trim_drift) stores these N, at tt, ss with high resistors and ff with low resistors in the CI run of 8aeffb0 and at the other corners in the crossings record (doc/crossings.md, In-use trim, at c2b74f0):
+
+| Process | Resistors low | Typical | High |
+|---|---|---|---|
+| tt | 111 | 65 | 31 |
+| ss | 115 | 67 | SSHIGH |
+| ff | FFLOW | 61 | 29 |
+| sf | | 65 | |
+| fs | | 65 | |
+
+The highest is N = 115 at ss with low resistors (code 57 in both searches), which the table raises to 119 at 0 C. Four codes remain below the top there, 3 % of R_T or about 4 mV of comparator offset at the tap, and fourteen above the bottom at ff with high resistors (code 14), eleven once 70 C takes three off. No search ends at code 0 or 63 at any of these corners, so flag stays low (own rows trim_in_range and trim_in_range_in_use).
 
 ## Comparator offset and mismatch
 
@@ -248,7 +260,7 @@ The input-referred current noise rises above a few hertz, because the control lo
 
 ## Layout
 
-Every leaf cell is drawn in Magic by its own script under layout/, over the drawing helpers in layout/lib.tcl, with no router or generator beyond the kit's device generators. Each cell has its own sign-off configuration in signoff/ (the TIA's lists tia_amp and tnet), which runs Magic's and KLayout's DRC, LVS and its locked row on the extracted cell. The macro's configuration simulates every cell from its extracted netlist, with capacitance only, and the wire-load estimates between the cells stay in the macro's netlist until the top cell is drawn. Areas are bounding boxes and wiring is the extracted capacitance, both as printed by each cell's configuration in the CI run of fddcdbe.
+Every leaf cell is drawn in Magic by its own script under layout/, over the drawing helpers in layout/lib.tcl, with no router or generator beyond the kit's device generators. Each cell has its own sign-off configuration in signoff/ (the TIA's lists tia_amp and tnet), which runs Magic's and KLayout's DRC, LVS and its locked row on the extracted cell. The macro's configuration simulates every cell from its extracted netlist, with capacitance only, and the wire-load estimates between the cells stay in the macro's netlist until the top cell is drawn. Areas are bounding boxes and wiring is the extracted capacitance, both as printed by each cell's configuration in the CI run of 8aeffb0.
 
 | Cell | Configuration | Area (um2) | Wiring (fF) | Matching |
 |---|---|---|---|---|
@@ -258,17 +270,18 @@ Every leaf cell is drawn in Magic by its own script under layout/, over the draw
 | mirror | core | 10,201 | 320 | MA and MB ABBA ABBA ABBA ABBA with dummies, native pair interleaved |
 | vcm | vcm | 20,624 | 2,756 | input pair in four rows (ABBA, BAAB, BAAB, ABBA), string as RT/2, RB, RT/2 with two dummies at each end, CC and CF over the pair |
 | tia_amp | tia | 20,495 | 2,796 | input pair in four rows of twelve fingers (ABBA, BAAB, BAAB, ABBA) with dummies, loads M3, M4, M4, M3, Miller MIM over the pair beside the second stage |
-| tnet | tia | 33,397 | 252 | ladder legs as unit segments (RB1, RB0 and RBH 1 : 2 : 4 about one centre), the OUT/3 divider's twelve units interleaved, dummies at both ends of each array |
+| tnet | tia | 28,661 | 245 | ladder legs as unit segments (RB1, RB0 and RBH 1 : 2 : 4 about one centre), the OUT/3 divider's twelve units interleaved, dummies at both ends of each array |
 | cmp | cmp | 15,721 | 1,432 | input pair ABBA by finger pairs, latch and reset devices mirrored about the centre line, g1 and g2 and p1 and p2 on shared tracks, both input paths equal |
-| all leaf cells | | 174,319 | | |
+| all leaf cells | | 169,583 | | |
 
-The leaf cells take 0.174 mm2, inside the plan's 0.20 mm2 and above its 0.15 mm2 aim. The WE driver's compensation capacitors (CC 51 pF and CS 29 pF) are 40,000 um2 of MIM on their own. The T-network is 578 um tall, set by its long-leg array, and most of its box beside the short arrays is empty.
+The leaf cells take 0.170 mm2, inside the plan's 0.20 mm2 and above its 0.15 mm2 aim. The WE driver's compensation capacitors (CC 51 pF and CS 29 pF) are 40,000 um2 of MIM on their own. The T-network is 518 um tall, set by its long-leg array, and most of its box beside the short arrays is empty.
 
 Every res_high_po is drawn at one of the kit's widths, and resistors that ratio share one width:
 
 | Resistors | Width | Reason |
 |---|---|---|
-| T-network's ladder legs, R1, R3 and RF | 0.35 um | area; one width keeps the binary ratios at the resistor corners; the ladder's DNL is 0.31 LSB at worst over 30 mismatch samples at tt (`signoff sim signoff/empstat.toml ladder --corner tt --samples 30` at d2648fa, extracted T-network) |
+| T-network's ladder legs and RF | 0.35 um | area; one width keeps the binary ratios at the resistor corners; the ladder's DNL is 0.30 LSB at worst over 30 mismatch samples at tt (`signoff sim signoff/empstat.toml ladder --corner tt --samples 30` at c2b74f0, extracted T-network) |
+| T-network's R1 and R3 | 0.69 um | the process corners move poly width, which shifts a 0.69 um resistor half as far as the 0.35 um legs, so R1 R3 G2 holds and R_T moves 1.2 % from tt to ss or ff, against 3.4 % with R1 and R3 at 0.35 um |
 | OUT/3 divider and the comparator's matched network | 0.69 um | twelve units of 477.3 um (220 kOhm at tt) on both sides, so the two input paths stay equal; the divider's ratio error reaches R_T three times |
 | reference buffer's string RT and RB, and RZ | 0.69 um | VCM = 2 x TREF rests on RT = RB |
 | TIA's degeneration resistors | 0.69 um | at 0.35 um their share of the TIA's offset would double, by the kit's mismatch coefficient |
