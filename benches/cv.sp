@@ -19,10 +19,17 @@ meas tran re_rest find v(RE) at=19m
 let state_ok = (abs(vcm_rest - 2 * v(tref_src)[0]) lt 20m) * (abs(sum_rest - vcm_rest) lt 5m) * (abs(re_rest - v(vset_src)[0]) lt 10m)
 echo "state_ok = $&state_ok"
 set rest_ok = $&state_ok
+* gain fit on an even 100 us grid, error at every time point
+set rawplot = $curplot
 linearize
 let icell = i(vsense)
 let readout = v(OUT) - v(VCM)
 let gain = mean(readout * icell) / mean(icell * icell)
+set gain_fit = $&gain
+setplot $rawplot
+let icell = i(vsense)
+let readout = v(OUT) - v(VCM)
+let gain = $gain_fit
 let err = abs(readout / gain - icell) / 5e-6 * 100
 let err_pct_fs = vecmax(err)
 if $rest_ok = 0
