@@ -2,7 +2,7 @@
 
 empstat is a SKY130 hard macro: a three-electrode current-mirror potentiostat for wearable glucose and lactate sensors, with a 7-bit production gain trim. It holds the reference electrode 0.5 V below the working electrode and returns the sensor current, 50 nA to 5 uA, as V(OUT) - V(VCM) at 100 kOhm after trim. It runs from 1.62 to 1.98 V over 0 to 70 C.
 
-The signal path is built on a split-length regulated-cascode mirror. A folded-cascode control amplifier drives the gate of the mirror's input device at the counter electrode, the copy device's drain is regulated to CE by a native pair whose tail tracks the copy current, and the cascode is split into a saturated upper device over a triode lower one with a W/L ratio of 4. The copy goes into a two-stage Miller TIA with a res_high_po T-network whose shunt leg is the trim ladder. WE is driven on chip by a Miller buffer that stays quiet with anything from 2 pF to 100 nF between WE and VSS (leads, shields, protection devices, a board filter).
+The signal path is built on a split-length regulated-cascode mirror. A folded-cascode control amplifier drives the gate of the mirror's input device at the counter electrode, the copy device's drain is regulated to CE by a native pair whose tail tracks the copy current, and the cascode is split into a saturated upper device over a triode lower one with a W/L ratio of 4. The copy goes into a two-stage Miller TIA with a res_high_po T-network whose shunt leg is the trim ladder. WE is driven on chip by a Miller buffer that is stable with anything from 2 pF to 100 nF between WE and VSS (leads, shields, protection devices, a board filter); with the larger capacitances its step response rings for several cycles.
 
 ```
  VWEB -> [wedrv] ----------------> WE ---+
@@ -28,7 +28,7 @@ The signal path is built on a split-length regulated-cascode mirror. A folded-ca
 | VSET | input | RE target, through 10 kOhm |
 | VWEB | input | WE bias (1.0 V), through 10 kOhm |
 | TREF | input | 0.4 V trim reference, through 10 kOhm |
-| OUT, VCM | output | V(OUT) - V(VCM) = R_T x I, VCM = 2 x TREF |
+| OUT, VCM | output | V(OUT) - V(VCM) = R_T x I, VCM = 2 x TREF; each drives a high-impedance input only |
 | trim5 .. trim0 | input | shunt-ladder code, 100000 when untrimmed |
 | half | input | half-LSB branch of the ladder, high when untrimmed |
 | tmode | input | production-test mode |
@@ -40,6 +40,8 @@ The trim controller empstat_trim (rtl/empstat_trim.sv) sits beside the macro: cl
 ## Results
 
 The figures below come from `signoff run signoff/empstat.toml` in a run of `.ci/run` on a clean clone of commit fddcdbe on 2026-12-25 from 12:12 to 12:50 UTC, with an empty HOME and only the system folders on PATH (build/signoff/empstat/spec/table.md). Every leaf cell is drawn, and every bench simulates the macro with all eight cells as extracted by Magic, with capacitance only, and with the wire-load estimates between the cells. signoff labels most rows "on the schematic" because the configuration is of kind models; the netlists it simulated are the extracted ones. The model rows compare or read the real-number model (rtl/empstat_model.sv), whose parameters come from block runs at the same corner.
+
+The readout_cv row alone comes from a later run, `signoff sim signoff/empstat.toml cv` at each corner at commit 149c46f, which reads the error at every time point of the run and not on its 100 us print step as the bench of fddcdbe did (0.33 to 0.53 %FS then).
 
 Every row was met at every corner. That run still failed, and took 38 minutes on 8 cores against the plan's 30: empstat took 2165 s, cmp 1121 s, and the other configurations 23 to 66 s, each ending in SIGNOFF PASS. empstat's two planted ladder faults could no longer be applied, because they patched the T-network's schematic line that the drawing had replaced; they are now a layout slip in layout/tnet.tcl, and were run again on their own afterwards (below). The comparator's trip bench dominates the time: each of its six runs took 14 to 16 minutes with every cell extracted.
 
@@ -55,10 +57,10 @@ Every row was met at every corner. That run still failed, and took 38 minutes on
 | mismatch sigma of the copy error at 50 nA | at most 1 | 0.64696 | % | tt, sigma of 30 samples | 0.64696 | 0.64696 |
 | mismatch sigma of the control-amplifier offset | at most 2 | 0.74483 | mV | tt, sigma of 30 samples | 0.74483 | 0.74483 |
 | whole macro, DC current sweep 50 nA to 5 uA, mid-scale code, error of V(OUT)-V(VCM) against 100 kOhm x I, share of 0.5 V | at most 2 | 0.022501 | %FS | tt | 0.00055217 | 0.022501 |
-| whole macro, one triangular cycle of +-0.2 V at 1 V/s, Rw 200 kOhm, readout against the cell current after one gain fit, share of 5 uA | at most 2 | 0.52986 | %FS | ss_cold | 0.32784 | 0.52986 |
-| TIA loop phase margin, trim codes 0 and 63 | at least 45 | 72.009 | deg | ff_hot | 72.009 | 95.272 |
+| whole macro, one triangular cycle of +-0.2 V at 1 V/s, Rw 200 kOhm, readout against the cell current after one gain fit, share of 5 uA | at most 2 | 0.81522 | %FS | ss_cold | 0.58881 | 0.81522 |
+| TIA loop phase margin, trim codes 0 and 63 | at least 45 | withdrawn, below | deg | | | |
 | WE driver loop phase margin at 0, 50 nA and 5 uA load | at least 45 | 111.14 | deg | ff_hot | 111.14 | 116.13 |
-| reference buffer loop phase margin from zero to the largest shunt current | at least 45 | 69.919 | deg | ff_hot | 69.919 | 96.694 |
+| reference buffer loop phase margin from zero to the largest shunt current | at least 45 | withdrawn, below | deg | | | |
 | regulated-cascode local loop phase margin, 50 nA to 5 uA | at least 45 | 77.091 | deg | ff_hot | 77.091 | 82.825 |
 | real-number model against the transistor macro over the DC sweep, share of 5 uA full scale | at most 1 | 0.01507 | %FS | ff_hot | 0.007293 | 0.01507 |
 | self-checking bench of the SAR controller around the model | at most 0 | 0 |  | tt | 0 | 0 |
@@ -86,6 +88,8 @@ Every row was met at every corner. That run still failed, and took 38 minutes on
 | RE peak-to-peak over the last millisecond after each setpoint step, as a share of the step; 1 % is the settling band, so a swing inside it cannot be told from settling and one above it would never settle | at most 1 | 0.013332 | % | ff_hot | 1.45e-08 | 0.013332 |
 | RE within 1 % of the step around its expected final value (before the step plus the step) through the last millisecond of each run, from a working state | at least 1 | 1 |  | tt | 1 | 1 |
 
+signoff printed the tia_pm and vcm_pm rows as met, but their figures are withdrawn as phase margins, here and in the cell table below. The TIA has two feedback paths, the T-network into the summing node and the shunt leg into VCM, the amplifier's other input, and tia_loop breaks the loop at the inverting input only, which leaves the path through VCM closed. vcm_loop reads the reference buffer's loop gain from its closed loop, which holds for a single loop, while the TIA, at code 63 only, closes a second one through VCM. Neither bench breaks its loop where all its feedback paths pass, at codes 0 and 63, and no margin is given for these two loops. The WE driver's margin holds with the 2 pF pads alone on WE; it is stable with up to 100 nF there, but its step response then rings for several cycles.
+
 The trim ends at codes 32, 19 and 49 at tt, ss_cold and ff_hot in both searches (N = 65, 39 and 99), and no bench's op falls back to ngspice's transient op. The macro's long transients (voltammetry, start-up, power-up, the trim searches and the step benches) integrate with gear. signoff/pending lists only the assembled macro, which is not drawn yet.
 
 Under mismatch, the two swapped searches hold the trim to the plan's budgets in the model record over 30 seeds at tt (`make mismatch_model` at d81ee67, doc/mismatch.md): R_T at 4 uA 0.25 % sigma, the output at zero current 0.38 mV sigma, and R_T at 50 nA with the production zero reading subtracted 0.40 % sigma. The transistor macro trimmed at seeds 1, 2, 3 and 8 reads 99.54 to 99.91 kOhm at 4 uA. At those seeds the model's comparator trips agree with the transistors' within 0.047 mV at the tap in both swap positions, against the plan's 0.13 mV, and its R_T at the transistors' stored codes within 0.001 %, against 0.1 % (records/mismatch.toml, agreement_1 to agreement_8, at 4f61bbf, doc/mismatch.md). Before the comparator's TREF side carried 40 fF to match the tap's wiring, the strobed comparator tripped 0.49 mV above TREF in both positions, which the swap cannot cancel and the old ramp bench did not show (doc/failures.md, Bias and comparator).
@@ -98,8 +102,8 @@ signoff/empstat.toml plants four faults: the unit length of RB5 and RB4 in the d
 | wedrv | wedrv | 42,028 | 5,382 | wedrv_pm (deg, >= 45) | 113.9 | 115.8 | 111.1 |
 | ota | core | 27,970 | 1,428 | core_copy_error with mirror (%, <= 1) | 0.155 | 0.027 | 0.285 |
 | mirror | core | 10,201 | 320 | | | | |
-| vcm | vcm | 20,624 | 2,756 | vcm_pm (deg, >= 45) | 74.2 | 76.4 | 70.7 |
-| tia_amp | tia | 20,495 | 2,796 | tia_pm with tnet (deg, >= 45) | 80.5 | 84.8 | 73.1 |
+| vcm | vcm | 20,624 | 2,756 | vcm_pm (deg, >= 45) | withdrawn | withdrawn | withdrawn |
+| tia_amp | tia | 20,495 | 2,796 | tia_pm with tnet (deg, >= 45) | withdrawn | withdrawn | withdrawn |
 | tnet | tia | 33,397 | 252 | | | | |
 | cmp | cmp | 15,721 | 1,432 | cmp_trip_point (mV, <= 0.33) | 0.048 | 0.095 | 0.196 |
 

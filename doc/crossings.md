@@ -55,7 +55,7 @@ The figures come from the schematic, except for the mirror and the control ampli
 | wedrv | WE driver PM (deg) | >= 45 | 115 | 115 | 112 | 113 | 113 | 114 | 115 | 112 | 113 | 114 | not run | not run |
 | wedrv | WE driver output impedance at 2.5 kHz (Ohm) | <= 13 | 2.72 | 2.12 | 4.51 | 3.59 | 3.02 | 2.45 | 3.14 | 1.99 | 2.19 | 4.49 | not run | not run |
 | wedrv | WE ring after a 0.1 mV kick (mV) | <= 0.01 | 8.3e-6 | 6.9e-6 | 1.5e-5 | 1.3e-5 | 1.1e-5 | 9.9e-6 | 5.8e-5 | 7.7e-7 | 6.2e-7 | 7.3e-5 | not run | not run |
-| wedrv | WE ring with 2 pF to 100 nF at WE (mV) | <= 0.01 | 9.2e-4 | 6.6e-4 | 1.7e-4 | 2.0e-4 | 5.7e-4 | 5.9e-4 | 3.8e-4 | 1.1e-3 | 1.5e-3 | 1.9e-4 | not run | not run |
+| wedrv | WE swing from five periods after a kick, 2 pF to 100 nF at WE (mV) | <= 0.01 | 9.2e-4 | 6.6e-4 | 1.7e-4 | 2.0e-4 | 5.7e-4 | 5.9e-4 | 3.8e-4 | 1.1e-3 | 1.5e-3 | 1.9e-4 | not run | not run |
 | vcm | Reference buffer PM (deg) | >= 45 | 71.5 | 73.8 | 75.1 | 76.8 | 74 | 74.6 | 79.2 | 68.2 | 65.6 | 81.9 | not run | not run |
 | tia_amp | TIA PM (deg) | >= 45 | 77.5 | 80.5 | 79.2 | 81.1 | 79 | 80.3 | 85.9 | 70.5 | 68.2 | 87 | not run | not run |
 | tnet | Ladder DNL (LSB) | <= 0.5 | 0.00315 | 0.00218 | 0.0158 | 0.0154 | 0.0114 | 0.00426 | 0.00877 | 0.00289 | 0.00684 | 0.0189 | not run | not run |
@@ -138,4 +138,4 @@ In the first run, with ngspice's default 100 Newton iterations, potential_cold f
 
 A supply ramp decides whether the circuit or the solver is at fault. The power-up bench ramps VDD over 10 us from a discharged cell and runs 10 ms with gear. At that point it ends in the working state, with RE 0.50076 V (0.76 mV from its target), VCM 0.80105 V, 4.992 uA in the sensor and the readout at 675 mV (`signoff sim records/crossings.toml powerup --corner ff_70c_1v98_rc_high --at temp=0 --at vdd=1.62` at commit 9bdb0a1, code 63 and Rw 100 kOhm as the bench sets them). The false state was therefore the solver's. At 9bdb0a1 Newton reaches the same state from the bench's nodesets, through gmin stepping, and the potential bench prints 0.762 mV there. All 120 values of potential_cold at the crossings lie between 0.0865 and 0.871 mV, and no point of the run above took the transient fallback. The path that Newton takes still depends on its start, so the bench keeps its state check, which prints 1000 mV when VCM, the summing node or RE is off its target.
 
-The lowest phase margins come with low resistors and capacitors: 65.6 degrees for the reference buffer and 68.2 degrees for the TIA, both at ss_0c_1v62_rc_low.
+The lowest figures of vcm_loop and tia_loop come with low resistors and capacitors: 65.6 degrees for the reference buffer and 68.2 degrees for the TIA, both at ss_0c_1v62_rc_low. They are not the two loops' phase margins: tia_loop breaks the TIA at its inverting input only, which leaves the shunt leg's path through VCM, the amplifier's other input, closed, and vcm_loop reads the reference buffer's loop gain from its closed loop, which holds for a single loop, while the TIA, at code 63 only, closes a second one through VCM.

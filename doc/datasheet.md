@@ -30,7 +30,7 @@ The signal path is a split-length regulated-cascode current mirror. A folded-cas
 | VSET | input | RE setpoint, from a source behind 10 kOhm |
 | VWEB | input | WE bias (1.0 V), from a source behind 10 kOhm |
 | TREF | input | 0.4 V trim reference, from a source behind 10 kOhm |
-| OUT, VCM | output | readout, V(OUT) - V(VCM) = R_T x I, VCM = 2 x TREF |
+| OUT, VCM | output | readout, V(OUT) - V(VCM) = R_T x I, VCM = 2 x TREF; each drives a high-impedance input only |
 | trim5 .. trim0 | input | ladder code, 100000 (mid-scale) when untrimmed |
 | half | input | half-LSB branch of the ladder, high when untrimmed |
 | tmode | input | production-test mode: MA as a diode, divider and comparator on |
@@ -64,12 +64,16 @@ The controller empstat_trim (rtl/empstat_trim.sv) is placed beside the macro in 
 | VWEB - VSET | | 0.5 | | V |
 | TREF | | 0.4 | | V |
 | Controller clock | 0.1 | | 1 | MHz |
+| Capacitance added on OUT | | 0 | | pF |
+| Capacitance on VCM, wiring | | 0.5 | | pF |
+
+OUT and VCM are to drive high-impedance inputs, such as an ADC's buffer, and nothing else. The TIA's loop is judged with no capacitance added on OUT, and the reference buffer's with 0.5 pF of wiring on VCM. Neither loop has been judged with more.
 
 ## Electrical characteristics
 
 The table below predates the drawing of the other six leaf cells. The same rows with every cell drawn and extracted, from the CI run of fddcdbe, are in the README's results table, and every row there is met; this table was not redone in that run.
 
-The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit 71ecc32 on 2026-12-25, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section.
+The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit 71ecc32 on 2026-12-25, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section. The voltammetry row alone comes from a later run, `signoff sim signoff/empstat.toml cv` at each of the three corners at commit 149c46f, with every leaf cell extracted; its error is read at every time point of the run, and peaks 37 to 53 us after the triangle's last turn, where the cell current falls from 4.5 to 2.5 uA in about 70 us.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
 |---|---|---|---|---|---|---|
@@ -81,7 +85,7 @@ The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/r
 | DC error at code 32 | 50 nA to 5 uA, against 100 kOhm x I | | 0.018 | | %FS | dcsweep, extracted core |
 | Error after a gain fit | 0 C, 1.62 V, codes 16, 32, 53 and 63 | 0.0072 | 0.0078 | 0.0080 | %FS | dcsweep, extracted core |
 | Non-linearity | every code, 50 nA to 5 uA, after a gain fit | | 0.0149 | | %FS | model, tt |
-| Voltammetry error | +-0.2 V at 1 V/s, Rw 200 kOhm, after a gain fit | 0.31 | 0.38 | 0.51 | %FS | cv, extracted core |
+| Voltammetry error | +-0.2 V at 1 V/s, Rw 200 kOhm, mid-scale code, after a gain fit, at every time point | 0.59 | 0.68 | 0.82 | %FS | cv at 149c46f, every cell extracted |
 | Potential error, RE against VSET | Rw 100 kOhm to 10 MOhm | 0.60 | 0.69 | 0.89 | mV | potential, extracted core |
 | Potential error at 0 C, 1.62 V | codes 16, 32, 53 and 63 | 0.73 | 0.81 | 0.89 | mV | potential_cold, extracted core |
 | Mirror copy error | 50 nA to 5 uA | 0.027 | 0.155 | 0.285 | % | copy, extracted core |
@@ -90,11 +94,17 @@ The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/r
 | Bias start-up | to 1 % of final, from the start of a 10 us supply ramp | 10.4 | 10.7 | 12.2 | us | startup, extracted core |
 | Control-loop phase margin | Rw 100 kOhm and 10 MOhm | 73.3 | 74.3 | 76.4 | deg | loop, extracted core |
 | WE driver output impedance | 2.5 kHz, 5 uA | 2.52 | 2.52 | 3.35 | Ohm | we_loop, schematic |
-| WE ringing after a 0.1 mV step on VWEB | 2 pF to 100 nF from WE to VSS, 0 to 5 uA | | 6.3e-4 | 6.3e-4 | mV | we_kick, schematic |
+| WE swing after a 0.1 mV step on VWEB | 2 pF to 100 nF from WE to VSS, 0 to 5 uA, read from five periods after the step for five periods | | 6.3e-4 | 6.3e-4 | mV | we_kick, schematic |
 | Comparator trip point | magnitude, single strobes, both swap positions, through the OUT/3 tap with its wiring | 0.0049 | 0.0049 | 0.118 | mV | cmp_trip, schematic |
 | Model against transistors | DC sweep, code 32 | 0.0075 | 0.0075 | 0.015 | %FS | model, extracted core and model |
 
-The noise is 70.9 pA at 70 C. The other loops of the macro (TIA, WE driver, reference buffer, regulated cascode) keep a phase margin of at least 67 degrees at every corner (README, Results), and none of them, nor the control loop, rings after a kick at fine time steps (doc/failures.md, Macro).
+The noise is 70.9 pA at 70 C.
+
+The WE driver is stable with anything from 2 pF to 100 nF between WE and VSS, but with the larger capacitances its step response rings for several cycles. Its swing row is read from five periods after the step, so it shows that no swing is sustained, not that there is no ringing. Its phase margin of at least 111 degrees, and the regulated cascode's of at least 77 degrees, hold at every corner with the 2 pF pads alone on WE (README, Results).
+
+No phase margin is given for the TIA and the reference buffer. The TIA has two feedback paths: the T-network into the summing node, and the shunt leg into VCM, which is the amplifier's other input and closes a positive path. The tia_loop bench breaks the loop at the inverting input only and leaves the path through VCM closed, and the vcm_loop bench reads the reference buffer's loop gain from its closed loop, which holds for a single loop, while the TIA, at code 63 only, closes a second one through VCM. Neither breaks its loop where all its feedback paths pass, at codes 0 and 63.
+
+With the pads alone on WE, no loop of the macro keeps a sustained swing after a kick at fine time steps (doc/failures.md, Macro).
 
 ## Trim at production test
 

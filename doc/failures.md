@@ -122,7 +122,7 @@ With the new bench the old comparator reads 0.476 mV at tt and misses the row, a
 | Reference buffer with the TIA at code 63, shunt 0 and 4.3 uA | 0.1 mV on TREF through 10 kOhm | 2 ns | 39 to 99 us |
 | TIA, codes 0 and 63 at 0 and 5 uA, trim mode at 0 and 4 uA | 1 nA into the summing node | 2 ns | 59 to 149 us |
 
-None of the loops rings. The table below gives, at each corner, the largest residual of any node and run, and the largest residual with more than 7 crossings, where an oscillation would show.
+No loop keeps swinging in its window. The table below gives, at each corner, the largest residual of any node and run, and the largest residual with more than 7 crossings, where an oscillation would show.
 
 | Loop | Largest residual, tt / ss_cold / ff_hot | Largest with more than 7 crossings |
 |---|---|---|
