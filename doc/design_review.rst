@@ -215,7 +215,7 @@ Each case found by the reviews of the plan and of the landed work has a row here
      - high
      - R1, R3 at 0.69 um; LSB 0.74 %; switches doubled.
      - trim_drift at the crossings
-     - met: codes 14 to 57 (c2b74f0, 8aeffb0)
+     - met: codes 14 to 57 (c2b74f0, fdc21c9)
    * - D1: docs overstated the WE driver to 100 nF, TIA and buffer margins and voltammetry error; no OUT, VCM load.
      - medium
      - cv reads every time point; wording and loads mended.

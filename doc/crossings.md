@@ -113,10 +113,13 @@ The trim line comes from the third run of `make crossings`, after the ladder was
 signoff sim -j 4 --out build/records/crossings_trim records/crossings.toml trim_drift --corner ss_0c_1v62,ff_70c_1v98,tt_rc_high,tt_rc_low,ss_0c_1v62_rc_low,ff_70c_1v98_rc_high,sf,fs
 ```
 
-Each search runs the controller in d_cosim at 27 C and 1.8 V, and the code is then read with the temperature table's offset at 27 C and 1.8 V and at 0 and 70 C with 1.62 and 1.98 V, from 50 nA to 5 uA, without the zero reading subtracted. The sign-off corners' lines come from the CI run named in the README.
+Each search runs the controller in d_cosim at 27 C and 1.8 V, and the code is then read with the temperature table's offset at 27 C and 1.8 V and at 0 and 70 C with 1.62 and 1.98 V, from 50 nA to 5 uA, without the zero reading subtracted. The sign-off corners' lines (tt, ss_cold and ff_hot) come from the CI run of fdc21c9.
 
 | Crossing | Process, resistors | Codes A and B | N | flag | R_T at 27 C, 1.8 V (kOhm) | Reading farthest from 100 kOhm (kOhm) |
 |---|---|---|---|---|---|---|
+| tt | tt, typical | 32, 32 | 65 | 0 | 99.87 to 100.05 | 100.30 |
+| ss_cold | ss, high | 17, 17 | 35 | 0 | 99.82 to 99.98 | 99.55 |
+| ff_hot | ff, low | 54, 54 | 109 | 0 | 99.88 to 100.08 | 101.09 |
 | ss_0c_1v62 | ss, typical | 33, 33 | 67 | 0 | 99.38 to 99.64 | 99.19 |
 | ff_70c_1v98 | ff, typical | 30, 30 | 61 | 0 | 99.66 to 99.73 | 99.54 |
 | tt_rc_high | tt, high | 15, 15 | 31 | 0 | 99.52 to 99.61 | 99.30 |

@@ -71,40 +71,39 @@ OUT and VCM are to drive high-impedance inputs, such as an ADC's buffer, and not
 
 ## Electrical characteristics
 
-The table below predates the drawing of the other six leaf cells. The same rows with every cell drawn and extracted, from the CI run of fddcdbe, are in the README's results table, and every row there is met; this table was not redone in that run.
+The figures come from `signoff run signoff/empstat.toml` in one run of `.ci/run` on a clean clone of commit fdc21c9 on 2026-12-26, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Every leaf cell is simulated from its layout as extracted by Magic (capacitance only), with the wire-load estimates between the cells. Min and max are taken over every value at the three corners, and typ is the worst value at tt. None of these figures includes mismatch, which has its own section.
 
-The figures come from one CI run of `signoff run signoff/empstat.toml` in `.ci/run` on a clean clone of commit 71ecc32 on 2026-12-25, at the corners tt (27 C, 1.8 V, typical resistors and capacitors), ss_cold (0 C, 1.62 V, high resistors and capacitors) and ff_hot (70 C, 1.98 V, low resistors and capacitors). Min and max are taken over the three corners and typ is tt. The mirror and the control amplifier are simulated from their layout as extracted by Magic (capacitance only), every other block from its schematic with estimated wire loads. That is written "extracted core" below. None of these figures includes mismatch, which has its own section. The voltammetry row alone comes from a later run, `signoff sim signoff/empstat.toml cv` at each of the three corners at commit 149c46f, with every leaf cell extracted; its error is read at every time point of the run, and peaks 37 to 53 us after the triangle's last turn, where the cell current falls from 4.5 to 2.5 uA in about 70 us.
-
-| Parameter | Conditions | Min | Typ | Max | Unit | Bench, source |
+| Parameter | Conditions | Min | Typ | Max | Unit | Bench |
 |---|---|---|---|---|---|---|
-| Transimpedance after trim | code found by empstat_trim in d_cosim, reading from 50 nA to 5 uA farthest from 100 kOhm | 99.64 | 99.83 | 100.45 | kOhm | trim, extracted core |
-| Transimpedance in use | trimmed at 27 C and 1.8 V, read at 0 and 70 C, 1.62 and 1.98 V, 50 nA to 5 uA with the temperature code loaded, reading farthest from 100 kOhm | 99.32 | 99.42 | 101.00 | kOhm | trim_drift, extracted core |
-| Untrimmed transimpedance | code 32, operation | 88.37 | 100.11 | 111.15 | kOhm | ladder, schematic |
-| Trim step | mean over 64 codes | | 0.62 | | kOhm | ladder, schematic |
-| Ladder DNL | 64 codes, trim mode and operation | 0.0024 | 0.0035 | 0.010 | LSB | ladder, schematic |
-| DC error at code 32 | 50 nA to 5 uA, against 100 kOhm x I | | 0.018 | | %FS | dcsweep, extracted core |
-| Error after a gain fit | 0 C, 1.62 V, codes 16, 32, 53 and 63 | 0.0072 | 0.0078 | 0.0080 | %FS | dcsweep, extracted core |
-| Non-linearity | every code, 50 nA to 5 uA, after a gain fit | | 0.0149 | | %FS | model, tt |
-| Voltammetry error | +-0.2 V at 1 V/s, Rw 200 kOhm, mid-scale code, after a gain fit, at every time point | 0.59 | 0.68 | 0.82 | %FS | cv at 149c46f, every cell extracted |
-| Potential error, RE against VSET | Rw 100 kOhm to 10 MOhm | 0.60 | 0.69 | 0.89 | mV | potential, extracted core |
-| Potential error at 0 C, 1.62 V | codes 16, 32, 53 and 63 | 0.73 | 0.81 | 0.89 | mV | potential_cold, extracted core |
-| Mirror copy error | 50 nA to 5 uA | 0.027 | 0.155 | 0.285 | % | copy, extracted core |
-| Input current noise | 1 to 10 Hz, 1 uA, Rw 500 kOhm, 1 uF, at 27 C and 70 C | | 72.4 | | pA rms | noise, extracted core (tt only) |
-| Supply current | zero sensor current | | 37.4 | | uA | iq, extracted core (tt only) |
-| Bias start-up | to 1 % of final, from the start of a 10 us supply ramp | 10.4 | 10.7 | 12.2 | us | startup, extracted core |
-| Control-loop phase margin | Rw 100 kOhm and 10 MOhm | 73.3 | 74.3 | 76.4 | deg | loop, extracted core |
-| WE driver output impedance | 2.5 kHz, 5 uA | 2.52 | 2.52 | 3.35 | Ohm | we_loop, schematic |
-| WE swing after a 0.1 mV step on VWEB | 2 pF to 100 nF from WE to VSS, 0 to 5 uA, read from five periods after the step for five periods | | 6.3e-4 | 6.3e-4 | mV | we_kick, schematic |
-| Comparator trip point | magnitude, single strobes, both swap positions, through the OUT/3 tap with its wiring | 0.0049 | 0.0049 | 0.118 | mV | cmp_trip, schematic |
-| Model against transistors | DC sweep, code 32 | 0.0075 | 0.0075 | 0.015 | %FS | model, extracted core and model |
+| Transimpedance after trim | code found by empstat_trim in d_cosim, reading from 50 nA to 5 uA farthest from 100 kOhm | 99.51 | 99.87 | 100.45 | kOhm | trim |
+| Transimpedance in use | trimmed at 27 C and 1.8 V, read at 27 C and 1.8 V, 0 and 70 C, 1.62 and 1.98 V, 50 nA to 5 uA with the temperature code loaded, reading farthest from 100 kOhm | 99.55 | 100.30 | 101.09 | kOhm | trim_drift |
+| Untrimmed transimpedance | code 32, operation | 88.48 | 100.20 | 111.25 | kOhm | ladder |
+| Trim step | mean over 64 codes, operation | 0.65 | 0.74 | 0.83 | kOhm | ladder |
+| Ladder DNL | 64 codes, trim mode and operation | 0.0042 | 0.0052 | 0.0074 | LSB | ladder |
+| DC error at code 32 | 50 nA to 5 uA, against 100 kOhm x I, share of 0.5 V | | 0.051 | | %FS | dcsweep (tt only) |
+| Error after a gain fit | 0 C, 1.62 V, 50 nA to 5 uA, codes 19, 32, 50 and 63 | 0.0038 | 0.0101 | 0.0108 | %FS | dcsweep |
+| Voltammetry error | +-0.2 V at 1 V/s, Rw 200 kOhm, mid-scale code, after a gain fit, at every time point | 0.59 | 0.68 | 0.82 | %FS | cv |
+| Potential error, RE against VSET | Rw 100 kOhm to 10 MOhm | 0.052 | 0.69 | 0.87 | mV | potential |
+| Potential error at 0 C, 1.62 V | codes 19, 32, 50 and 63, Rw 100 kOhm to 10 MOhm | 0.078 | 0.81 | 0.87 | mV | potential_cold |
+| Mirror copy error | 50 nA to 5 uA | 0.027 | 0.155 | 0.285 | % | copy |
+| Input current noise | 1 to 10 Hz, 1 uA, Rw 500 kOhm, 1 uF, at 27 C | | 72.5 | | pA rms | noise (tt only) |
+| Supply current | zero sensor current | | 37.4 | | uA | iq (tt only) |
+| Bias start-up | to 1 % of final, from the start of a 10 us supply ramp | 10.5 | 11.0 | 12.7 | us | startup |
+| Control-loop phase margin | Rw 100 kOhm and 10 MOhm | 73.1 | 74.3 | 89.9 | deg | loop |
+| WE driver output impedance | 2.5 kHz, 5 uA | 2.75 | 2.75 | 3.58 | Ohm | we_loop |
+| WE swing after a 0.1 mV step on VWEB | 2 pF to 100 nF from WE to VSS, 0 to 5 uA, read from five periods after the step for five periods | 7.1e-4 | 1.05e-3 | 1.05e-3 | mV | we_kick |
+| Comparator trip point | magnitude, single strobes, both swap positions, through the OUT/3 tap with its wiring | 0.024 | 0.099 | 0.265 | mV | cmp_trip |
+| Model against transistors | DC sweep, code 32 | 0.0091 | 0.0091 | 0.0178 | %FS | model (model and transistors) |
 
-The noise is 70.9 pA at 70 C.
+Codes 19, 32 and 50 are those that the trim finds at ss_cold, tt and ff_hot, and 63 is the top of the ladder; the cold rows run all four at every corner. The DC sweep's error against 100 kOhm x I is judged at tt only, where the untrimmed code sits at 100 kOhm. The voltammetry error peaks 37 to 53 us after the triangle's last turn, where the cell current falls from 4.5 to 2.5 uA with a time constant of about 70 us (cv records of `signoff sim signoff/empstat.toml cv` at 149c46f, the same bench and cells). The non-linearity over every code, 0.0149 %FS after a gain fit, is a model figure from before the ladder was widened (doc/model.md, Linearity, at a6ca99f), and was not run again.
 
-The WE driver is stable with anything from 2 pF to 100 nF between WE and VSS, but with the larger capacitances its step response rings for several cycles. Its swing row is read from five periods after the step, so it shows that no swing is sustained, not that there is no ringing. Its phase margin of at least 111 degrees, and the regulated cascode's of at least 77 degrees, hold at every corner with the 2 pF pads alone on WE (README, Results).
+The noise is 71.0 pA at 70 C.
+
+The WE driver is stable with anything from 2 pF to 100 nF between WE and VSS, but with the larger capacitances its step response rings for several cycles. Its swing row is read from five periods after the step, so it shows that no swing is sustained, not that there is no ringing. Its phase margin of at least 111 degrees, and the regulated cascode's of at least 77 degrees, hold at tt, ss_cold and ff_hot with the 2 pF pads alone on WE (README, Results).
 
 No phase margin is given for the TIA and the reference buffer. The TIA has two feedback paths: the T-network into the summing node, and the shunt leg into VCM, which is the amplifier's other input and closes a positive path. The tia_loop bench breaks the loop at the inverting input only and leaves the path through VCM closed, and the vcm_loop bench reads the reference buffer's loop gain from its closed loop, which holds for a single loop, while the TIA, at code 63 only, closes a second one through VCM. Neither breaks its loop where all its feedback paths pass, at codes 0 and 63.
 
-With the pads alone on WE, no loop of the macro keeps a sustained swing after a kick at fine time steps (doc/failures.md, Macro).
+In the kick benches, which add no capacitance on WE, no loop of the macro keeps swinging after a kick at fine time steps (doc/failures.md, Macro).
 
 ## Trim at production test
 
@@ -140,22 +139,22 @@ R_T rises with temperature, so away from 27 C the host loads the stored code plu
 |---|---|---|---|---|---|---|
 | Offset (codes) | +2 | +1 | 0 | -1 | -2 | -3 |
 
-The logic bench runs empstat_trim around the model (`signoff sim signoff/empstat.toml logic --corner tt` at commit 1fb35c0, model from block runs at tt, with the T-network also at the kit's high and low resistors). It covers 56 cases:
+The logic bench runs empstat_trim around the model (logic bench in the CI run of fdc21c9, model from block runs at tt, with the T-network also at the kit's high and low resistors). It covers 56 cases:
 
 - three resistor corners at 0, 27 and 70 C and 1 MHz, with both trip points shifted by 0 and +-2 mV alike, and the same at 100 kHz and 27 C
-- offsets of +-5 mV of opposite sign in the two positions, as the input pair's mismatch gives, which move each search by about six codes
-- 30 mV in one position alone, which drives search A to code 63 while B ends at 32
+- offsets of +-5 mV of opposite sign in the two positions, as the input pair's mismatch gives, which move each search by four to six codes
+- 45 mV in one position alone, which drives search A to code 63 while B ends at 32
 - a clock of 10 MHz, above the range
 
-In every case within the clock range both searches ended at the best codes that the model allows, N and flag were as stated, and every strobe came at its cycle with the expected trial code, swap and half. With the opposite offsets, N stayed within one unit of the unshifted case in all 14 cases where neither search reached an end. The four at low resistors and 0 or 27 C end at code 63 and are flagged, and the 30 mV case is flagged and applies N = 96. After a reset, a load, a reset in either search and a start while done was high, the outputs were as stated. At 10 MHz the first decisions are taken before CE has charged and the searches end at 63 and 62 instead of 32 and 32. A clock above 1 MHz must not be used.
+In every case within the clock range both searches ended at the best codes that the model allows, N and flag were as stated, and every strobe came at its cycle with the expected trial code, swap and half. With the opposite offsets, N stayed within one unit of the unshifted case in all 16 cases where neither search reached an end. In the two at low resistors and 0 C one search ends at code 63, where the target lies beyond the ladder; both are flagged and apply N = 115. The 45 mV case is flagged and applies N = 96. After a reset, a load, a reset in either search and a start while done was high, the outputs were as stated. At 10 MHz the first decisions are taken before CE has charged and the searches end at 63 and 62 instead of 32 and 32. A clock above 1 MHz must not be used.
 
-On the transistor macro at tt, with empstat_trim in d_cosim, both searches end at code 32 and N is 65 (trim bench at c530e8f). The bench runs each search as its own ngspice run, the second clocking through the first search at 100 MHz and keeping only its own decisions. The plot below shows both searches at tt, search B from the run that clocks through search A and keeps only its own decisions (`make datasheet_plots` at b387f43, schematic with the core extracted).
+On the transistor macro at tt, with empstat_trim in d_cosim, both searches end at code 32 and N is 65 (trim bench in the CI run of fdc21c9). The bench runs each search as its own ngspice run, the second clocking through the first search at 100 MHz and keeping only its own decisions. The plot below shows both searches at tt, search B from the run that clocks through search A and keeps only its own decisions (`make datasheet_plots` at b387f43, schematic with the core extracted).
 
 ![Trim search](plots/trim_search.png)
 
 ## Untrimmed gain error
 
-The transimpedance at mid-scale before the trim, from the T-network alone (ladder bench in the CI run of 8aeffb0, extracted T-network). The trim range is R_T at codes 0 and 63 in operation. The codes found are those of both searches of the trim bench at the corner's own temperature and supply, in the same run, with N = c_A + c_B + 1 in half-LSB units.
+The transimpedance at mid-scale before the trim, from the T-network alone (ladder bench in the CI run of fdc21c9, extracted T-network). The trim range is R_T at codes 0 and 63 in operation. The codes found are those of both searches of the trim bench at the corner's own temperature and supply, in the same run, with N = c_A + c_B + 1 in half-LSB units.
 
 | Corner | R_T at code 32 (kOhm) | Gain error | Code 0 (kOhm) | Code 63 (kOhm) | Codes found (N) |
 |---|---|---|---|---|---|
@@ -165,13 +164,13 @@ The transimpedance at mid-scale before the trim, from the T-network alone (ladde
 
 Most of the error is res_high_po's sheet resistance, which the kit's resistor corners move by -14.8 to +13.8 %, and the rest is its temperature coefficient between 0 and 70 C. The process corners move it too: ss widens poly by 11 nm, which lowers a 0.35 um resistor by 3.2 % and a 0.69 um one by half as much, and ff narrows it. R1 and R3 are drawn at 0.69 um and the ladder at 0.35 um, so the term R1 R3 G2 holds and R_T moves by 1.2 % from tt to ss or ff. The ladder spans 76.1 to 122.8 kOhm in trim mode at tt, one LSB being 741 Ohm (0.74 %), so that the code found at 27 C stays between 3 and 61 at every process and resistor corner and leaves room for the temperature table's -3 to +2 codes.
 
-The trim at 27 C and 1.8 V (trim_drift) stores these N, at tt, ss with high resistors and ff with low resistors in the CI run of 8aeffb0 and at the other corners in the crossings record (doc/crossings.md, In-use trim, at c2b74f0):
+The trim at 27 C and 1.8 V (trim_drift) stores these N, at tt, ss with high resistors and ff with low resistors in the CI run of fdc21c9, and at the other corners in the crossings record (doc/crossings.md, In-use trim, at c2b74f0):
 
 | Process | Resistors low | Typical | High |
 |---|---|---|---|
 | tt | 111 | 65 | 31 |
-| ss | 115 | 67 | SSHIGH |
-| ff | FFLOW | 61 | 29 |
+| ss | 115 | 67 | 35 |
+| ff | 109 | 61 | 29 |
 | sf | | 65 | |
 | fs | | 65 | |
 
@@ -179,7 +178,7 @@ The highest is N = 115 at ss with low resistors (code 57 in both searches), whic
 
 ## Comparator offset and mismatch
 
-The comparator decides on OUT/3, so an offset at its input moves OUT by three times as much at the trim point, where V(OUT) - V(VCM) is 0.4 V: 0.75 % of R_T a millivolt. The two searches cancel the offset that swaps with the inputs, and what stays is common to every part. The largest common part was the tap's 40 fF of wiring, which the TREF side did not carry, so each strobe's kickback left 0.49 mV at the tap in both positions (0.37 % of R_T). A matching 40 fF on the TREF side now balances it, and the trip-point bench, which strobes once a decision as the search does, reads 0.001 to 0.118 mV at the three corners and the twelve crossings (doc/crossings.md). The model record below was taken before that change (d81ee67), so its mean of both trip points still holds the 0.49 mV. It was not run again.
+The comparator decides on OUT/3, so an offset at its input moves OUT by three times as much at the trim point, where V(OUT) - V(VCM) is 0.4 V: 0.75 % of R_T a millivolt. The two searches cancel the offset that swaps with the inputs, and what stays is common to every part. The largest common part was the tap's 40 fF of wiring, which the TREF side did not carry, so each strobe's kickback left 0.49 mV at the tap in both positions (0.37 % of R_T). A matching 40 fF on the TREF side now balances it, and the trip-point bench, which strobes once a decision as the search does, reads 0.024 to 0.265 mV at the three corners with every cell extracted (CI run of fdc21c9), and read 0.001 to 0.118 mV on the schematic at the three corners and the twelve crossings (doc/crossings.md). The model record below was taken before that change (d81ee67), so its mean of both trip points still holds the 0.49 mV. It was not run again.
 
 Device mismatch is recorded over 30 seeds at tt (doc/mismatch.md). The model record (`make mismatch_model` at d81ee67, model figures, parameters from the schematic with the mirror and control amplifier extracted) gives:
 
@@ -208,7 +207,7 @@ The potential error stays below 3 mV in every sample of the record of a6ca99f (w
 
 ## Temperature coefficient and drift
 
-R_T's untrimmed coefficient is +520 ppm/K at every corner (ladder bench, tnet_tc_ppm_k, 520.0 to 522.5 ppm/K). Trimmed once at 27 C and held at that code, R_T would move by -1.4 % at 0 C and +2.2 % at 70 C. With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 1.0 % of 100 kOhm at every corner, the farthest being 101.00 kOhm at ff_hot (trim_drift, the CI run of 71ecc32, extracted core).
+R_T's untrimmed coefficient is +513 to +515 ppm/K at tt, ss_cold and ff_hot (ladder bench, tnet_tc_ppm_k, CI run of fdc21c9, extracted T-network). Trimmed once at 27 C and held at that code, R_T would move by -1.25 % at 0 C and +2.35 % at 70 C (code 32 at tt). With the temperature offsets above, every reading of the transimpedance in use over 0 to 70 C, 1.62 to 1.98 V and 50 nA to 5 uA lies within 1.1 % of 100 kOhm at those three corners, the farthest being 101.09 kOhm at ff_hot (trim_drift, same run, every cell extracted). At the crossings of process and resistor corners the readings lie within 98.96 to 100.58 kOhm, except at fs, where 50 nA reads 104.62 kOhm at 70 C and 1.98 V from the TIA's offset drift (doc/crossings.md, In-use trim). That miss is listed in signoff/pending.
 
 ## Voltammetry limits
 
@@ -262,7 +261,7 @@ The -0.2 V step is slew-limited. MA sinks its full-gate current (about 85 uA at 
 
 ![Input-referred current noise](plots/noise_spectrum.png)
 
-The input-referred current noise rises above a few hertz, because the control loop's and the mirror's voltage noise reaches the cell through the 1 uF double layer. Integrated from 1 to 10 Hz it is 72.4 pA rms at 27 C and 70.9 pA at 70 C at 1 uA (noise bench, the CI run of 71ecc32, schematic with extracted core). At 27 C the control amplifier contributes 36.6 pA, the mirror 46.3 pA, the WE driver 40.8 pA and the TIA 9.3 pA. The plot is from `make datasheet_plots` at b387f43.
+The input-referred current noise rises above a few hertz, because the control loop's and the mirror's voltage noise reaches the cell through the 1 uF double layer. Integrated from 1 to 10 Hz it is 72.5 pA rms at 27 C and 71.0 pA at 70 C at 1 uA (noise bench, the CI run of fdc21c9, every cell extracted). At 27 C the control amplifier contributes 36.6 pA, the mirror 46.3 pA, the WE driver 40.8 pA and the TIA 10.0 pA. The plot is from `make datasheet_plots` at b387f43.
 
 ## DC transfer
 
@@ -270,7 +269,7 @@ The input-referred current noise rises above a few hertz, because the control lo
 
 ## Layout
 
-Every leaf cell is drawn in Magic by its own script under layout/, over the drawing helpers in layout/lib.tcl, with no router or generator beyond the kit's device generators. Each cell has its own sign-off configuration in signoff/ (the TIA's lists tia_amp and tnet), which runs Magic's and KLayout's DRC, LVS and its locked row on the extracted cell. The macro's configuration simulates every cell from its extracted netlist, with capacitance only, and the wire-load estimates between the cells stay in the macro's netlist until the top cell is drawn. Areas are bounding boxes and wiring is the extracted capacitance, both as printed by each cell's configuration in the CI run of 8aeffb0.
+Every leaf cell is drawn in Magic by its own script under layout/, over the drawing helpers in layout/lib.tcl, with no router or generator beyond the kit's device generators. Each cell has its own sign-off configuration in signoff/ (the TIA's lists tia_amp and tnet), which runs Magic's and KLayout's DRC, LVS and its locked row on the extracted cell. The macro's configuration simulates every cell from its extracted netlist, with capacitance only, and the wire-load estimates between the cells stay in the macro's netlist until the top cell is drawn. Areas are bounding boxes and wiring is the extracted capacitance, both as printed by each cell's configuration in the CI run of fdc21c9.
 
 | Cell | Configuration | Area (um2) | Wiring (fF) | Matching |
 |---|---|---|---|---|

@@ -121,7 +121,7 @@ Extraction reorders each cell's kit devices, and the drawn resistors are entered
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | Offset at the tap (mV) | 0.999 | 0.333 | 0.505 | 0.807 | 0.902 | 0.025 | 0.506 | 1.323 | 0.269 | 0.257 | 0.552 | 1.639 |
 
-Seed 12 has the largest offset and now stands for the record in CI. At seed 12 the two searches end at codes 31 and 35 and store 67 (half-LSB units), and R_T at 4 uA reads 100.29 kOhm, inside 99.5 to 100.5 kOhm, with the offset measured again in the same run at 1.639 mV (`signoff sim signoff/empstat.toml trim_seed --corner tt` at fddcdbe, extracted). Seed 8, which gave 1.21 mV on the schematics, now gives 1.32 mV. The agreement rows at seeds 1, 2, 3 and 8 above and the 30-sample model record were not run again on the drawn cells.
+Seed 12 has the largest offset and now stands for the record in CI. At seed 12 the two searches end at codes 30 and 34 and store 65 (half-LSB units), and R_T at 4 uA reads 100.00 kOhm, inside 99.5 to 100.5 kOhm, with the offset measured again in the same run at 1.641 mV (trim_seed in the CI run of fdc21c9, every cell extracted, widened ladder). With the ladder before it was widened the searches ended at 31 and 35 and read 100.29 kOhm (`signoff sim signoff/empstat.toml trim_seed --corner tt` at fddcdbe). Seed 8, which gave 1.21 mV on the schematics, now gives 1.32 mV. The agreement rows at seeds 1, 2, 3 and 8 above and the 30-sample model record were not run again on the drawn cells.
 
 ### Blocks at the trim point
 

@@ -82,14 +82,14 @@ The model_rt bench runs only model_tnet, leaves the other blocks ideal, and read
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| model.err_pct_fs (model_agreement) | <= 1 %FS | 0.0077 | 0.0087 | 0.0065 |
-| model_rt.dnl_lsb (model_rt_dnl) | <= 0.5 LSB | 0.0035 | 0.0100 | 0.0024 |
+| model.err_pct_fs (model_agreement) | <= 1 %FS | 0.0091 | 0.0099 | 0.0178 |
+| model_rt.dnl_lsb (model_rt_dnl) | <= 0.5 LSB | 0.0053 | 0.0041 | 0.0075 |
 | model_rt.nonmonotonic (model_rt_monotonic) | 0 | 0 | 0 | 0 |
-| model_rt.mid_kohm (model_rt_mid) | 85 to 115 kOhm | 100.11 | 111.16 | 88.37 |
+| model_rt.mid_kohm (model_rt_mid) | 85 to 115 kOhm | 100.20 | 111.25 | 88.48 |
 
-These come from `signoff run signoff/empstat.toml` in the CI run of a6ca99f (build/signoff/empstat/spec/values.csv), with the mirror and the control amplifier as extracted by Magic and every other block from its schematic. The model bench takes about 100 s at tt on one core, most of it in the core's and the comparator's block runs and the macro's sweep.
+These come from `signoff run signoff/empstat.toml` in the CI run of fdc21c9 (build/signoff/empstat/spec/values.csv), with every leaf cell as extracted by Magic.
 
-The planted fault tests/faults/ladder_leg_length.patch enters the MSB branch resistor RB5 of the ladder as 202.5 um long instead of 220.5 um. Both the ladder bench and the model's table then read a DNL of 2.653, 2.643 and 2.655 LSB at tt, ss_cold and ff_hot, so ladder_dnl and model_rt_dnl fail at every corner (the faults check of the same CI run, which applies the patch to a copy). Unpatched, both rows are met.
+The planted fault tests/faults/ladder_leg_length.patch enters the unit length of the RB5 and RB4 array in the drawn T-network (layout/tnet.tcl) as 25.072 um instead of 27.052 um. Both the ladder bench and the model's table then read a DNL of 1.09 to 1.10 LSB at tt, ss_cold and ff_hot, so ladder_dnl and model_rt_dnl fail at every corner (the faults check of the same CI run, which applies the patch to a copy and builds the layout). Unpatched, both rows are met.
 
 ### Mismatch mode
 
