@@ -112,6 +112,8 @@ With the new bench the old comparator reads 0.476 mV at tt and misses the row, a
 
 **Trimmed transimpedance spreads far under mismatch.** Over 30 mismatch samples at tt with the first comparator, the transimpedance after trim had a sigma of 2.3 % at 4 uA, and 11 samples read outside 98 to 102 kOhm there. The comparator's offset (sigma 3.1 mV at the tap, from its own 30-seed bench) explained nearly all of it, because the OUT/3 divider triples it at OUT against the 0.4 V of the trim point. The specification's row is without mismatch and is met. Fix: the comparator was resized to an offset sigma of 0.68 mV (above), 0.51 % of R_T. The record run again at a6ca99f (doc/mismatch.md) gives a sigma of 1.21 % at 4 uA, with 2 of 30 samples outside 98 to 102 kOhm (102.7 and 102.3 kOhm). Still open: the remaining 1.1 % is not separated; the trim point's other terms are the OUT/3 divider's ratio and VCM against twice TREF. At 50 nA the output offset (sigma 1.22 mV, TIA and reference buffer) is 24 % of the 5 mV signal. The datasheet states both.
 
+**Voltammetry error read on the print grid.** The cv bench ran linearize and took the error on its 100 us print step, which stepped over the largest error: it comes 37 to 53 us after the triangle's turn at 620 ms, where the cell current falls from 4.5 to 2.5 uA with a time constant of about 70 us. The bench read 0.44, 0.58 and 0.35 %FS at tt, ss_cold and ff_hot where every time point gives 0.68, 0.82 and 0.59. Fix: the gain is still fitted on the even 100 us grid, and the error is read at every time point of the run (`signoff sim signoff/empstat.toml cv` at 149c46f, and the CI run of fdc21c9, every cell extracted; limit 2 %FS).
+
 **Ringing of the other loops, looked for with kicks at fine time steps.** A phase margin read from a closed loop cannot show an unstable inner loop, and the long macro transients run on gear at microsecond steps (WE driver, above). The control loop, the regulated cascode, the reference buffer and the TIA were therefore each kicked once at each sign-off corner, on trapezoidal integration, with steps of about a thousandth of the crossover period that the loop benches give at tt, ss_cold and ff_hot, or finer. Each window starts at least two and a half crossover periods after the kick and spans at least three more. Over the window we take out a fifth-order polynomial in time, because through the macro the nodes drift by up to 60 mV while the cell's capacitors settle, and read the peak-to-peak of what remains. Its zero crossings, counted with a hysteresis of 20 % of its peak and at least 1e-11 V (the last digit written), tell an oscillation from the fit's own error, which crosses at most 7 times.
 
 | Loop | Kick | Steps | Window after the kick |
